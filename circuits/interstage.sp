@@ -1,0 +1,24 @@
+.subckt interstage d_p d_n ctd e_p e_n vdd vss
+
+* COMMON-MODE DAMPING
+* The load coils' centre tap feeds the driver through this resistor. The cross-coupled neutralization
+* doubles the driver's common-mode feedback, and without a loss in the common-mode load the pair
+* shows negative input resistance from 7 to 19 GHz.
+xrcm ctd vdd vss rsil w=3.1u l=0.5u ; 4 ohm, 50 mV at 13 mA
+
+* L-MATCH
+xcsp d_p e_p cap_cmim w=12.7u l=12.7u ; 243 fF series arm
+xcsn d_n e_n cap_cmim w=12.7u l=12.7u
+
+* EMITTER TAP
+* A shunt capacitor at each emitter turns the L-match into a tapped-capacitor match, so the emitters
+* see a source of about 40 ohm, three times the pair's emitter resistance, instead of a few ohms.
+xcxp e_p vss cap_cmim w=17.1u l=17.1u ; 437 fF
+xcxn e_n vss cap_cmim w=17.1u l=17.1u
+
+* WIRE LOAD
+xcwdp d_p vss cparasitic c=6f
+xcwdn d_n vss cparasitic c=6f
+xcwep e_p vss cparasitic c=6f
+xcwen e_n vss cparasitic c=6f
+.ends interstage

@@ -1,0 +1,201 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set base [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}]
+set work [file join $base drive_post_[pid]]
+file mkdir $work
+configure -tmpdir $work
+set script [file join $root benches drive_post.tcl]
+set cases [file join $root tests cases]
+set scratch [makeDirectory drive_post_scratch]
+
+# Runs the script as the bench does and returns {exit_code stdout stderr}.
+proc post {args} {
+    global script scratch
+    set errors [file join $scratch stderr.txt]
+    set code 0
+    if {[catch {exec [info nameofexecutable] $script {*}$args 2> $errors} out options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error "the script did not run: $out"
+        }
+        set code [lindex $status 2]
+        regsub {\n?child process exited abnormally$} $out {} out
+    }
+    set channel [open $errors r]
+    set err [read $channel]
+    close $channel
+    return [list $code $out $err]
+}
+
+proc figures {out} {
+    set found [dict create]
+    foreach line [split $out \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            error "not a figure line: '$line'"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Differences beyond the tolerance, as "name got expected"; empty when all agree.
+proc compare {found expected tolerance} {
+    set wrong {}
+    dict for {name value} $expected {
+        if {![dict exists $found $name]} {
+            lappend wrong "$name missing"
+        } elseif {abs([dict get $found $name] - $value) > $tolerance} {
+            lappend wrong "$name [dict get $found $name] $value"
+        }
+    }
+    return $wrong
+}
+
+proc case {name} {
+    global cases
+    return [file join $cases $name]
+}
+
+# A copy of a case with some lines changed, in the scratch folder.
+proc variant {source name edit} {
+    global scratch
+    set channel [open [case $source] r]
+    set text [read $channel]
+    close $channel
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel [apply $edit $text]
+    close $channel
+    return $path
+}
+
+proc failure {result} {
+    lassign $result code out err
+    if {$code != 1 || $out ne "" || ![regexp {^Error: [^\n]+\n$} $err]} {
+        return "exit $code, stdout '$out', stderr '$err'"
+    }
+    return [string range $err 7 end-1]
+}
+
+# KNOWN ANSWER
+# Gains by step are 15.80 15.90 15.70 15.50 15.10 14.90 14.30 dB against 15.83 dB AC gain.
+# 0, 3 and 6 dBm fall midway between steps 2-3, 4-5 and 6-7, so gain there is 15.80, 15.30
+# and 14.60 dB. PAE at 6 dBm is (10^0.6 - 10^-0.86) / 35.0 = 10.9801%, at 0 dBm
+# (1 - 10^-1.58) / 31.0 = 3.14096%. The current ratio is 6.5 / 14.0. Both peaks come from
+# the midpoint at 6 dBm, (1.45 + 1.70) / 2 and (0.65 + 0.80) / 2.
+test known-1 {known table} -body {
+    lassign [post [case drive_known.txt]] code out err
+    list $code $err [lsort [dict keys [figures $out]]] [compare [figures $out] {
+        step1_error_db -0.03 compression_db 1.23 gain_deviation_db 0.53 pae_pct 10.9801
+        pae_0dbm_pct 3.14096 current_ratio_pct 46.4286 vce_peak_v 1.575 vcb_peak_v 0.725
+    } 2e-4]
+} -result {0 {} {compression_db current_ratio_pct gain_deviation_db pae_0dbm_pct pae_pct step1_error_db vcb_peak_v vce_peak_v} {}}
+
+test known-2 {file from SIGNOFF_DIR} -body {
+    set folder [makeDirectory drive_post_signoff_dir]
+    file copy -force [case drive_known.txt] [file join $folder drive_steps.txt]
+    set env(SIGNOFF_DIR) $folder
+    lassign [post] code out err
+    unset env(SIGNOFF_DIR)
+    list $code [compare [figures $out] {compression_db 1.23 pae_pct 10.9801} 2e-4]
+} -result {0 {}}
+
+# Gain 16.30 dB at 0 dBm (expansion, 0.47 dB) and 15.70 dB at 3 dBm (0.13 dB).
+test known-3 {gain deviation larger at 0 dBm, above AC gain} -body {
+    lassign [post [case drive_expansion.txt]] code out err
+    list $code [compare [figures $out] {gain_deviation_db 0.47 compression_db 1.23 pae_0dbm_pct 3.15019} 2e-4]
+} -result {0 {}}
+
+# Gain 15.43 dB at 0 dBm (0.40 dB below) and 15.93 dB at 3 dBm (0.10 dB above).
+test known-4 {gain deviation larger at 0 dBm, below AC gain} -body {
+    lassign [post [case drive_dip.txt]] code out err
+    list $code [compare [figures $out] {gain_deviation_db 0.40 compression_db 1.23 pae_0dbm_pct 3.13341} 2e-4]
+} -result {0 {}}
+
+test known-5 {first step within 0.05 dB passes} -body {
+    set path [variant drive_known.txt step1_close.txt {text {string map {"1 -19.80 -4.00" "1 -19.87 -4.00"} $text}}]
+    lassign [post $path] code out err
+    list $code [compare [figures $out] {step1_error_db 0.04} 2e-4]
+} -result {0 {}}
+
+# PEAKS
+# Steps 6 and 7 are at 5.90 and 7.90 dBm, so the value at 6 dBm is v6 + 0.05 (v7 - v6).
+test peak-1 {vce largest early, larger vce above 6 dBm ignored, vcb largest at the last step below} -body {
+    lassign [post [case drive_peak_early.txt]] code out err
+    list $code [compare [figures $out] {vce_peak_v 1.62 vcb_peak_v 0.95} 1e-6]
+} -result {0 {}}
+
+test peak-2 {vce largest at the last step below, vcb largest early, larger vcb above 6 dBm ignored} -body {
+    lassign [post [case drive_peak_late.txt]] code out err
+    list $code [compare [figures $out] {vce_peak_v 1.66 vcb_peak_v 0.88} 1e-6]
+} -result {0 {}}
+
+# FAILURES
+test fail-1 {staircase stops below 6 dBm} -body {
+    failure [post [case drive_short.txt]]
+} -result {the staircase (-4.0 to 5.5 dBm) does not bracket 6 dBm output}
+
+test fail-2 {staircase starts above 0 dBm} -body {
+    failure [post [case drive_no_zero.txt]]
+} -result {the staircase (0.5 to 7.0 dBm) does not bracket 0 dBm output}
+
+test fail-3 {missing file} -body {
+    failure [post [case drive_nothing_here.txt]]
+} -result "[case drive_nothing_here.txt] is missing"
+
+test fail-4 {garbled number} -body {
+    failure [post [case drive_garbled.txt]]
+} -result "[case drive_garbled.txt] line 6: '32.O0' is not a number"
+
+test fail-5 {first step 0.1 dB below AC gain} -body {
+    failure [post [case drive_step1_off.txt]]
+} -result {step 1 gain differs from ac_gain_db by -0.100 dB, more than 0.05 dB}
+
+test fail-6 {first step 0.1 dB above AC gain} -body {
+    failure [post [variant drive_known.txt step1_high.txt {text {string map {"1 -19.80 -4.00" "1 -19.93 -4.00"} $text}}]]
+} -result {step 1 gain differs from ac_gain_db by 0.100 dB, more than 0.05 dB}
+
+test fail-7 {no ac_gain_db} -body {
+    failure [post [variant drive_known.txt no_ac.txt {text {regsub {ac_gain_db 15.83\n} $text {}}}]]
+} -match glob -result {* has no ac_gain_db}
+
+test fail-8 {missing column} -body {
+    failure [post [variant drive_known.txt no_vcb.txt {text {regsub -all -line {^((?:step|[0-9]).*) \S+$} $text {\1}}}]]
+} -match glob -result {* line 2: the column vcb_peak_v is missing}
+
+test fail-9 {not a finite number} -body {
+    list [failure [post [variant drive_known.txt nan.txt {text {string map {" 1.35 " " nan "} $text}}]]] \
+        [failure [post [variant drive_known.txt inf.txt {text {string map {" 1.35 " " inf "} $text}}]]] \
+        [failure [post [variant drive_known.txt huge.txt {text {string map {" 1.35 " " 1e400 "} $text}}]]]
+} -match glob -result {{* line 7: 'nan' is not a number} {* line 7: 'inf' is not a number} {* line 7: '1e400' is not finite}}
+
+test fail-10 {short row} -body {
+    failure [post [variant drive_known.txt short_row.txt {text {string map {" 12.00 34.00 1.45 0.65" " 12.00 34.00 1.45"} $text}}]]
+} -match glob -result {* line 8: 6 fields, the header has 7: *}
+
+test fail-11 {pout not rising} -body {
+    failure [post [variant drive_known.txt flat.txt {text {string map {"4 -13.50 2.00" "4 -13.50 1.00"} $text}}]]
+} -result {pout_dbm does not rise strictly (1.0 then 1.0 dBm)}
+
+test fail-12 {empty file} -body {
+    failure [post [variant drive_known.txt empty.txt {text {return ""}}]]
+} -match glob -result {* has no ac_gain_db}
+
+test fail-13 {steps out of sequence} -body {
+    failure [post [variant drive_known.txt sequence.txt {text {string map {"\n5 -11.10" "\n6 -11.10"} $text}}]]
+} -match glob -result {* line 7: step '6' out of sequence}
+
+test fail-14 {no file and no SIGNOFF_DIR} -body {
+    unset -nocomplain env(SIGNOFF_DIR)
+    failure [post]
+} -result {SIGNOFF_DIR is not set and no file was given}
+
+set total $::tcltest::numTests(Total)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+file delete -force $work
+if {$failed > 0 || $total == 0} {
+    exit 1
+}

@@ -1,0 +1,78 @@
+# Output-stage bias
+
+The output pair is twenty npn13G2 (Nx=1), ten a side, each a separate instance so that every device draws its own mismatch. Each half has its own base line, fed from the replica node through a 50 ohm rppd and bypassed by four 0.5 pF cap_cmim to that half's return pin. The feed and the bypass have an RC of 0.1 ns.
+
+The replica is four diode-connected npn13G2 at the same current density as the pair (275 uA each at nominal). Each carries an rsil emitter resistor of 7.5 ohm, ten times the DC resistance of a 0.75 nH emitter coil, and a 500 ohm rppd in its base, ten times the feed, so that it also copies the base-current drop of the half it stands for.
+
+The trim DAC, the master diode and the driver reference are PMOS built from one unit finger (5 um by 1 um, about 3.6 uA, 0.11 V overdrive). The master has 14 fingers for the 50 uA reference, the fixed part 250 (81.2% of the nominal 1.1 mA replica current), the bits 10, 20, 40 and 80 (LSB 3.25%) and the driver reference 175 (625 uA). Every current scales with 1/master_fingers, so 13 fingers give 2.96 mA a side and 15 give 2.57 mA.
+
+The bits are switched at the gate. A transmission gate connects a bit gate to the gate line when sel[k] is high, and a PMOS pulls it to vdd when sel[k] is low. The switch PMOS sits in its own well tied to the bit gate. With its body at vdd it stays near threshold at ss_cold, where the gate line is at 0.55 V, and the bit gates then lag the gate line long after enable.
+
+While en is low every bit is on and the shunt NMOS sinks the whole DAC current through a diode-connected NMOS. The diode holds the replica node at 0.42 to 0.61 V, well below the pair's VBE, so the DAC drains move by only about 0.3 V at enable and kick the gate line less.
+
+bias_ctrl is built from kit cells at transistor level: sel[k] = trim[k] OR NOT en (or2_1), selb[k] = NOT sel[k] (nor2_1 of the same inputs), and shunt and drv_off each from their own inv_2 driven by en.
+
+## Results
+
+All figures are schematic, from benches/study_bias.sp. The deck returns each emitter to vss through a 0.75 ohm resistor with tc1 = 3.9e-3 (the DC part of L_E), feeds the collectors from vcc_pa through 0.5 ohm, draws 50 uA from iref with a current source, and loads idrv with an npn13G2 (Nx=1) diode and an NMOS shunt on drv_off. It picks the code nearest 5.5 mA at 27 C and 1.2 V on both supplies with the corner's models, then measures at the corner's own temperature and supplies. Corners other than tt were run on copies with the four library sections, .temp and the supplies edited.
+
+### Trim range at tt, 27 C, 1.2 V
+
+| Code | 0 | 4 | 5 | 6 | 8 | 12 | 15 |
+|---|---|---|---|---|---|---|---|
+| Output-stage current (mA) | 4.507 | 5.235 | 5.417 | 5.599 | 5.964 | 6.693 | 7.240 |
+
+Every step lies between 3.31% and 3.32% of nominal. Code 0 is 18.1% below nominal and code 15 is 31.6% above it. Code 5 is the nominal code at tt (-1.5%).
+
+### Corners
+
+| Corner | Code | At 27 C, 1.2 V (mA) | At the corner (mA) | Against nominal | Drift after trim | idrv (uA) |
+|---|---|---|---|---|---|---|
+| tt (27 C, 1.2 V) | 5 | 5.417 | 5.417 | -1.5% | 0.0% | 616 |
+| ss_hot (125 C, 1.08 V) | 6 | 5.531 | 5.443 | -1.0% | -1.6% | 613 |
+| ss_cold (-40 C, 1.08 V) | 6 | 5.531 | 5.272 | -4.1% | -4.7% | 580 |
+| ff_cold (-40 C, 1.32 V) | 5 | 5.471 | 5.610 | +2.0% | +2.5% | 624 |
+| ff_hot (125 C, 1.32 V) | 5 | 5.471 | 5.612 | +2.0% | +2.6% | 634 |
+
+We split the drift on copies of the deck. The DAC current itself moves by -4.6% at ss_cold, +0.3% at ss_hot, +0.5% at ff_cold and +2.2% at ff_hot. It follows the DAC's drain voltage, which is vdd less the replica node and so falls with both a low supply and the cold. The ratio of pair current to DAC current moves by -1.9% at ss_hot and +2.0% at ff_cold and by less than 0.5% elsewhere. With self-heating turned off (selft=0) the drift was -1.0%, -3.7%, +1.1% and +1.7% (ss_hot, ss_cold, ff_cold, ff_hot), so self-heating contributes -1.0 to +1.4%. The pair runs at VCE = vcc_pa and the replica at VCE = VBE, and their difference changes with supply and temperature. Removing the replica base resistors changed the drift by 0.3% or less, because the feed is only 50 ohm. The coil and rsil temperature coefficients differ by 0.8e-3 per K on a 2 mV drop, which we estimate at about 0.5% at 125 C.
+
+Going from L = 0.5 um to 1 um cut the ss_cold drift from -7.1% to -4.7%. A unit twice as wide at 1 um gave the same drift, so the loss follows the channel length (output conductance) and not the overdrive.
+
+### DAC headroom at code 15
+
+| Corner | VSD (V) | vdsat (V) | Margin (V) | gds/Id (1/V) |
+|---|---|---|---|---|
+| tt | 0.366 | 0.155 | 0.211 | 0.13 |
+| ss_hot | 0.321 | 0.193 | 0.128 | 0.14 |
+| ss_cold | 0.184 | 0.130 | 0.054 | 0.42 |
+| ff_cold | 0.439 | 0.129 | 0.310 | 0.13 |
+| ff_hot | 0.584 | 0.190 | 0.394 | 0.06 |
+
+vdsat is the larger of the fixed part's and the MSB's, as the model reports it. At ss_cold the DAC is in saturation by 54 mV, but its output conductance is three times that at tt. Code 15 there gives 6.793 mA against 7.147 mA at 27 C and 1.2 V (-5.0%), close to the -4.7% of the nominal code, so the upper codes do not collapse.
+
+### Start-up and disabled current
+
+En rises through bias_ctrl with a 100 ps edge from a 50 ohm source, with supplies and reference present, and the output-stage current is taken as settled once it stays within 5% of its value at 550 to 600 ns.
+
+| Corner | Settling (ns) | Disabled, both supplies (mA) | Disabled, vcc_pa (uA) | Replica node, disabled (V) |
+|---|---|---|---|---|
+| tt | 55.8 | 2.154 | 0.09 | 0.524 |
+| ss_hot | 51.4 | 2.150 | 20.1 | 0.533 |
+| ss_cold | 59.0 | 2.115 | 0.01 | 0.613 |
+| ff_cold | 57.7 | 2.190 | 0.00 | 0.505 |
+| ff_hot | 54.9 | 2.181 | 1.33 | 0.417 |
+
+The final transient current agrees with the operating point within 0.001% at every corner. The settling is set by the gate line, whose 20 pF or so recovers through the master's transconductance at 50 uA (a time constant near 30 ns) after the drain step of the DAC and of the driver reference. In this deck the driver's shunt pulls idrv to vss, so the driver reference (875 um wide, its drain rising by about 0.9 V) gives the larger part of the kick. At ss_cold the settling was 78 ns without the clamp diode, and 108 ns with the switch PMOS body at vdd as well.
+
+The disabled supply current is the whole DAC with every bit on, the master and the driver reference into the driver's shunt. Without the driver reference the bias, replica and DAC draw 1.11 mA at tt at the nominal code and 1.46 mA at code 15.
+
+## Logic test
+
+tests/cases/bias_ctrl_truth.sp steps en and trim through all 32 combinations, reads every output 1 ns before the end of its 10 ns step and prints bias_ctrl_failures = 0 at tt. On copies of bias_ctrl with a fault the count was 16 with sel[0] and sel[1] swapped, 64 with sel[2] and selb[2] swapped, 128 with en not inverted, 32 with shunt not inverted and 16 with drv_off left open. Swapping shunt and drv_off gave 0, because the two outputs have the same function. A missing netlist prints no count.
+
+## Open points
+
+- The top level returns the emitters through 2.26 nH, which is 2.26 ohm, while the replica rsil copies 0.75 ohm. On a copy with 2.26 ohm emitter resistors the nominal code at tt moves to 9 and code 15 reaches only 16% above nominal. With the rsil at w=2u l=5.2u (22.5 ohm) the nominal code returns to 6 and the range to -18% and +31%.
+- idrv falls to 580 uA at ss_cold because the Nx=1 stand-in diode sits at 0.91 V and leaves the branch 0.17 V.
+- No mismatch run was made here.
+- Code 15 takes the bias, replica and DAC above the 1.4 mA budget (1.46 mA), although the nominal code stays well inside it.
