@@ -87,6 +87,6 @@ foreach pin $pins
   let next = $index + 1
   set index = "$&next"
 end
-rusage totaltime
+rusage time
 .endc
 .end

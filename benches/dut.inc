@@ -2,7 +2,7 @@
 * Shared by the whole-circuit benches. The last .param wins, so a deck overrides these defaults
 * after including this file. code and trimming are driven by the trim search.
 .param code=6 trimming=0 supply_from=1 supply_ramp=1n en_from=1 en_at=1n en_edge=100p
-.csparam trim_nominal = 5.5m
+.csparam trim_nominal = 5.92m
 
 .include ../circuits/diabec.sp
 xdut in_p in_n out vdd vcc_pa 0 iref en trim[3] trim[2] trim[1] trim[0] diabec

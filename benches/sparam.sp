@@ -44,6 +44,6 @@ let s11_db = vecmax(db(sdd11))
 let gain_band = db(s3d)
 let gain_db = gain_band[5]
 print gain_db s11_db
-rusage totaltime
+rusage time
 .endc
 .end

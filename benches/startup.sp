@@ -26,6 +26,6 @@ let settle_ns = 1e9 * (vecmax(late) - enable_at)
 let supply_ma = 1e3 * supply_a
 let ios_ma = 1e3 * ios_final
 print ios_ma supply_ma settle_ns
-rusage totaltime
+rusage time
 .endc
 .end

@@ -16,22 +16,22 @@ rload out 0 50
 .control
 set num_threads=1
 save v(out) i(vccpa) i(vvdd)
-tran 1p 25n 0 1p
+tran 2p 20n 0 2p
 
 * FUNDAMENTAL
 * Over the last 24 whole periods.
 let omega = 2 * pi * 24.125e9
 let vcos = v(out) * cos(omega * time)
 let vsin = v(out) * sin(omega * time)
-let start = 25n - 24 / 24.125e9
-meas tran out_cos integ vcos from=$&start to=25n
-meas tran out_sin integ vsin from=$&start to=25n
-let amplitude = 2 * sqrt(out_cos^2 + out_sin^2) / (25n - start)
+let start = 20n - 24 / 24.125e9
+meas tran out_cos integ vcos from=$&start to=20n
+meas tran out_sin integ vsin from=$&start to=20n
+let amplitude = 2 * sqrt(out_cos^2 + out_sin^2) / (20n - start)
 let pout_dbm = 10 * log10(amplitude^2 / 100 * 1e3)
 let ios = -i(vccpa)
-meas tran ios_avg avg ios from=$&start to=25n
+meas tran ios_avg avg ios from=$&start to=20n
 let ios_ma = 1e3 * ios_avg
 print pout_dbm ios_ma
-rusage totaltime
+rusage time
 .endc
 .end

@@ -1,11 +1,11 @@
 .subckt core c_p c_n e_p e_n bret_p bret_n idrv iref sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0] shunt vdd vss
 
 * Every mirror current below, the driver reference included, scales with 1/master_fingers.
-* 14 gives 2.75 mA a side, 13 gives 2.96 and 15 gives 2.57.
-.param master_fingers=14
+* 13 sets the nominal 2.96 mA a side, 14 would give 2.75 and 15 2.57.
+.param master_fingers=13
 
 * OUTPUT PAIR
-xqp0 c_p b_p e_p vss npn13G2 Nx=1 ; 275 uA each, same density as the replica
+xqp0 c_p b_p e_p vss npn13G2 Nx=1 ; 296 uA each, same density as the replica
 xqp1 c_p b_p e_p vss npn13G2 Nx=1
 xqp2 c_p b_p e_p vss npn13G2 Nx=1
 xqp3 c_p b_p e_p vss npn13G2 Nx=1
@@ -29,18 +29,23 @@ xqn9 c_n b_n e_n vss npn13G2 Nx=1
 * BASE LINES
 xrfp rep b_p vss rppd w=4u l=0.5u ; 50 ohm, RC with the bypass 0.1 ns
 xrfn rep b_n vss rppd w=4u l=0.5u
-xcbp0 b_p bret_p cap_cmim w=18.2u l=18.2u ; 0.5 pF, four a half
-xcbp1 b_p bret_p cap_cmim w=18.2u l=18.2u
-xcbp2 b_p bret_p cap_cmim w=18.2u l=18.2u
-xcbp3 b_p bret_p cap_cmim w=18.2u l=18.2u
-xcbn0 b_n bret_n cap_cmim w=18.2u l=18.2u
-xcbn1 b_n bret_n cap_cmim w=18.2u l=18.2u
-xcbn2 b_n bret_n cap_cmim w=18.2u l=18.2u
-xcbn3 b_n bret_n cap_cmim w=18.2u l=18.2u
+* The 8 ohm in series with each half's bypass damps the base loop. Without it the base-loop
+* inductance and the emitter tap capacitance make the pair a Colpitts oscillator near 100 GHz in
+* common mode, which no 1 to 60 GHz stability factor sees.
+xrdp b_p bb_p vss rsil w=1.5u l=0.5u ; 8 ohm, the mode stays quiet at ff_cold under full drive
+xrdn b_n bb_n vss rsil w=1.5u l=0.5u
+xcbp0 bb_p bret_p cap_cmim w=18.2u l=18.2u ; 0.5 pF, four a half
+xcbp1 bb_p bret_p cap_cmim w=18.2u l=18.2u
+xcbp2 bb_p bret_p cap_cmim w=18.2u l=18.2u
+xcbp3 bb_p bret_p cap_cmim w=18.2u l=18.2u
+xcbn0 bb_n bret_n cap_cmim w=18.2u l=18.2u
+xcbn1 bb_n bret_n cap_cmim w=18.2u l=18.2u
+xcbn2 bb_n bret_n cap_cmim w=18.2u l=18.2u
+xcbn3 bb_n bret_n cap_cmim w=18.2u l=18.2u
 
 * REPLICA
 * Each base resistor is ten times the feed because one replica device copies one tenth of a half's base current.
-xqr0 rep rb0 re0 vss npn13G2 Nx=1 ; 275 uA at nominal code
+xqr0 rep rb0 re0 vss npn13G2 Nx=1 ; 296 uA at nominal code
 xqr1 rep rb1 re1 vss npn13G2 Nx=1
 xqr2 rep rb2 re2 vss npn13G2 Nx=1
 xqr3 rep rb3 re3 vss npn13G2 Nx=1
@@ -48,10 +53,10 @@ xrb0 rep rb0 vss rppd w=1u l=1.67u ; 500 ohm, ten times the feed
 xrb1 rep rb1 vss rppd w=1u l=1.67u
 xrb2 rep rb2 vss rppd w=1u l=1.67u
 xrb3 rep rb3 vss rppd w=1u l=1.67u
-xre0 re0 vss vss rsil w=2u l=0.87u ; 7.5 ohm with contacts, ten times the coil
-xre1 re1 vss vss rsil w=2u l=0.87u
-xre2 re2 vss vss rsil w=2u l=0.87u
-xre3 re3 vss vss rsil w=2u l=0.87u
+xre0 re0 vss vss rsil w=2u l=1.59u ; 10 ohm with contacts, ten times the 1 nH coil
+xre1 re1 vss vss rsil w=2u l=1.59u
+xre2 re2 vss vss rsil w=2u l=1.59u
+xre3 re3 vss vss rsil w=2u l=1.59u
 
 * DISABLE SHUNT
 * The diode holds the replica node at 0.4 to 0.6 V while disabled. That is well below the pair's VBE, and it cuts the
@@ -90,7 +95,7 @@ xmtp3 iref selb[3] g3 g3 sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u p
 xmpu3 g3 sel[3] vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls a 3.2 pF gate to vdd
 
 * DRIVER REFERENCE
-xmd idrv iref vdd vdd sg13_lv_pmos w=875u l=1u ng=175 as=167p ad=167p ps=946.8u pd=946.8u ; 625 uA, 175 unit fingers
+xmd idrv iref vdd vdd sg13_lv_pmos w=1400u l=1u ng=280 as=267.2p ad=267.2p ps=1514.9u pd=1514.9u ; 1.08 mA, 280 unit fingers
 
 * WIRE LOAD
 xcwr rep vss cparasitic c=10f

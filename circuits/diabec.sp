@@ -18,8 +18,8 @@ xis d_p d_n ctd e_p e_n vdd vss interstage
 * OUTPUT STAGE
 xcore c_p c_n e_p e_n bret_p bret_n idrv iref sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
 + shunt vdd vss core
-xlep e_p vss coil l=2.26n ; emitter return, DC resistance copied by the replica
-xlen e_n vss coil l=2.26n
+xlep e_p vss coil l=1n ; emitter return, DC resistance copied by the replica
+xlen e_n vss coil l=1n
 xlbp bret_p vss loop l=20p
 xlbn bret_n vss loop l=20p
 

@@ -1,19 +1,19 @@
 .subckt driver b_p b_n c_p c_n idrv drv_off vdd vss
 
 * CE PAIR
-xqp0 c_p b_p vss vss npn13G2 Nx=4 ; 3.25 mA, 0.8 mA an emitter, near 290 GHz fT
+xqp0 c_p b_p vss vss npn13G2 Nx=4 ; 4.3 mA, 1.1 mA an emitter, near 310 GHz fT
 xqp1 c_p b_p vss vss npn13G2 Nx=4
 xqn0 c_n b_n vss vss npn13G2 Nx=4
 xqn1 c_n b_n vss vss npn13G2 Nx=4
 
 * NEUTRALIZATION
-* C_BC of a side reads 14.4 fF from Y12 at 24.125 GHz and 6.5 mA, base and collector ohmic parts included.
+* C_BC of a side reads 14.4 fF from Y12 at 24.125 GHz and 6 mA, base and collector ohmic parts included.
 xcnp c_p b_n cap_cmim w=3.1u l=3.1u ; 14.4 fF
 xcnn c_n b_p cap_cmim w=3.1u l=3.1u
 
 * BIAS MIRROR
 * The diode's base resistor is eight times the feed, so its base current drops what a side's base current drops in its feed.
-xqd idrv bd vss vss npn13G2 Nx=1 ; one emitter against eight a side
+xqd idrv bd vss vss npn13G2 Nx=1 ; one emitter against eight a side, 8.6 mA a side from 1.08 mA
 xrx idrv bd vss rppd w=0.5u l=15.9u ; 8.2 kohm
 xrfp idrv b_p vss rppd w=0.5u l=1.75u ; 1 kohm, RF isolation of the base
 xrfn idrv b_n vss rppd w=0.5u l=1.75u
@@ -21,7 +21,7 @@ xcb0 idrv vss cap_cmim w=18.2u l=18.2u ; 0.5 pF, AC ground for the feeds
 xcb1 idrv vss cap_cmim w=18.2u l=18.2u
 
 * DISABLE SHUNT
-xmoff idrv drv_off vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.3p ad=0.95p ps=8.04u pd=5.38u ; sinks 0.8 mA below 0.1 V
+xmoff idrv drv_off vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.3p ad=0.95p ps=8.04u pd=5.38u ; sinks the 1.08 mA reference below 0.1 V
 
 * SUPPLY DECOUPLING
 xcd0 vdd vss cap_cmim w=26u l=26u ; 1 pF each, local charge for the driver swing

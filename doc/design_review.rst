@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and worked only from
+the specification and the plan. A second review of the plan added four cases (R1 to R4). Each row
+below gives the failing case as the review put it, the fix that the design carries, the run that
+covers it and the result of that run. Every result is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 14 16
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - DR1
+     - serious
+     - A series coil resistance of 2 pi f0 L / 15 also acts at DC, so the replica misses an emitter drop of 18 to 24 mV and no code reaches nominal Iq.
+     - Coils carry 1 ohm per nH at DC and their Q from a series R-L ladder. Each replica device has a 10 ohm rsil, ten times the 1 nH emitter coil.
+     - trim bench, every corner
+     - RESULT_DR1
+   * - DR2
+     - serious
+     - A 3.5% LSB with two replica devices gives a step above 4% for a ratio error beyond +14%, and code 15 cannot reach parts 20% low.
+     - Four replica and twenty pair devices, fixed part 81%, LSB 3.2% of nominal.
+     - trim bench, 20 samples at every corner
+     - RESULT_DR2
+   * - DR3
+     - serious
+     - Every reset returns the corner's temperature and supplies, so a search that sets 27 C once reads later codes at the corner.
+     - The search sets ``option temp=27`` and the trim supply switch after every reset, clears old results before each reading, and logs temperature and both supplies.
+     - trim bench log, deck tests of the in-deck search on a resistor ladder
+     - RESULT_DR3
+   * - DR4
+     - serious
+     - Keeping the nearer of the last two codes tried can return a code a full LSB off, and a NaN reading ends at code 15.
+     - After the bit decisions c and c + 1 are read and the nearer kept. Readings that are missing, not finite or outside 50% to 170% of nominal stop the search.
+     - trim/test_trim.py
+     - RESULT_DR4
+   * - DR5
+     - serious
+     - With the DAC gates switched off by enable, the reference needs about 250 ns to recharge the gate line.
+     - The gates stay biased, enable acts through an NMOS shunt and clamp diode at the replica node.
+     - startup bench, every corner
+     - RESULT_DR5
+   * - DR6
+     - serious
+     - A 4 mA class-A driver side saturates near the 1.4 mW the output emitters need at ss_hot.
+     - The driver runs at 2 x 8 mA, and the interstage current gain was lowered to 1.9 to keep the driver's collector swing inside 1.08 V.
+     - drive bench compression at ss_hot
+     - RESULT_DR6
+   * - DR7
+     - serious
+     - Constant-current bias loses about 6 dB of gain from tt to ss_hot.
+     - Gain was budgeted from ss_hot up.
+     - sparam bench gain and mu at every corner
+     - RESULT_DR7
+   * - DR8
+     - serious
+     - An interstage that shows only a few ohms to the emitters lets clamping expand the gain.
+     - A cap_cmim at each emitter turns the L-match into a tapped-capacitor match.
+     - drive bench gain deviation and current ratio at every corner
+     - RESULT_DR8
+   * - DR9
+     - serious
+     - Integration error in the transient reads as compression.
+     - The drive bench fails when its small-signal step differs from AC gain by more than 0.05 dB.
+     - drive bench step1_error_db
+     - RESULT_DR9
+   * - DR10
+     - medium
+     - A base feed of 500 ohm or more drifts Iq by 7% to 18% over temperature.
+     - 50 ohm feed per half, and 500 ohm in each replica base so that the replica copies the base-current drop.
+     - trim bench at every corner
+     - RESULT_DR10
+   * - DR11
+     - medium
+     - A staircase that stops at -2 dBm extrapolates, and a VCE maximum over the whole transient includes the step above 6 dBm.
+     - The staircase is set from the AC gain to end 4 dB past 6 dBm output, the post script fails when 0 or 6 dBm is not bracketed, and peaks stop at the 6 dBm point.
+     - tests/test_drive_post.tcl
+     - RESULT_DR11
+   * - DR12
+     - medium
+     - A differential mu cannot see a common-mode oscillation.
+     - mu_min is the lesser of the differential and common-mode mu, the common mode terminated in 12.5 ohm as the two 25 ohm source halves terminate it.
+     - sparam bench at every corner
+     - RESULT_DR12
+   * - DR13
+     - minor
+     - Faults on trim rows would rerun 100 samples.
+     - The planted fault aims at the sparam bench. One drive run was timed before the step length was fixed.
+     - CI wall time
+     - RESULT_DR13
+   * - DR14
+     - minor
+     - The class-A driver takes about half the DC power at 0 dBm, so PAE there is 3.5% to 4.2%.
+     - None. The 4% row is a stretch row.
+     - drive bench pae_0dbm_pct
+     - RESULT_DR14
+   * - DR15
+     - minor
+     - An input coil or rsil drawn to vss would short the driver's base bias.
+     - The input coil runs across the bases, and its centre-tap damping is AC coupled.
+     - driver operating point in the sparam bench log
+     - RESULT_DR15
+   * - DR16
+     - minor
+     - A sinusoidal estimate put the clamp ratio at 60% to 63% for 3 mA a side.
+     - Nominal Iq of 2.75 mA a side, set from the output-stage block run.
+     - drive bench current_ratio_pct
+     - RESULT_DR16
+   * - R1
+     - serious
+     - The L-match shows the emitters a low source impedance, so pure voltage drive of the junction would expand about 3 dB at 0 dBm.
+     - A cap_cmim at each emitter. The source seen from the emitters rose from a few ohms to RESULT_R1_Z. The output stage alone with an ideal Norton drive showed no expansion at tt for any source from 10 ohm up, so the 3 dB did not appear at tt, and expansion does appear at the hot corners.
+     - output-stage block study, drive bench
+     - RESULT_R1
+   * - R2
+     - serious
+     - Base-loop inductance of the pair is in no bench, so mu can pass while the silicon oscillates.
+     - Each half has its own base net and bypass return pin on the core, returned to vss through an estimated 20 pH at the top level in every bench. It exposed a common-mode oscillation near 100 GHz, damped by a resistor in series with each bypass.
+     - kicked transient at every corner, drive bench
+     - RESULT_R2
+   * - R3
+     - serious
+     - A reading window of 150% rejects good parts whose ratio is more than 16% high.
+     - The window is 50% to 170% in trim.py and in the in-deck search.
+     - trim/test_trim.py (ratio +23% trims)
+     - RESULT_R3
+   * - R4
+     - serious
+     - A parallel loss resistor makes coil Q fall to 6.5 at 60 GHz and flatters mu.
+     - Series R-L ladder, Q 15.0 at 24.125 GHz rising to 21.2 at 60 GHz, 1 ohm per nH at DC.
+     - tests/cases/coil_q.sp
+     - RESULT_R4
