@@ -21,118 +21,118 @@ covers it and the result of that run. Every result is from the schematic.
      - A series coil resistance of 2 pi f0 L / 15 also acts at DC, so the replica misses an emitter drop of 18 to 24 mV and no code reaches nominal Iq.
      - Coils carry 1 ohm per nH at DC and their Q from a series R-L ladder. Each replica device has a 10 ohm rsil, ten times the 1 nH emitter coil.
      - trim bench, every corner
-     - RESULT_DR1
+     - Nominal code 5 or 6 at every corner, trimmed Iq within 6.2% of nominal (ss_cold) over 100 samples.
    * - DR2
      - serious
      - A 3.5% LSB with two replica devices gives a step above 4% for a ratio error beyond +14%, and code 15 cannot reach parts 20% low.
      - Four replica and twenty pair devices, fixed part 81%, LSB 3.2% of nominal.
      - trim bench, 20 samples at every corner
-     - RESULT_DR2
+     - Largest step 3.76% and least range margin 6.6% (ff_cold) over 100 samples. Untrimmed spread -6.6% to +15.7%.
    * - DR3
      - serious
      - Every reset returns the corner's temperature and supplies, so a search that sets 27 C once reads later codes at the corner.
      - The search sets ``option temp=27`` and the trim supply switch after every reset, clears old results before each reading, and logs temperature and both supplies.
      - trim bench log, deck tests of the in-deck search on a resistor ladder
-     - RESULT_DR3
+     - The 20 samples at ss_hot and ss_cold (same process) read the same 27 C sweep and pick the same codes. The deck tests pick code 3 and code 8, and codes 9, 6 and 13 when the temperature or supply setting is removed.
    * - DR4
      - serious
      - Keeping the nearer of the last two codes tried can return a code a full LSB off, and a NaN reading ends at code 15.
      - After the bit decisions c and c + 1 are read and the nearer kept. Readings that are missing, not finite or outside 50% to 170% of nominal stop the search.
      - trim/test_trim.py
-     - RESULT_DR4
+     - 83 tests pass.
    * - DR5
      - serious
      - With the DAC gates switched off by enable, the reference needs about 250 ns to recharge the gate line.
      - The gates stay biased, enable acts through an NMOS shunt and clamp diode at the replica node.
      - startup bench, every corner
-     - RESULT_DR5
+     - Settles in 36 to 71 ns (ff_cold worst).
    * - DR6
      - serious
      - A 4 mA class-A driver side saturates near the 1.4 mW the output emitters need at ss_hot.
      - The driver runs at 2 x 8 mA, and the interstage current gain was lowered to 1.9 to keep the driver's collector swing inside 1.08 V.
      - drive bench compression at ss_hot
-     - RESULT_DR6
+     - Compression 1.56 dB at ss_hot against 1.0 dB. Open, three attempts in doc/attempts.md.
    * - DR7
      - serious
      - Constant-current bias loses about 6 dB of gain from tt to ss_hot.
      - Gain was budgeted from ss_hot up.
      - sparam bench gain and mu at every corner
-     - RESULT_DR7
+     - Gain 19.1 dB at ss_hot to 29.0 dB at ff_cold, mu at least 1.008.
    * - DR8
      - serious
      - An interstage that shows only a few ohms to the emitters lets clamping expand the gain.
      - A cap_cmim at each emitter turns the L-match into a tapped-capacitor match.
      - drive bench gain deviation and current ratio at every corner
-     - RESULT_DR8
+     - Current ratio 56% to 57% at every corner. Gain deviation 0.67 dB at ss_hot and 0.51 dB at ss_cold, open (driver limit, not expansion).
    * - DR9
      - serious
      - Integration error in the transient reads as compression.
      - The drive bench fails when its small-signal step differs from AC gain by more than 0.05 dB.
      - drive bench step1_error_db
-     - RESULT_DR9
+     - Step 1 within 0.03 dB of AC gain at every corner.
    * - DR10
      - medium
      - A base feed of 500 ohm or more drifts Iq by 7% to 18% over temperature.
      - 50 ohm feed per half, and 500 ohm in each replica base so that the replica copies the base-current drop.
      - trim bench at every corner
-     - RESULT_DR10
+     - Trimmed Iq within 6.2% at every corner.
    * - DR11
      - medium
      - A staircase that stops at -2 dBm extrapolates, and a VCE maximum over the whole transient includes the step above 6 dBm.
      - The staircase is set from the AC gain to end 4 dB past 6 dBm output, the post script fails when 0 or 6 dBm is not bracketed, and peaks stop at the 6 dBm point.
      - tests/test_drive_post.tcl
-     - RESULT_DR11
+     - 21 tests pass.
    * - DR12
      - medium
      - A differential mu cannot see a common-mode oscillation.
      - mu_min is the lesser of the differential and common-mode mu, the common mode terminated in 12.5 ohm as the two 25 ohm source halves terminate it.
      - sparam bench at every corner
-     - RESULT_DR12
+     - mu at least 1.008, set by the lossless limit near 1 GHz.
    * - DR13
      - minor
      - Faults on trim rows would rerun 100 samples.
      - The planted fault aims at the sparam bench. One drive run was timed before the step length was fixed.
      - CI wall time
-     - RESULT_DR13
+     - CI took 10 min 49 s on a clean clone. The drive run was timed at about 5 CPU minutes a corner with 6 ns steps.
    * - DR14
      - minor
      - The class-A driver takes about half the DC power at 0 dBm, so PAE there is 3.5% to 4.2%.
      - None. The 4% row is a stretch row.
      - drive bench pae_0dbm_pct
-     - RESULT_DR14
+     - 2.8% at tt, printed and not gating.
    * - DR15
      - minor
      - An input coil or rsil drawn to vss would short the driver's base bias.
      - The input coil runs across the bases, and its centre-tap damping is AC coupled.
      - driver operating point in the sparam bench log
-     - RESULT_DR15
+     - Driver at VBE 0.86 V and VCE 1.15 V at tt.
    * - DR16
      - minor
      - A sinusoidal estimate put the clamp ratio at 60% to 63% for 3 mA a side.
      - Nominal Iq of 2.75 mA a side, set from the output-stage block run.
      - drive bench current_ratio_pct
-     - RESULT_DR16
+     - 56.8% at tt with 2.96 mA a side.
    * - R1
      - serious
      - The L-match shows the emitters a low source impedance, so pure voltage drive of the junction would expand about 3 dB at 0 dBm.
-     - A cap_cmim at each emitter. The source seen from the emitters rose from a few ohms to RESULT_R1_Z. The output stage alone with an ideal Norton drive showed no expansion at tt for any source from 10 ohm up, so the 3 dB did not appear at tt, and expansion does appear at the hot corners.
+     - A cap_cmim at each emitter. The source seen from the emitters rose from a few ohms to about 70 ohm at tt, five to seven times the pair's 13 ohm. The output stage alone with an ideal Norton drive showed no expansion at tt for any source from 10 ohm up, so the 3 dB did not appear at tt, and expansion does appear at the hot corners.
      - output-stage block study, drive bench
-     - RESULT_R1
+     - Output stage alone flat within 0.15 dB at tt. In the whole amplifier the fast hot corner expands by up to 0.29 dB, within the flatness row.
    * - R2
      - serious
      - Base-loop inductance of the pair is in no bench, so mu can pass while the silicon oscillates.
      - Each half has its own base net and bypass return pin on the core, returned to vss through an estimated 20 pH at the top level in every bench. It exposed a common-mode oscillation near 100 GHz, damped by a resistor in series with each bypass.
      - kicked transient at every corner, drive bench
-     - RESULT_R2
+     - No growing oscillation after a kick at any corner with 20 pH, nor at ff_cold with 40 pH. Collector peak at 6 dBm, ff_cold, 1.61 V.
    * - R3
      - serious
      - A reading window of 150% rejects good parts whose ratio is more than 16% high.
      - The window is 50% to 170% in trim.py and in the in-deck search.
      - trim/test_trim.py (ratio +23% trims)
-     - RESULT_R3
+     - The +23% part trims.
    * - R4
      - serious
      - A parallel loss resistor makes coil Q fall to 6.5 at 60 GHz and flatters mu.
      - Series R-L ladder, Q 15.0 at 24.125 GHz rising to 21.2 at 60 GHz, 1 ohm per nH at DC.
      - tests/cases/coil_q.sp
-     - RESULT_R4
+     - coil_failures = 0.

@@ -22,7 +22,37 @@ a 4-bit trim DAC referenced to a bench current, and the whole amplifier is trimm
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), in the `signoff run signoff/diabec.toml`
+of `.ci/run` on a clean clone on 2026-12-20, which ended in SIGNOFF OPEN after 10 min 49 s. Each
+row gives its worst value over the five corners (trim rows over 20 mismatch samples at each corner).
+
+| Row | Limit | Worst | Where | Range over corners | Status |
+|---|---|---|---|---|---|
+| Output power from -2 dBm available, typical | >= 6 dBm | 13.5 dBm | tt | | met |
+| Output power from -2 dBm available, every corner | >= 6 dBm | 10.7 dBm | ss_hot | 10.7 to 14.5 | met |
+| Small-signal gain at 24.125 GHz | >= 9 dB | 19.1 dB | ss_hot | 19.1 to 29.0 | met |
+| Stability factor mu, 1 to 60 GHz, differential and common mode | >= 1 | 1.008 | ff_cold | 1.008 to 1.013 | met |
+| Input reflection, 24.0 to 24.25 GHz (stretch) | <= -10 dB | -10.5 dB | ff_cold | -22.5 to -10.5 | met |
+| Compression at 6 dBm output | <= 1.0 dB | 1.56 dB | ss_hot | -0.29 to 1.56 | missed, pending |
+| PAE at 6 dBm output | >= 8% | 8.7% | tt | | met |
+| PAE at 0 dBm output (stretch) | >= 4% | 2.8% | tt | | missed |
+| Output-stage current at 0 dBm over 6 dBm | <= 65% | 57.4% | ff_hot | 56.0 to 57.4 | met |
+| Gain at 0 and 3 dBm against small-signal gain | <= 0.5 dB | 0.67 dB | ss_hot | 0.10 to 0.67 | missed, pending |
+| Peak VCE of the output pair up to 6 dBm | <= 1.8 V | 1.61 V | ff_cold | 1.24 to 1.61 | met |
+| Peak VCB of the output pair up to 6 dBm | <= 3.8 V | 1.00 V | ff_hot | 0.58 to 1.00 | met |
+| Quiescent supply current, typical | <= 26 mA | 25.1 mA | tt | | met |
+| Start-up, output-stage current within 5% after enable | <= 200 ns | 70.5 ns | ff_cold | 36.1 to 70.5 | met |
+| Quiescent output-stage current after trim | <= 10% | 6.2% | ss_cold | 0.04 to 6.2 | met |
+| Quiescent output-stage current before trim (stretch, printed) | none | | tt | -6.6 to 15.7 | measured |
+| Margin of codes 0 and 15 around nominal | >= 0% | 6.6% | ff_cold | 6.6 to 23.2 | met |
+| Largest trim step | <= 4% | 3.76% | ff_cold | 3.09 to 3.76 | met |
+| Model against transistors on output-stage current | <= 10% | | | | not built, pending |
+| Logic bench failures | 0 | | | | not built, pending |
+| Flow slack at the slow and fast corners, route violations | >= 0 ns, 0 | | | | not built, pending |
+
+The two missed binding rows come from the class-A driver, which runs out of swing and current at
+1.08 V. Three attempts are recorded in doc/attempts.md. The whole list of open items is
+signoff/pending, which `make test` prints.
 
 ## Pins
 

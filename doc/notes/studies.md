@@ -1,0 +1,70 @@
+# Block studies
+
+Three studies were run before the top level was closed, and their decks are kept as benches that
+no row uses (`signoff sim signoff/diabec.toml NAME --corner CORNER`). Every figure below is from the
+schematic, in the runs of 2026-12-20 named with each table.
+
+## Output stage with the real interstage (study_output_stage, tt)
+
+The pair, the tapped-capacitor L-match, the 1 nH emitter coils and the output match are driven by a
+Norton current at the driver collectors (3.9 kohm and 26 fF, the driver's own output). Code 6 sets
+6.06 mA of quiescent current in the pair.
+
+| Drive a side (mA) | Output (dBm) | Gain against 1 mA (dB) | Output-stage current (mA) |
+|---|---|---|---|
+| 0.3 | -21.02 | -10.56 | 6.06 |
+| 2.5 | -2.60 | -10.56 | 8.42 |
+| 3.5 | 0.35 | -10.53 | 10.41 |
+| 4.5 | 2.56 | -10.50 | 12.67 |
+| 5.5 | 4.34 | -10.47 | 15.07 |
+| 7.0 | 6.48 | -10.42 | 18.76 |
+
+The stage expands by 0.06 dB at 3 dBm and 0.14 dB at 6.5 dBm, and its current at 0 dBm is about 57%
+of its current at 6 dBm. That fixed the nominal quiescent current at 2.96 mA a side, inside the
+plan's 2.5 to 3.0 mA. An earlier run of the pair alone, driven through an ideal Norton source at the
+emitters (tt, 2.9 mA a side), showed no expansion for any source resistance from 10 ohm up, only
+0.1 dB of compression at 6 dBm.
+
+## Driver into its real load (study_driver, ss_hot and tt)
+
+The input match, the driver and the interstage drive 16 ohm stand-ins for the pair's emitters, the
+pair's emitter resistance at ss_hot. The power is the sum over both emitters.
+
+| Available input (dBm) | Emitter power ss_hot (mW) | Gain ss_hot (dB) | Collector minimum ss_hot (V) | Emitter power tt (mW) | Gain tt (dB) |
+|---|---|---|---|---|---|
+| -35 | 0.019 | 17.9 | 0.99 | 0.059 | 22.7 |
+| -20 | 0.585 | 17.7 | 0.79 | 1.74 | 22.4 |
+| -17 | 1.10 | 17.4 | 0.70 | 3.20 | 22.1 |
+| -14 | 1.96 | 16.9 | 0.59 | 5.37 | 21.3 |
+| -12 | 2.75 | 16.4 | 0.51 | 6.54 | 19.2 |
+| -10 | 3.67 | 15.6 | 0.43 | 7.39 | 16.7 |
+
+At 6 dBm output both emitters together need about 2.5 mW at ss_hot, where the driver chain has
+already compressed by about 1.4 dB and its collectors swing down to 0.5 V from a 1.08 V supply.
+That is the cause of the missed compression row at ss_hot. At tt the same power costs about 0.4 dB.
+
+## Ringing after a kick (study_kick, every corner)
+
+Current kicks of 2 mA for 5 ps at a collector, an emitter, a driver collector and a driver base,
+with the estimated 20 pH base loop. The figure is the peak-to-peak common-mode collector voltage from
+2.5 to 3 ns over that from 1 to 1.5 ns, so a growing mode reads above 1.
+
+| Corner | Common-mode growth | Differential growth |
+|---|---|---|
+| tt | 0.62 | 1e-4 |
+| ss_hot | 0.65 | 2e-5 |
+| ss_cold | 0.41 | 3e-5 |
+| ff_cold | 0.81 | 6e-5 |
+| ff_hot | 0.78 | 1e-4 |
+
+The slow common-mode remainder is the 7 GHz ring of the bench's 0.3 nH supply lead against the
+on-chip decoupling. With 4 ohm of base damping and twice the loop inductance, ff_cold also decayed.
+Before the damping resistor went in, the same kick grew into a 0.47 V common-mode oscillation near
+100 GHz at ff_cold.
+
+## Timed drive run
+
+One drive run at tt, with 6 ns steps, took 311 s of CPU before the step length was fixed, and the
+small-signal step agreed with AC gain within 0.02 dB. A run with 0.8 ns steps read 3 dB low at
+step 1, so the steps cannot be much shorter. `make steplength` compares 6 ns steps with 24 ns steps
+at tt and has not been run yet.
