@@ -13,7 +13,7 @@
 .include ../circuits/core.sp
 .include ../circuits/bias_ctrl.sp
 
-.csparam nominal=5.5m
+.csparam nominal=5.92m
 .param trimming=1 code=6 startup=0 enable_at=20n
 .param supply={trimming ? 1.2 : vdd} collector={trimming ? 1.2 : vcc_pa}
 .param t0={code-2*floor(code/2)} t1={floor(code/2)-2*floor(code/4)} t2={floor(code/4)-2*floor(code/8)} t3={floor(code/8)}
@@ -41,8 +41,8 @@ xcore c_p c_n e_p e_n 0 0 idrv iref sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 
 
 * OUTPUT STAGE LOADS
 * Emitter coils by their DC resistance only, with the coil's temperature coefficient.
-rcoil_p e_p 0 0.75 tc1=3.9e-3
-rcoil_n e_n 0 0.75 tc1=3.9e-3
+rcoil_p e_p 0 1.0 tc1=3.9e-3
+rcoil_n e_n 0 1.0 tc1=3.9e-3
 rwinding_p vcc_pa c_p 0.5
 rwinding_n vcc_pa c_n 0.5
 

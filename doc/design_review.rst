@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and worked only from
+Before design work the plan went to reviewers who had no part in it and worked only from
 the specification and the plan. A second review of the plan added four cases (R1 to R4). Each row
 below gives the failing case as the review put it, the fix that the design carries, the run that
 covers it and the result of that run. Every result is from the schematic.

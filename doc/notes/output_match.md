@@ -41,3 +41,6 @@ At tt the collectors see 28.9 ohm a side. Across the band the differential imped
 The common-mode impedance is taken at one collector with both collectors driven alike. It is inductive (about 30 pH) and rises steadily from 0.31 ohm at 1 GHz through 2.2 ohm at 10 GHz and 7.5 ohm at 40 GHz to 11.7 ohm at 60 GHz at tt, with no resonance below 60 GHz. The supply pin's own inductance and bypass are left out, and the top-level stability run must include them.
 
 The loss arithmetic was checked once on a copy where a 10 ohm series pad into the 50 ohm load and a 60 ohm resistor replaced the match. The deck read 3.802 dB against 3.802 dB expected.
+
+The committed block also carries 2 pF of cap_cmim from vcc_pa to vss at the centre tap, so that the
+pair's second-harmonic and common-mode currents return on chip and not through the supply pin.

@@ -57,7 +57,7 @@ with the estimated 20 pH base loop. The figure is the peak-to-peak common-mode c
 | ff_cold | 0.81 | 6e-5 |
 | ff_hot | 0.78 | 1e-4 |
 
-The slow common-mode remainder is the 7 GHz ring of the bench's 0.3 nH supply lead against the
+The slow common-mode remainder is the 7 GHz ring of the bench's 0.3 nH supply wire against the
 on-chip decoupling. With 4 ohm of base damping and twice the loop inductance, ff_cold also decayed.
 Before the damping resistor went in, the same kick grew into a 0.47 V common-mode oscillation near
 100 GHz at ff_cold.
