@@ -1,4 +1,4 @@
-* kick study: ringing of the whole amplifier after current kicks at four nodes, no drive
+* kick bench: ringing of the whole amplifier after current kicks at four nodes, no drive
 .include dut.inc
 
 * TERMINATIONS AND KICKS

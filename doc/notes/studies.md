@@ -1,7 +1,7 @@
 # Block studies
 
-Three studies were run before the top level was closed, and their decks are kept as benches that
-no row uses (`signoff sim signoff/diabec.toml NAME --corner CORNER`). Every figure below is from the
+Three studies were run before the top level was closed. The output-stage and driver decks are kept
+as benches that no row uses (`signoff sim signoff/diabec.toml NAME --corner CORNER`). Every figure below is from the
 schematic, in the runs of 2026-12-20 named with each table.
 
 ## Output stage with the real interstage (study_output_stage, tt)
@@ -43,7 +43,7 @@ At 6 dBm output both emitters together need about 2.5 mW at ss_hot, where the dr
 already compressed by about 1.4 dB and its collectors swing down to 0.5 V from a 1.08 V supply.
 That is the cause of the missed compression row at ss_hot. At tt the same power costs about 0.4 dB.
 
-## Ringing after a kick (study_kick, every corner)
+## Ringing after a kick (kick, every corner)
 
 Current kicks of 2 mA for 5 ps at a collector, an emitter, a driver collector and a driver base,
 with the estimated 20 pH base loop. The figure is the peak-to-peak common-mode collector voltage from
@@ -57,7 +57,7 @@ with the estimated 20 pH base loop. The figure is the peak-to-peak common-mode c
 | ff_cold | 0.81 | 6e-5 |
 | ff_hot | 0.78 | 1e-4 |
 
-The slow common-mode remainder is the 7 GHz ring of the bench's 0.3 nH supply wire against the
+The kick deck became a bench of its own, with rows on both figures at every corner. The slow common-mode remainder is the 7 GHz ring of the bench's 0.3 nH supply wire against the
 on-chip decoupling. With 4 ohm of base damping and twice the loop inductance, ff_cold also decayed.
 Before the damping resistor went in, the same kick grew into a 0.47 V common-mode oscillation near
 100 GHz at ff_cold.
