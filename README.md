@@ -23,7 +23,7 @@ a 4-bit trim DAC referenced to a bench current, and the whole amplifier is trimm
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), in the `signoff run signoff/diabec.toml`
-of `.ci/run` on a clean clone on 2026-12-20, which ended in SIGNOFF OPEN after 10 min 49 s. Each
+of `.ci/run` on a clean clone on 2026-12-20, which ended in SIGNOFF OPEN after 13 min 5 s. Each
 row gives its worst value over the five corners (trim rows over 20 mismatch samples at each corner).
 
 | Row | Limit | Worst | Where | Range over corners | Status |
@@ -46,6 +46,8 @@ row gives its worst value over the five corners (trim rows over 20 mismatch samp
 | Quiescent output-stage current before trim (stretch, printed) | none | | tt | -6.6 to 15.7 | measured |
 | Margin of codes 0 and 15 around nominal | >= 0% | 6.6% | ff_cold | 6.6 to 23.2 | met |
 | Largest trim step | <= 4% | 3.76% | ff_cold | 3.09 to 3.76 | met |
+| Common-mode ringing after a kick, late over early (own row) | <= 1 | 0.81 | ff_cold | 0.41 to 0.81 | met |
+| Differential ringing after a kick, late over early (own row) | <= 1 | 1.2e-4 | ff_hot | 1.5e-5 to 1.2e-4 | met |
 | Model against transistors on output-stage current | <= 10% | | | | not built, pending |
 | Logic bench failures | 0 | | | | not built, pending |
 | Flow slack at the slow and fast corners, route violations | >= 0 ns, 0 | | | | not built, pending |
