@@ -4,7 +4,7 @@
 
 proc figures {args} {
     set out [exec signoff sim signoff/diabec.toml drive --corner tt {*}$args 2>@1]
-    if {![regexp -line {^drive tt: (.*)$} $out -> summary]} {
+    if {![regexp -line {^drive tt[^:]*: (.*)$} $out -> summary]} {
         error "no drive summary in:\n$out"
     }
     set found {}

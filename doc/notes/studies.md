@@ -67,4 +67,16 @@ Before the damping resistor went in, the same kick grew into a 0.47 V common-mod
 One drive run at tt, with 6 ns steps, took 311 s of CPU before the step length was fixed, and the
 small-signal step agreed with AC gain within 0.02 dB. A run with 0.8 ns steps read 3 dB low at
 step 1, so the steps cannot be much shorter. `make steplength` compares 6 ns steps with 24 ns steps
-at tt and has not been run yet.
+at tt. Its 24 ns run took 1405 s of analysis time, and its own parsing of that run's summary line
+failed, which is mended but not run again. The figures against the 6 ns run of the sign-off run on a
+clean clone (tt):
+
+| Figure | 6 ns steps | 24 ns steps | Difference |
+|---|---|---|---|
+| step1_error_db | -0.014 | -0.013 | 0.001 dB |
+| compression_db | 0.290 | 0.277 | 0.013 dB |
+| gain_deviation_db | 0.148 | 0.134 | 0.014 dB |
+| pae_pct | 8.711 | 8.705 | 0.07% |
+| current_ratio_pct | 56.78 | 57.01 | 0.4% |
+
+Every figure agrees within 0.05 dB and 1%, so 6 ns steps stand.
