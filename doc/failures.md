@@ -24,3 +24,5 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - **PAE read 2.46% instead of 10.98% in a known-answer test.** Tcl divided the integer 6 by 10 as integers in the post script. Fixed, and a test covers it.
 - **Gain deviation without abs.** A case whose 0 dBm gain lies below the AC gain now covers it.
 - **Coil test counted across plots.** `let failures = failures + 1` after a new analysis split the count. The count is carried in a `set` variable.
+- **Step-length script found no summary of its long run.** `signoff sim` labels a run with a changed parameter as `drive tt tstep=24n:`, and the script looked only for `drive tt:`. The pattern now takes any condition after the corner.
+- **Drive self-check failed in the sign-off run (tt, ss_hot, ss_cold).** The configuration set `method=gear` for every run, and gear's numerical damping put the small-signal step 0.05 to 0.09 dB below AC gain. The benches run with trapezoidal integration, which gives 0.03 dB or less, and the start-up and trim runs stayed clean without gear.
