@@ -83,3 +83,7 @@ tests/cases/bias_ctrl_truth.sp steps en and trim through all 32 combinations, re
 - idrv falls to 580 uA at ss_cold because the Nx=1 stand-in diode sits at 0.91 V and leaves the branch 0.17 V.
 - No mismatch run was made here.
 - Code 15 takes the bias, replica and DAC above the 1.4 mA budget (1.46 mA), although the nominal code stays well inside it.
+
+## Listed misses
+
+- tests/cases/bias_ctrl_truth.sp cannot tell shunt from drv_off, because both are NOT en. Swapping the two outputs leaves bias_ctrl_failures at 0. The other swaps and inversions tried on a copy (sel[0] with sel[1], sel[2] with selb[2], en not inverted, shunt not inverted, drv_off open) gave counts from 16 to 128.

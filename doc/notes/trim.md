@@ -97,3 +97,8 @@ The stand-in for the amplifier is a resistor ladder (tests/cases/trim_ladder_cel
 | fail-5, fail-6 | a first step 0.1 dB below and 0.1 dB above AC gain |
 | fail-7 to fail-11, fail-13 | no ac_gain_db, a missing column, nan, inf and 1e400, a short row, pout not rising, steps out of sequence |
 | fail-14 | no file and no SIGNOFF_DIR |
+
+## Listed misses
+
+- An operating point that converged only through ngspice's transient fallback is noted in trim.log but not rejected, and benches/trim_search.inc cannot see it at all. No reading of the amplifier has needed the fallback so far.
+- No deck test separates `<=` from `<` in the in-deck bit decision, because that needs a reading exactly at nominal. The Python search has such a test.
