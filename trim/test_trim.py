@@ -225,7 +225,7 @@ def command(tmp_path, fixture, *, patch=None, environment=None, nominal="5.5e-3"
     env = keep | {"SIGNOFF_HEADER": str(CASES / "trim_ladder_header.sp"),
                   "SIGNOFF_NETLIST": str(CASES / "trim_ladder_cells.sp"), "SIGNOFF_DIR": str(tmp_path)}
     env |= environment or {}
-    arguments = ["--fixture", str(fixture), "--nominal", nominal, "--untrimmed-code", "6"]
+    arguments = ["--fixture", str(fixture), *(["--nominal", nominal] if nominal else []), "--untrimmed-code", "6"]
     if patch:
         script = ("import sys\nsys.path.insert(0, 'trim')\nimport trim\n" + patch +
                   "\nsys.exit(trim.main(sys.argv[1:]))\n")
@@ -284,6 +284,24 @@ def test_instrument_trims_the_ladder(tmp_path):
     assert (tmp_path / "trim.sp").read_text().splitlines()[1:] == [
         f".include {CASES / 'trim_ladder_header.sp'}", f".include {CASES / 'trim_ladder_cells.sp'}",
         f".include {CASES / 'trim_ladder_fixture.sp'}", ".end"]
+
+
+def test_nominal_from_the_fixture(tmp_path):
+    (tmp_path / "given").mkdir()
+    (tmp_path / "read").mkdir()
+    given = printed(command(tmp_path / "given", CASES / "trim_ladder_fixture.sp"))
+    done = command(tmp_path / "read", CASES / "trim_ladder_fixture_nominal.sp", nominal=None)
+    assert done.returncode == 0, done.stderr
+    read = printed(done)
+    assert read["trim_code"] == 3
+    for name in ("range_margin_pct", "step_max_pct", "spread_pct", "iq_error_pct"):
+        assert read[name] == pytest.approx(given[name], abs=1e-6)
+
+
+def test_nominal_missing_from_the_fixture(tmp_path):
+    done = command(tmp_path, CASES / "trim_ladder_fixture.sp", nominal=None)
+    assert done.returncode == 1
+    assert "trim_nominal" in done.stderr and "trim_code" not in done.stdout
 
 
 @pytest.mark.parametrize("fixture, reason", [

@@ -241,6 +241,13 @@ class Instrument:
         self.log(str(reading))
         return reading
 
+    def nominal(self):
+        """The fixture's .csparam trim_nominal, which the in-deck search reads too."""
+        value = self.spice.vector("const.trim_nominal")
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise TrimError(f"the fixture gives no positive .csparam trim_nominal: {value!r}")
+        return value
+
     def trim_current(self, code):
         return check_condition(self.read(code, True), TRIM_TEMP, TRIM_SUPPLY, TRIM_SUPPLY).current
 
@@ -272,10 +279,10 @@ class Parser(argparse.ArgumentParser):
 def arguments(argv):
     parser = Parser(description="Trim the output-stage quiescent current of one sample.")
     parser.add_argument("--fixture", required=True, help="fixture deck with params code and trimming")
-    parser.add_argument("--nominal", required=True, type=float, help="nominal current in amperes")
+    parser.add_argument("--nominal", type=float, help="nominal current in amperes (default: the fixture's .csparam trim_nominal)")
     parser.add_argument("--untrimmed-code", required=True, type=int, help="code of an untrimmed part")
     found = parser.parse_args(argv)
-    if not math.isfinite(found.nominal) or found.nominal <= 0:
+    if found.nominal is not None and (not math.isfinite(found.nominal) or found.nominal <= 0):
         raise TrimError(f"--nominal {found.nominal} is not a positive current")
     if found.untrimmed_code not in CODES:
         raise TrimError(f"--untrimmed-code {found.untrimmed_code} is not 0 to 15")
@@ -299,7 +306,6 @@ def run(argv):
     if any(re.search(r"\s", str(path)) for path in (header, netlist, fixture, folder)):
         raise TrimError("ngspice can't take a path with spaces")
     expected = corner(header)
-    nominal = options.nominal
 
     deck = folder / "trim.sp"
     deck.write_text(f"* trim readings of one sample\n.include {header}\n.include {netlist}\n.include {fixture}\n.end\n")
@@ -308,8 +314,9 @@ def run(argv):
             log_file.write(line + "\n")
             log_file.flush()
 
-        log(f"deck {deck}, nominal {nominal:g} A, corner {expected}")
         instrument = Instrument(deck, log, transcript)
+        nominal = options.nominal if options.nominal is not None else instrument.nominal()
+        log(f"deck {deck}, nominal {nominal:g} A, corner {expected}")
 
         # DAC SWEEP
         sweep = [instrument.trim_current(code) for code in CODES]

@@ -14,7 +14,7 @@ Both versions take every reading after `alterparam code`, `alterparam trimming =
 
 ## trim/trim.py
 
-The command bench runs `python3 trim/trim.py --fixture FILE --nominal 5.5e-3 --untrimmed-code 6` from the repository root. It writes trim.sp (title, the two $SIGNOFF_HEADER and $SIGNOFF_NETLIST includes, the fixture, `.end`), trim.log and the ngspice transcript trim_ngspice.log into $SIGNOFF_DIR. The fixture must hold no control block and no analysis, because the instrument drives ngspice itself. ngspice runs as the shared library through ctypes in the same process, so the printed CPU time includes the simulations. The library reads .spiceinit only from its working folder and ignores SPICE_USERINIT_DIR, so it is started inside SPICE_USERINIT_DIR when that is set.
+The command bench runs `python3 trim/trim.py --fixture FILE --untrimmed-code 6` from the repository root. It takes the nominal current from the fixture's `.csparam trim_nominal`, the same parameter that the in-deck search reads, unless `--nominal` gives one, and fails when neither does. It writes trim.sp (title, the two $SIGNOFF_HEADER and $SIGNOFF_NETLIST includes, the fixture, `.end`), trim.log and the ngspice transcript trim_ngspice.log into $SIGNOFF_DIR. The fixture must hold no control block and no analysis, because the instrument drives ngspice itself. ngspice runs as the shared library through ctypes in the same process, so the printed CPU time includes the simulations. The library reads .spiceinit only from its working folder and ignores SPICE_USERINIT_DIR, so it is started inside SPICE_USERINIT_DIR when that is set.
 
 | Figure | Definition |
 |---|---|
@@ -77,6 +77,7 @@ The stand-in for the amplifier is a resistor ladder (tests/cases/trim_ladder_cel
 | test_figures_known_answer and the other figure tests | the three sweep figures against known values, the largest step at either end and falling, the range margin set by either end, the spread with both signs, a garbled or short sweep |
 | test_trim_condition_passes, test_wrong_condition_fails | the 27 C and 1.2 V check, with each quantity wrong in both directions |
 | test_header_corner | the corner is read from a header, and a header without vcc_pa fails |
+| test_nominal_from_the_fixture, test_nominal_missing_from_the_fixture | the nominal read from the fixture gives the same figures as the one given on the command line, and a fixture without it fails |
 | test_instrument_trims_the_ladder | the command on the ladder: code 3, every figure against its expected value, every trim reading at 27 C and 1.2 V and the corner reading at 125 C and 1.08 V, equal readings of one code after resets, and a mismatch draw that is not zero |
 | test_instrument_failures | no bracket, vdd left at the corner, a reading that fails to parse at code 13, a missing fixture |
 | test_instrument_catches_a_wrong_flow | copies of the flow with `option temp` left out, with trimming left at 0, and with ngspice error lines ignored (the empty plot must still stop the run) |
