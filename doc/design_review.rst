@@ -93,7 +93,7 @@ covers it and the result of that run. Every result is from the schematic.
      - Faults on trim rows would rerun 100 samples.
      - The planted fault aims at the sparam bench. One drive run was timed before the step length was fixed.
      - CI wall time
-     - CI took 13 min 5 s on a clean clone. The drive run was timed at about 5 CPU minutes a corner with 6 ns steps.
+     - CI took 12 min 22 s on a clean clone. The drive run was timed at about 5 CPU minutes a corner with 6 ns steps.
    * - DR14
      - minor
      - The class-A driver takes about half the DC power at 0 dBm, so PAE there is 3.5% to 4.2%.

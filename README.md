@@ -23,7 +23,7 @@ a 4-bit trim DAC referenced to a bench current, and the whole amplifier is trimm
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), in the `signoff run signoff/diabec.toml`
-of `.ci/run` on a clean clone on 2026-12-20, which ended in SIGNOFF OPEN after 13 min 5 s. Each
+of `.ci/run` on a clean clone on 2026-12-20, which ended in SIGNOFF OPEN after 12 min 22 s. Each
 row gives its worst value over the five corners (trim rows over 20 mismatch samples at each corner).
 
 | Row | Limit | Worst | Where | Range over corners | Status |
