@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/diabec.toml
 DECKS := tests/cases/coil_q.sp tests/cases/bias_ctrl_truth.sp
 
-.PHONY: typical test unit signoff steplength
+.PHONY: typical test unit signoff steplength layout
 
 typical:
 	$(SIGNOFF) sim $(CONFIG) top sparam drive startup --corner tt
@@ -23,3 +23,10 @@ signoff:
 # Step length of the drive staircase against steps four times longer, at tt.
 steplength:
 	tclsh benches/steplength.tcl
+
+# Core layout: Magic draws it from the kit's devices, then KLayout adds what Magic leaves out.
+layout:
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null >build/gds/core.log
+	grep -q "^core written" build/gds/core.log
+	klayout -zz -r layout/finish.py -rd gds=build/gds/core.gds
