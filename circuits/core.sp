@@ -97,13 +97,4 @@ xmpu3 g3 sel[3] vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 * DRIVER REFERENCE
 xmd idrv iref vdd vdd sg13_lv_pmos w=1400u l=1u ng=280 as=267.2p ad=267.2p ps=1514.9u pd=1514.9u ; 1.08 mA, 280 unit fingers
 
-* WIRE LOAD
-xcwr rep vss cparasitic c=10f
-xcwg iref vss cparasitic c=15f
-xcwbp b_p vss cparasitic c=5f
-xcwbn b_n vss cparasitic c=5f
-xcwcp c_p vss cparasitic c=5f
-xcwcn c_n vss cparasitic c=5f
-xcwep e_p vss cparasitic c=5f
-xcwen e_n vss cparasitic c=5f
 .ends core
