@@ -1,6 +1,6 @@
 # SIZES AND COUNTS
-set unit_w 5.0                 ;# unit PMOS width, um
-set unit_l 1.0                 ;# unit PMOS length, um
+set unit_w 10.0                ;# unit PMOS width, um
+set unit_l 2.0                 ;# unit PMOS length, um
 set master_units 13
 set fixed_units 250
 set bit_units {10 20 40 80}
@@ -48,6 +48,14 @@ proc generate {args} {
     delete
     set generated($key) $cell
     return $cell
+}
+
+# Substrate or well tap. Magic puts contacts on a fixed grid anywhere inside a contact area, so the
+# diffusion and Metal1 are drawn 0.1 um larger to keep the contact enclosures.
+proc tap {kind x1 y1 x2 y2} {
+    draw [string index $kind 0]sd [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    draw $kind $x1 $y1 $x2 $y2
+    draw metal1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
 }
 
 # via stack between two metals over a box
@@ -196,7 +204,7 @@ draw metal3 -6.0 -7.9 [expr {$replica_last + 3.0}] -7.5
 draw metal3 -8.0 -8.6 [expr {$replica_last + 3.8}] -8.2
 
 # substrate tap under the vss line
-draw psc [expr {$replica_first - 4.4}] -9.6 [expr {$replica_last + 4.4}] -9.2
+tap psc [expr {$replica_first - 4.4}] -9.5 [expr {$replica_last + 4.4}] -9.3
 for {set n 0} {$n <= $replica_count} {incr n} {
     set x [expr {$replica_first + ($n - 0.5) * $npn_pitch}]
     draw via1 [expr {$x - 0.3}] -9.6 [expr {$x + 0.3}] -8.2
@@ -347,7 +355,7 @@ for {set row 0} {$row < $rows} {incr row} {
     lappend tap_rows [expr {$array_bottom + $row * $unit_pitch_y + $unit_w + 4.3}]
 }
 foreach y $tap_rows {
-    draw nsc [expr {$array_left + 0.3}] $y [expr {$array_right - 0.3}] [expr {$y + 0.4}]
+    tap nsc [expr {$array_left + 0.4}] [expr {$y + 0.1}] [expr {$array_right - 0.4}] [expr {$y + 0.3}]
     draw metal1 [expr {$array_right - 0.3}] $y [expr {$trunk(vdd) + 0.3}] [expr {$y + 0.4}]
     vias 1 4 [expr {$trunk(vdd) - 0.3}] $y [expr {$trunk(vdd) + 0.3}] [expr {$y + 0.4}]
 }
@@ -410,7 +418,7 @@ foreach switch $switches {
         # well and tap to the body net
         set tap_x [expr {$x - $half_width - 1.2}]
         draw nwell [expr {$tap_x - 0.6}] [expr {$switch_bottom - 0.31}] [expr {$x + $half_width + 0.46}] [expr {max($top + 0.31, $switch_bottom + 0.9)}]
-        draw nsc [expr {$tap_x - 0.2}] [expr {$switch_bottom}] [expr {$tap_x + 0.2}] [expr {$switch_bottom + 0.4}]
+        tap nsc [expr {$tap_x - 0.1}] [expr {$switch_bottom + 0.1}] [expr {$tap_x + 0.1}] [expr {$switch_bottom + 0.3}]
         draw via1 [expr {$tap_x - 0.15}] [expr {$switch_bottom}] [expr {$tap_x + 0.15}] [expr {$switch_bottom + 0.4}]
         set y $below_y($body)
         draw metal2 [expr {$tap_x - 0.15}] [expr {$switch_bottom + 0.4}] [expr {$tap_x + 0.15}] [expr {$y - 0.15}]
@@ -423,7 +431,7 @@ set switch_right [expr {$x + 1.0}]
 
 # substrate tap under the tracks
 set tap_y [expr {$switch_bottom - 1.0 - [llength $below_nets] * 0.6 - 0.6}]
-draw psc $switch_left [expr {$tap_y - 0.4}] $switch_right $tap_y
+tap psc [expr {$switch_left + 0.1}] [expr {$tap_y - 0.3}] [expr {$switch_right - 0.1}] [expr {$tap_y - 0.1}]
 draw via1 [expr {$switch_right - 0.8}] [expr {$tap_y - 0.4}] [expr {$switch_right - 0.2}] $tap_y
 draw metal2 [expr {$switch_right - 0.8}] $tap_y [expr {$switch_right - 0.2}] [expr {$below_y(vss) + 0.15}]
 draw via2 [expr {$switch_right - 0.8}] [expr {$below_y(vss) - 0.15}] [expr {$switch_right - 0.2}] [expr {$below_y(vss) + 0.15}]
