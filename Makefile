@@ -24,9 +24,13 @@ signoff:
 steplength:
 	tclsh benches/steplength.tcl
 
-# Core layout: Magic draws it from the kit's devices, then KLayout adds what Magic leaves out.
+# Core layout: Magic draws it from the kit's devices and KLayout adds what Magic leaves out. The
+# simulated netlist is Magic's extraction with the parallel MOS units merged, because ngspice takes
+# far longer over hundreds of separate PSP instances.
 layout:
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null >build/gds/core.log
 	grep -q "^core written" build/gds/core.log
 	klayout -zz -r layout/finish.py -rd gds=build/gds/core.gds
+	$(SIGNOFF) extract signoff/core.toml core --to build/magic -D merged=
+	python3 layout/merge.py build/magic/core.spice build/extracted/core.merged.spice
