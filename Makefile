@@ -34,3 +34,4 @@ layout:
 	klayout -zz -r layout/finish.py -rd gds=build/gds/core.gds
 	$(SIGNOFF) extract signoff/core.toml core --to build/magic -D merged=
 	python3 layout/merge.py build/magic/core.spice build/extracted/core.merged.spice
+	klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=doc/plots/core.png
