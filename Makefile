@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/diabec.toml
 DECKS := tests/cases/coil_q.sp tests/cases/bias_ctrl_truth.sp
 
-.PHONY: typical test unit signoff steplength layout
+.PHONY: typical test unit signoff steplength layout gds
 
 typical:
 	$(SIGNOFF) sim $(CONFIG) top sparam drive startup --corner tt
@@ -27,11 +27,13 @@ steplength:
 # Core layout: Magic draws it from the kit's devices and KLayout adds what Magic leaves out. The
 # simulated netlist is Magic's extraction with the parallel MOS units merged, because ngspice takes
 # far longer over hundreds of separate PSP instances.
-layout:
-	mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null >build/gds/core.log
-	grep -q "^core written" build/gds/core.log
-	klayout -zz -r layout/finish.py -rd gds=build/gds/core.gds
+layout: gds
 	$(SIGNOFF) extract signoff/core.toml core --to build/magic -D merged=
 	python3 layout/merge.py build/magic/core.spice build/extracted/core.merged.spice
 	klayout -zz -r layout/plot.py -rd gds=build/gds/core.gds -rd png=doc/plots/core.png
+
+gds:
+	mkdir -p build/gds build/extracted
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null >build/gds/core.log
+	grep -q "^core written" build/gds/core.log
+	klayout -zz -r layout/finish.py -rd gds=build/gds/core.gds
