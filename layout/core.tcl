@@ -23,9 +23,8 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 
-# Places a cell with its own origin at (x, y); flip mirrors it top to bottom.
+# Places a cell with its own origin at (x, y), mirrored top to bottom when flipped
 proc put {cell x y {flip 0}} {
-    box $x $y $x $y
     if {$flip} {
         getcell $cell v child 0 0 parent $x $y
     } else {
@@ -97,7 +96,8 @@ proc half {side row dir} {
         set x [expr {$first + $n * $npn_pitch}]
         put npn13G2 $x $row [expr {$dir < 0}]
 
-        # collector up to its bus; Magic drops a Via1 stacked on the collector contact
+        # Magic drops a Via1 stacked on the collector contact, so the collector takes a Metal1 tab
+        # up to Via1 and then Metal2 up to its bus.
         draw metal1 [expr {$x - 0.8}] [{*}$y 1.1] [expr {$x + 0.8}] [{*}$y 2.1]
         draw via1 [expr {$x - 0.8}] [{*}$y 1.7] [expr {$x + 0.8}] [{*}$y 2.1]
         draw metal2 [expr {$x - 0.8}] [{*}$y 1.7] [expr {$x + 0.8}] [{*}$y 5.0]
@@ -167,7 +167,7 @@ for {set n 0} {$n < $replica_count} {incr n} {
     set x [expr {$replica_first + $n * $npn_pitch}]
     put npn13G2 $x 0
 
-    # collector to rep
+    # collector to rep, through a Metal1 tab as in the pair
     draw metal1 [expr {$x - 0.8}] 1.1 [expr {$x + 0.8}] 2.1
     draw via1 [expr {$x - 0.8}] 1.7 [expr {$x + 0.8}] 2.1
     draw metal2 [expr {$x - 0.8}] 1.7 [expr {$x + 0.8}] 5.0
