@@ -9,6 +9,8 @@ set array_columns 88           ;# unit columns inside the dummy ring
 set pair_count 10              ;# npn13G2 a half
 set replica_count 4
 set bypass_count 4             ;# cap_cmim a half
+set clamp_fingers 40           ;# 5 um NMOS fingers
+set shunt_fingers 8
 set npn_pitch 6.7
 set output build/gds/core.gds
 
@@ -383,8 +385,8 @@ for {set bit 0} {$bit < 4} {incr bit} {
     lappend switches [list pmos [expr {1.0 * $scale}] 1 iref selb\[$bit\] g$bit g$bit]
     lappend switches [list pmos [expr {max(0.5, 0.25 * $scale)}] 1 g$bit sel\[$bit\] vdd vdd]
 }
-lappend switches [list nmos 5 8 clamp shunt vss vss]
-lappend switches [list nmos 5 40 rep rep clamp vss]
+lappend switches [list nmos 5 $shunt_fingers clamp shunt vss vss]
+lappend switches [list nmos 5 $clamp_fingers rep rep clamp vss]
 
 set switch_left -12.0
 set x $switch_left
