@@ -11,6 +11,7 @@ set replica_count 4
 set bypass_count 4             ;# cap_cmim a half
 set clamp_fingers 40           ;# 5 um NMOS fingers
 set shunt_fingers 8
+set kick_cap_side 24.0         ;# gate-line cap_cmim, follows the driver reference count
 set npn_pitch 6.7
 set output build/gds/core.gds
 
@@ -485,6 +486,24 @@ set y 2.0
 draw metal5 [expr {$trunk(rep) - 0.3}] [expr {$y - 0.5}] -4.4 [expr {$y + 0.5}]
 draw via4 [expr {$trunk(rep) - 0.3}] [expr {$y - 0.5}] [expr {$trunk(rep) + 0.3}] [expr {$y + 0.5}]
 draw via4 -5.6 [expr {$y - 0.5}] -4.4 [expr {$y + 0.5}]
+
+# GATE LINE CAPACITOR
+# Above the upper half, top plate on the gate line (iref trunk) and bottom plate on the shunt track
+set kick_cap [generate sg13g2::cap_cmim ckick w $kick_cap_side l $kick_cap_side]
+set kick_y [expr {$row_p + 7.0 + $kick_cap_side / 2.0}]
+set plate [expr {$kick_cap_side / 2.0 + 0.6}]
+put $kick_cap $stack_mid $kick_y
+
+set y [expr {$kick_y - 8.0}]
+draw metal5 -3.2 [expr {$y - 1.5}] [expr {$stack_mid - $plate + 0.5}] [expr {$y + 1.5}]
+draw metal5 -3.2 [expr {$above_y(shunt) - 0.15}] -2.2 [expr {$y + 1.5}]
+vias 3 5 -3.2 [expr {$above_y(shunt) - 0.15}] -2.2 [expr {$above_y(shunt) + 0.15}]
+
+set y [expr {$kick_y + 8.0}]
+set x $trunk(iref)
+draw metal6 [expr {$x - 1.5}] [expr {$y - 1.5}] $stack_mid [expr {$y + 1.5}]
+draw via5 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+draw via4 [expr {$x - 0.3}] [expr {$y - 1.0}] [expr {$x + 0.3}] [expr {$y + 1.0}]
 
 select top cell
 puts "core box [box values]"
