@@ -239,8 +239,14 @@ foreach {side row dir} [list p $row_p 1 n $row_n -1] {
 # Units are paired through the array's centre, the pairs are taken from the centre outwards, and
 # each pair goes to the group that is furthest behind its share, so every group spans the whole
 # radius. Two odd groups share the central pair.
+# The gate line's tracks lie between vdd tracks, and its trunk at the array's edge beside vdd,
+# because the drain and bit-gate lines step at enable and would kick it.
+set channel_nets {iref vdd rep idrv}
+set gate_nets {vdd iref vdd g0 g1 g2 g3}
+set trunk_nets {iref vdd rep idrv g0 g1 g2 g3}
 set unit_pitch_x [expr {$unit_l + 1.3}]
-set unit_pitch_y [expr {$unit_w + 5.31}]
+set tap_offset [expr {0.7 + [llength $gate_nets] * 0.6}]
+set unit_pitch_y [expr {$unit_w + $tap_offset + 1.01}]
 set groups [list master $master_units fixed $fixed_units \
     bit0 [lindex $bit_units 0] bit1 [lindex $bit_units 1] bit2 [lindex $bit_units 2] bit3 [lindex $bit_units 3] \
     driver $driver_units]
@@ -291,9 +297,6 @@ for {set k 0} {$k < $pairs_total} {incr k} {
 # drain and gate of each group
 array set drain_net {master iref fixed rep bit0 rep bit1 rep bit2 rep bit3 rep driver idrv dummy vdd}
 array set gate_net {master iref fixed iref bit0 g0 bit1 g1 bit2 g2 bit3 g3 driver iref dummy vdd}
-set channel_nets {vdd iref rep idrv}
-set gate_nets {vdd iref g0 g1 g2 g3}
-set trunk_nets {vdd iref rep idrv g0 g1 g2 g3}
 
 set columns [expr {$array_columns + 2}]
 set rows [expr {$array_rows + 2}]
@@ -304,7 +307,7 @@ set strip [expr {$unit_l / 2.0 + 0.19}]
 foreach net $trunk_nets {
     set trunk($net) [expr {$array_right + 1.2 + [lsearch -exact $trunk_nets $net] * 1.2}]
 }
-set array_top [expr {$array_bottom + ($rows - 1) * $unit_pitch_y + $unit_w + 4.7}]
+set array_top [expr {$array_bottom + ($rows - 1) * $unit_pitch_y + $unit_w + $tap_offset + 0.4}]
 
 for {set row 0} {$row < $rows} {incr row} {
     set bottom [expr {$array_bottom + $row * $unit_pitch_y}]
@@ -313,8 +316,15 @@ for {set row 0} {$row < $rows} {incr row} {
         set k [lsearch -exact $channel_nets $net]
         set channel_y($net) [expr {$bottom + 0.4 + $k * ($unit_w - 0.8) / 3.0}]
     }
+    array unset gate_y
+    array unset gate_track
+    set k 0
     foreach net $gate_nets {
-        set gate_y($net) [expr {$top + 0.72 + [lsearch -exact $gate_nets $net] * 0.6}]
+        set gate_track($k) [expr {$top + 0.72 + $k * 0.6}]
+        if {![info exists gate_y($net)]} {
+            set gate_y($net) $gate_track($k)
+        }
+        incr k
     }
 
     for {set column 0} {$column < $columns} {incr column} {
@@ -345,8 +355,9 @@ for {set row 0} {$row < $rows} {incr row} {
         draw metal3 $array_left [expr {$y - 0.15}] [expr {$trunk($net) + 0.3}] [expr {$y + 0.15}]
         draw via3 [expr {$trunk($net) - 0.3}] [expr {$y - 0.15}] [expr {$trunk($net) + 0.3}] [expr {$y + 0.15}]
     }
-    foreach net $gate_nets {
-        set y $gate_y($net)
+    for {set k 0} {$k < [llength $gate_nets]} {incr k} {
+        set net [lindex $gate_nets $k]
+        set y $gate_track($k)
         draw metal3 $array_left [expr {$y - 0.15}] [expr {$trunk($net) + 0.3}] [expr {$y + 0.15}]
         draw via3 [expr {$trunk($net) - 0.3}] [expr {$y - 0.15}] [expr {$trunk($net) + 0.3}] [expr {$y + 0.15}]
     }
@@ -355,7 +366,7 @@ for {set row 0} {$row < $rows} {incr row} {
 # well taps above every row and below the first
 set tap_rows [list [expr {$array_bottom - 1.0}]]
 for {set row 0} {$row < $rows} {incr row} {
-    lappend tap_rows [expr {$array_bottom + $row * $unit_pitch_y + $unit_w + 4.3}]
+    lappend tap_rows [expr {$array_bottom + $row * $unit_pitch_y + $unit_w + $tap_offset}]
 }
 foreach y $tap_rows {
     tap nsc [expr {$array_left + 0.4}] [expr {$y + 0.1}] [expr {$array_right - 0.4}] [expr {$y + 0.3}]
@@ -442,7 +453,7 @@ draw via2 [expr {$switch_right - 0.8}] [expr {$below_y(vss) - 0.15}] [expr {$swi
 # tracks and trunks
 set replica_trunk -5.0
 set vss_trunk -7.1
-set track_left [expr {$trunk(vdd) - 0.6}]
+set track_left [expr {$array_right + 0.6}]
 foreach net $below_nets {
     set y $below_y($net)
     draw metal3 [expr {$net eq "clamp" ? $switch_left : $track_left}] [expr {$y - 0.15}] $switch_right [expr {$y + 0.15}]
