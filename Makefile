@@ -1,23 +1,28 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/diabec.toml
+CORE := signoff/core.toml
 DECKS := tests/cases/coil_q.sp tests/cases/bias_ctrl_truth.sp
 
 .PHONY: typical test unit signoff steplength layout gds
 
-typical:
+typical: layout
 	$(SIGNOFF) sim $(CONFIG) top sparam drive startup --corner tt
 
-test: unit
-	@$(SIGNOFF) run $(CONFIG); status=$$?; \
+test: unit layout
+	@status=0; \
+	$(SIGNOFF) run $(CORE) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
 	echo; echo "Open items (signoff/pending):"; grep -v '^[[:space:]]*#' signoff/pending | sed '/^[[:space:]]*$$/d'; \
 	exit $$status
 
 unit:
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider trim/test_trim.py
+	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_merge.py
 	tclsh tests/test_drive_post.tcl
 	tests/run_decks.sh $(DECKS)
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 
 # Step length of the drive staircase against steps four times longer, at tt.
