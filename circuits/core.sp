@@ -65,18 +65,19 @@ xmcl rep rep clamp vss sg13_lv_nmos w=200u l=0.13u ng=40 as=38.75p ad=38.75p ps=
 xmsh clamp shunt vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=7.7p ad=7.7p ps=49.5u pd=49.5u ; 26 mV at 1.43 mA, ss_cold
 
 * MASTER DIODE
-xmm iref iref vdd vdd sg13_lv_pmos w={master_fingers*5u} l=1u ng={master_fingers} ; 50 uA
-+ as={5u*(0.34u+(master_fingers-1)/2*0.38u)} ad={5u*(0.34u+(master_fingers-1)/2*0.38u)}
-+ ps={2*(5u*((master_fingers-1)/2+1)+0.34u+(master_fingers-1)/2*0.38u)} pd={2*(5u*((master_fingers-1)/2+1)+0.34u+(master_fingers-1)/2*0.38u)}
+xmm iref iref vdd vdd sg13_lv_pmos w={master_fingers*10u} l=2u ng={master_fingers} ; 50 uA
++ as={10u*(0.34u+(master_fingers-1)/2*0.38u)} ad={10u*(0.34u+(master_fingers-1)/2*0.38u)}
++ ps={2*(10u*((master_fingers-1)/2+1)+0.34u+(master_fingers-1)/2*0.38u)} pd={2*(10u*((master_fingers-1)/2+1)+0.34u+(master_fingers-1)/2*0.38u)}
 
 * TRIM DAC
-* Unit finger 5u/1u at about 3.6 uA and 0.11 V overdrive. The bits are switched at the gate because ss_cold leaves
-* only about 0.19 V across the DAC.
-xmf rep iref vdd vdd sg13_lv_pmos w=1250u l=1u ng=250 as=238.3p ad=238.3p ps=1350u pd=1350u ; 250 fingers, 81% of nominal
-xmb0 rep g0 vdd vdd sg13_lv_pmos w=50u l=1u ng=10 as=10.25p ad=10.25p ps=59.1u pd=59.1u ; 10 fingers, LSB 3.25% of nominal
-xmb1 rep g1 vdd vdd sg13_lv_pmos w=100u l=1u ng=20 as=19.75p ad=19.75p ps=112.9u pd=112.9u
-xmb2 rep g2 vdd vdd sg13_lv_pmos w=200u l=1u ng=40 as=38.75p ad=38.75p ps=220.5u pd=220.5u
-xmb3 rep g3 vdd vdd sg13_lv_pmos w=400u l=1u ng=80 as=76.75p ad=76.75p ps=435.7u pd=435.7u
+* Unit finger 10u/2u at about 3.6 uA and 0.11 V overdrive. The bits are switched at the gate because ss_cold leaves
+* only about 0.19 V across the DAC. The 2 um length holds the output conductance down there, where a 1 um unit
+* lost 5% of its current between 27 C, 1.2 V and the corner.
+xmf rep iref vdd vdd sg13_lv_pmos w=2500u l=2u ng=250 as=476.5p ad=476.5p ps=2605.3u pd=2605.3u ; 250 fingers, 81% of nominal
+xmb0 rep g0 vdd vdd sg13_lv_pmos w=100u l=2u ng=10 as=20.5p ad=20.5p ps=114.1u pd=114.1u ; 10 fingers, LSB 3.25% of nominal
+xmb1 rep g1 vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=39.5p ad=39.5p ps=217.9u pd=217.9u
+xmb2 rep g2 vdd vdd sg13_lv_pmos w=400u l=2u ng=40 as=77.5p ad=77.5p ps=425.5u pd=425.5u
+xmb3 rep g3 vdd vdd sg13_lv_pmos w=800u l=2u ng=80 as=153.5p ad=153.5p ps=840.7u pd=840.7u
 
 * BIT SWITCHES
 * Each switch PMOS has its own well on the bit gate. With the body at vdd it sits near threshold at ss_cold
@@ -92,10 +93,10 @@ xmtp2 iref selb[2] g2 g2 sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 xmpu2 g2 sel[2] vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtn3 iref sel[3] g3 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmtp3 iref selb[3] g3 g3 sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; switches scale with bit gate area
-xmpu3 g3 sel[3] vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls a 3.2 pF gate to vdd
+xmpu3 g3 sel[3] vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls a 13 pF gate to vdd
 
 * DRIVER REFERENCE
-xmd idrv iref vdd vdd sg13_lv_pmos w=1400u l=1u ng=280 as=267.2p ad=267.2p ps=1514.9u pd=1514.9u ; 1.08 mA, 280 unit fingers
+xmd idrv iref vdd vdd sg13_lv_pmos w=2800u l=2u ng=280 as=533.5p ad=533.5p ps=2916.7u pd=2916.7u ; 1.08 mA, 280 unit fingers
 
 * WIRE LOAD
 xcwr rep vss cparasitic c=10f

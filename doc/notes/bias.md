@@ -3,7 +3,7 @@
 The block study below was run on the first values of the core: a 0.75 ohm emitter return with 7.5 ohm
 replica resistors, 14 master fingers (2.75 mA a side) and a 625 uA driver reference. The committed
 core returns the emitters through a 1 nH coil with 10 ohm replica resistors, uses 13 master fingers
-(2.96 mA a side, nominal 5.92 mA) and a 1.08 mA driver reference, and benches/study_bias.sp now
+(2.96 mA a side, nominal 5.92 mA), a 1.08 mA driver reference and a 10 um by 2 um PMOS unit (see DAC unit length), and benches/study_bias.sp now
 matches it. Its figures below have not been run again. The whole-amplifier trim figures at every
 corner are in the trim bench, summarised in the README.
 
@@ -72,6 +72,19 @@ En rises through bias_ctrl with a 100 ps edge from a 50 ohm source, with supplie
 The final transient current agrees with the operating point within 0.001% at every corner. The settling is set by the gate line, whose 20 pF or so recovers through the master's transconductance at 50 uA (a time constant near 30 ns) after the drain step of the DAC and of the driver reference. In this deck the driver's shunt pulls idrv to vss, so the driver reference (875 um wide, its drain rising by about 0.9 V) gives the larger part of the kick. At ss_cold the settling was 78 ns without the clamp diode, and 108 ns with the switch PMOS body at vdd as well.
 
 The disabled supply current is the whole DAC with every bit on, the master and the driver reference into the driver's shunt. Without the driver reference the bias, replica and DAC draw 1.11 mA at tt at the nominal code and 1.46 mA at code 15.
+
+## DAC unit length
+
+At ss_cold the replica node sits near 0.89 V, which leaves the DAC about 0.19 V, and with the first 5 um by 1 um unit the pair current at a held code fell about 5% from its 27 C, 1.2 V value. That drift set 6.2% Iq error after trim at ss_cold. We lengthened the unit of the master, the DAC and the driver reference at the same W/L and the same finger counts, so every mirror ratio holds, and ran the trim bench (schematic, 20 samples, 2026-12-20) on each unit.
+
+| Unit | Area of the 693 fingers (um2) | iq_error_pct, ss_cold | iq_error_pct, ff_cold | step_max_pct, ff_cold |
+|---|---|---|---|---|
+| 5 um by 1 um | 3470 | 6.2 | | 3.76 |
+| 10 um by 2 um | 13860 | 4.58 | 4.22 | 3.78 |
+| 15 um by 3 um | 31190 | 3.99 | | |
+| 20 um by 4 um | 55440 | 3.58 | 4.19 | 3.79 |
+
+The 5 um by 1 um figures are from the earlier sign-off run. We chose 10 um by 2 um. It meets the 5% target at every corner run, and the worst corner of the longer units is ff_cold, which the unit length does not move, so the longer units buy little for four times the area. With 10 um by 2 um the trim bench gave iq_error_pct up to 3.44% at ss_hot and 3.25% at ff_hot. The startup bench settled in 50.5 ns at ss_cold. The bit gates are four times larger (about 13 pF for the MSB) and the bit switches were left as they were.
 
 ## Logic test
 
