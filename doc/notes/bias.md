@@ -1,11 +1,11 @@
 # Output-stage bias
 
 The block study below was run on the first values of the core: a 0.75 ohm emitter return with 7.5 ohm
-replica resistors, 14 master fingers (2.75 mA a side) and a 625 uA driver reference. The committed
-core returns the emitters through a 1 nH coil with 10 ohm replica resistors, uses 13 master fingers
-(2.96 mA a side, nominal 5.92 mA), a 1.08 mA driver reference and a 10 um by 2 um PMOS unit (see DAC unit length), and benches/study_bias.sp now
-matches it. Its figures below have not been run again. The whole-amplifier trim figures at every
-corner are in the trim bench, summarised in the README.
+replica resistors, 14 master fingers (2.75 mA a side) and a 625 uA driver reference. The committed core
+returns the emitters through a 1 nH coil with 10 ohm replica resistors, uses 13 master fingers (2.96 mA
+a side, nominal 5.92 mA), a 1.08 mA driver reference and a 10 um by 2 um PMOS unit (see DAC unit
+length), and benches/study_bias.sp now matches it. Its figures below have not been run again. The
+whole-amplifier trim figures at every corner are in the trim bench, summarised in the README.
 
 The output pair is twenty npn13G2 (Nx=1), ten a side, each a separate instance so that every device draws its own mismatch. Each half has its own base line, fed from the replica node through a 50 ohm rppd and bypassed by four 0.5 pF cap_cmim to that half's return pin. The feed and the bypass have an RC of 0.1 ns.
 
