@@ -1,4 +1,4 @@
-.subckt diabec in_p in_n out vdd vcc_pa vss iref en trim[3] trim[2] trim[1] trim[0]
+.subckt diabec in_p in_n out vdd vcc_pa vss iref en trim[3] trim[2] trim[1] trim[0] loop_inductance=20p
 
 * CONTROL
 xctl en trim[3] trim[2] trim[1] trim[0] sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
@@ -20,8 +20,8 @@ xcore c_p c_n e_p e_n bret_p bret_n idrv iref sel[3] sel[2] sel[1] sel[0] selb[3
 + shunt vdd vss core
 xlep e_p vss coil l=1n ; emitter return, DC resistance copied by the replica
 xlen e_n vss coil l=1n
-xlbp bret_p vss loop l=20p
-xlbn bret_n vss loop l=20p
+xlbp bret_p vss loop l={loop_inductance}
+xlbn bret_n vss loop l={loop_inductance}
 
 * OUTPUT
 xom c_p c_n out vcc_pa vss output_match

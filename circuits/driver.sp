@@ -28,6 +28,17 @@ xcd0 vdd vss cap_cmim w=26u l=26u ; 1 pF each, local charge for the driver swing
 xcd1 vdd vss cap_cmim w=26u l=26u
 xcd2 vdd vss cap_cmim w=26u l=26u
 xcd3 vdd vss cap_cmim w=26u l=26u
+* The series RC holds the ring of 0.3 to 1 nH of package inductance against the lossless capacitors to a
+* Q near 1.6. Without it they ring for hundreds of cycles after every enable edge and power step.
+xrdd vdd vdd_damp vss rsil w=2u l=2.56u ; 13.4 ohm, equal Q at 0.3 and 1 nH
+xcdd0 vdd_damp vss cap_cmim w=26u l=26u ; 8 pF in all, twice the decoupling
+xcdd1 vdd_damp vss cap_cmim w=26u l=26u
+xcdd2 vdd_damp vss cap_cmim w=26u l=26u
+xcdd3 vdd_damp vss cap_cmim w=26u l=26u
+xcdd4 vdd_damp vss cap_cmim w=26u l=26u
+xcdd5 vdd_damp vss cap_cmim w=26u l=26u
+xcdd6 vdd_damp vss cap_cmim w=26u l=26u
+xcdd7 vdd_damp vss cap_cmim w=26u l=26u
 
 * WIRE LOAD
 xcwbp b_p vss cparasitic c=4f

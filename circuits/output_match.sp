@@ -16,6 +16,13 @@ xcs out vss cap_cmim w=7.7u l=7.7u ; 90 fF, sets 58 ohm across the collectors
 * Second-harmonic and common-mode currents of the pair return here, not through the supply pin.
 xcdp0 vcc_pa vss cap_cmim w=26u l=26u ; 1 pF each
 xcdp1 vcc_pa vss cap_cmim w=26u l=26u
+* The lossless capacitors carry the pair's even-harmonic current. The series RC beside them damps their
+* ring with the package inductance, as on vdd, and carries no DC.
+xrdp vcc_pa vcc_pa_damp vss rsil w=2u l=4.16u ; 19 ohm, equal Q at 0.3 and 1 nH
+xcdd0 vcc_pa_damp vss cap_cmim w=26u l=26u ; 4 pF in all, twice the decoupling
+xcdd1 vcc_pa_damp vss cap_cmim w=26u l=26u
+xcdd2 vcc_pa_damp vss cap_cmim w=26u l=26u
+xcdd3 vcc_pa_damp vss cap_cmim w=26u l=26u
 
 * WIRE LOAD
 xcwp c_p vss cparasitic c=15f ; collector bus along ten devices
