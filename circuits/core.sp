@@ -68,6 +68,10 @@ xmsh clamp shunt vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=7.7p ad=7.7p ps=49.5
 xmm iref iref vdd vdd sg13_lv_pmos w={master_fingers*10u} l=2u ng={master_fingers} ; 50 uA
 + as={10u*(0.34u+(master_fingers-1)/2*0.38u)} ad={10u*(0.34u+(master_fingers-1)/2*0.38u)}
 + ps={2*(10u*((master_fingers-1)/2+1)+0.34u+(master_fingers-1)/2*0.38u)} pd={2*(10u*((master_fingers-1)/2+1)+0.34u+(master_fingers-1)/2*0.38u)}
+* At enable the DAC and driver reference drains rise and kick the gate line up through their overlap
+* capacitance, and only the 50 uA reference pulls it back down, which took up to 187 ns with the 2 um
+* unit. The falling shunt line takes the same charge back through this capacitor.
+xcgk iref shunt cap_cmim w=24u l=24u ; 0.85 pF, matched to the 280-finger driver reference
 
 * TRIM DAC
 * Unit finger 10u/2u at about 3.6 uA and 0.11 V overdrive. The bits are switched at the gate because ss_cold leaves
