@@ -30,7 +30,7 @@ let ac_gain_db = db(2 * mag(v(out)))
 print ac_gain_db
 set gain_ac = "$&ac_gain_db"
 echo "ac_gain_db $gain_ac" > drive_steps.txt
-echo "step pin_dbm pout_dbm ios_ma pdc_mw vce_peak_v vcb_peak_v" >> drive_steps.txt
+echo "step pin_dbm pout_dbm ios_ma pdc_mw vce_peak_v vcb_peak_v ie_peak_ma" >> drive_steps.txt
 
 * STAIRCASE
 * Output targets in dBm. The first is small-signal for the check against AC, and the last is driven
@@ -53,6 +53,7 @@ reset
 
 save v(out) i(vccpa) i(vvdd) v(vdd_s) v(vcc_pa_s) v(xdut.c_p) v(xdut.c_n) v(xdut.e_p) v(xdut.e_n)
 + v(xdut.xcore.b_p) v(xdut.xcore.b_n)
++ @r.xdut.xlep.rdc[i] @r.xdut.xis.xcxp.r1[i] @c.xdut.xis.xcwep.c1[i] @r.xdut.xis.xcsp.r1[i]
 let tstop = 8 * step_length
 tran 0.5p $&tstop 0 0.5p
 
@@ -63,6 +64,13 @@ let pdc = -i(vvdd) * v(vdd_s) - i(vccpa) * v(vcc_pa_s)
 let vce = max(v(xdut.c_p) - v(xdut.e_p), v(xdut.c_n) - v(xdut.e_n))
 let vcb = max(v(xdut.c_p) - v(xdut.xcore.b_p), v(xdut.c_n) - v(xdut.xcore.b_n))
 let ios = -i(vccpa)
+
+* EMITTER CURRENT
+* The ten instances of a half share e_p. The current that they send into the emitter coil, the tap
+* capacitor and the wire load, less what the series capacitor brings, is read outside the core, so
+* that the reading holds once the core is extracted with merged devices.
+let ie_half = @r.xdut.xlep.rdc[i] + @r.xdut.xis.xcxp.r1[i] + @c.xdut.xis.xcwep.c1[i] - @r.xdut.xis.xcsp.r1[i]
+let ie_one = ie_half / 10
 
 * WINDOWS
 * The last 24 whole periods of each step.
@@ -78,12 +86,14 @@ foreach pin $pins
   meas tran step_pdc avg pdc from=$t0 to=$t1
   meas tran step_vce max vce from=$t0 to=$t1
   meas tran step_vcb max vcb from=$t0 to=$t1
+  meas tran step_ie max ie_one from=$t0 to=$t1
   let width = stop - start
   let amplitude = 2 * sqrt(step_cos^2 + step_sin^2) / width
   let pout = 10 * log10(amplitude^2 / 100 * 1e3)
   let ios_ma = 1e3 * step_ios
   let pdc_mw = 1e3 * step_pdc
-  echo "$index $pin $&pout $&ios_ma $&pdc_mw $&step_vce $&step_vcb" >> drive_steps.txt
+  let ie_ma = 1e3 * step_ie
+  echo "$index $pin $&pout $&ios_ma $&pdc_mw $&step_vce $&step_vcb $&ie_ma" >> drive_steps.txt
   let next = $index + 1
   set index = "$&next"
 end

@@ -15,7 +15,8 @@ rload out 0 50
 
 .control
 set num_threads=1
-save v(out) i(vccpa) i(vvdd)
+save v(out) i(vccpa) i(vvdd) v(xdut.c_p) v(xdut.c_n) v(xdut.e_p) v(xdut.e_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n)
++ @q.xdut.xdrv.xqp0.qnpn13g2[ie]
 tran 2p 20n 0 2p
 
 * FUNDAMENTAL
@@ -31,7 +32,19 @@ let pout_dbm = 10 * log10(amplitude^2 / 100 * 1e3)
 let ios = -i(vccpa)
 meas tran ios_avg avg ios from=$&start to=20n
 let ios_ma = 1e3 * ios_avg
-print pout_dbm ios_ma
+
+* STRESS AT THE FUNCTION DRIVE
+* Twenty output instances share the vcc_pa current. The driver is read on one instance (Nx=4),
+* its emitter current averaged over the same periods.
+let vce = max(v(xdut.c_p) - v(xdut.e_p), v(xdut.c_n) - v(xdut.e_n))
+let vcb = max(v(xdut.c_p) - v(xdut.xcore.b_p), v(xdut.c_n) - v(xdut.xcore.b_n))
+let driver_ie = -@q.xdut.xdrv.xqp0.qnpn13g2[ie]
+meas tran vce_peak_v max vce from=$&start to=20n
+meas tran vcb_peak_v max vcb from=$&start to=20n
+meas tran driver_avg avg driver_ie from=$&start to=20n
+let output_instance_ma = ios_ma / 20
+let driver_instance_ma = 1e3 * driver_avg
+print pout_dbm ios_ma output_instance_ma driver_instance_ma
 rusage time
 .endc
 .end

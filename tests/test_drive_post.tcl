@@ -84,14 +84,16 @@ proc failure {result} {
 # 0, 3 and 6 dBm fall midway between steps 2-3, 4-5 and 6-7, so gain there is 15.80, 15.30
 # and 14.60 dB. PAE at 6 dBm is (10^0.6 - 10^-0.86) / 35.0 = 10.9801%, at 0 dBm
 # (1 - 10^-1.58) / 31.0 = 3.14096%. The current ratio is 6.5 / 14.0. Both peaks come from
-# the midpoint at 6 dBm, (1.45 + 1.70) / 2 and (0.65 + 0.80) / 2.
+# the midpoint at 6 dBm, (1.45 + 1.70) / 2 and (0.65 + 0.80) / 2, and so does the emitter
+# current peak, (1.90 + 2.60) / 2.
 test known-1 {known table} -body {
     lassign [post [case drive_known.txt]] code out err
     list $code $err [lsort [dict keys [figures $out]]] [compare [figures $out] {
         step1_error_db -0.03 compression_db 1.23 gain_deviation_db 0.53 pae_pct 10.9801
         pae_0dbm_pct 3.14096 current_ratio_pct 46.4286 vce_peak_v 1.575 vcb_peak_v 0.725
+        ie_peak_ma 2.25
     } 2e-4]
-} -result {0 {} {compression_db current_ratio_pct gain_deviation_db pae_0dbm_pct pae_pct step1_error_db vcb_peak_v vce_peak_v} {}}
+} -result {0 {} {compression_db current_ratio_pct gain_deviation_db ie_peak_ma pae_0dbm_pct pae_pct step1_error_db vcb_peak_v vce_peak_v} {}}
 
 test known-2 {file from SIGNOFF_DIR} -body {
     set folder [makeDirectory drive_post_signoff_dir]
@@ -122,14 +124,14 @@ test known-5 {first step within 0.05 dB passes} -body {
 
 # PEAKS
 # Steps 6 and 7 are at 5.90 and 7.90 dBm, so the value at 6 dBm is v6 + 0.05 (v7 - v6).
-test peak-1 {vce largest early, larger vce above 6 dBm ignored, vcb largest at the last step below} -body {
+test peak-1 {vce and emitter current largest early, larger values above 6 dBm ignored, vcb largest at the last step below} -body {
     lassign [post [case drive_peak_early.txt]] code out err
-    list $code [compare [figures $out] {vce_peak_v 1.62 vcb_peak_v 0.95} 1e-6]
+    list $code [compare [figures $out] {vce_peak_v 1.62 vcb_peak_v 0.95 ie_peak_ma 2.30} 1e-6]
 } -result {0 {}}
 
-test peak-2 {vce largest at the last step below, vcb largest early, larger vcb above 6 dBm ignored} -body {
+test peak-2 {vce and emitter current largest at the last step below, vcb largest early, larger vcb above 6 dBm ignored} -body {
     lassign [post [case drive_peak_late.txt]] code out err
-    list $code [compare [figures $out] {vce_peak_v 1.66 vcb_peak_v 0.88} 1e-6]
+    list $code [compare [figures $out] {vce_peak_v 1.66 vcb_peak_v 0.88 ie_peak_ma 2.20} 1e-6]
 } -result {0 {}}
 
 # FAILURES
@@ -162,8 +164,12 @@ test fail-7 {no ac_gain_db} -body {
 } -match glob -result {* has no ac_gain_db}
 
 test fail-8 {missing column} -body {
-    failure [post [variant drive_known.txt no_vcb.txt {text {regsub -all -line {^((?:step|[0-9]).*) \S+$} $text {\1}}}]]
-} -match glob -result {* line 2: the column vcb_peak_v is missing}
+    failure [post [variant drive_known.txt no_ie.txt {text {regsub -all -line {^((?:step|[0-9]).*) \S+$} $text {\1}}}]]
+} -match glob -result {* line 2: the column ie_peak_ma is missing}
+
+test fail-15 {garbled emitter current} -body {
+    failure [post [variant drive_known.txt ie_garbled.txt {text {string map {" 0.65 1.90" " 0.65 1,90"} $text}}]]
+} -match glob -result {* line 8: '1,90' is not a number}
 
 test fail-9 {not a finite number} -body {
     list [failure [post [variant drive_known.txt nan.txt {text {string map {" 1.35 " " nan "} $text}}]]] \
@@ -172,8 +178,8 @@ test fail-9 {not a finite number} -body {
 } -match glob -result {{* line 7: 'nan' is not a number} {* line 7: 'inf' is not a number} {* line 7: '1e400' is not finite}}
 
 test fail-10 {short row} -body {
-    failure [post [variant drive_known.txt short_row.txt {text {string map {" 12.00 34.00 1.45 0.65" " 12.00 34.00 1.45"} $text}}]]
-} -match glob -result {* line 8: 6 fields, the header has 7: *}
+    failure [post [variant drive_known.txt short_row.txt {text {string map {" 12.00 34.00 1.45 0.65 1.90" " 12.00 34.00 1.45 0.65"} $text}}]]
+} -match glob -result {* line 8: 7 fields, the header has 8: *}
 
 test fail-11 {pout not rising} -body {
     failure [post [variant drive_known.txt flat.txt {text {string map {"4 -13.50 2.00" "4 -13.50 1.00"} $text}}]]

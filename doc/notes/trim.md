@@ -47,6 +47,9 @@ The drive bench runs `tclsh benches/drive_post.tcl`, which reads $SIGNOFF_DIR/dr
 | pae_0dbm_pct | the same at 0 dBm |
 | current_ratio_pct | ios at 0 dBm / ios at 6 dBm x 100 |
 | vce_peak_v, vcb_peak_v | largest of the steps with pout at most 6 dBm and of the value interpolated at 6 dBm |
+| ie_peak_ma | the same for the peak emitter current of one output-pair instance |
+
+The drive bench reads the emitter current of a half outside the core, as the current that the ten emitters send into the emitter coil, the tap capacitor and the interstage wire load less the current of the series capacitor, and takes a tenth of it for one instance. The core's own 5 fF wire load at the emitters is left out, and the reading needs no device name inside the core, so it holds once the core is extracted with merged devices. In a top bench run at tt (schematic, 2026-12-20) the reading peaked at 7.03 mA against 7.05 mA from the device's own emitter current, with equal averages (2.135 mA).
 
 The script exits with 1 and an `Error:` line when the file is missing, has no ac_gain_db, lacks a column, holds a line that does not parse or a number that is not finite, has steps out of sequence or fewer than two, when pout does not rise strictly, when 0 or 6 dBm lies outside the staircase, and when abs(step1_error_db) exceeds 0.05 dB.
 
@@ -89,14 +92,14 @@ The stand-in for the amplifier is a resistor ladder (tests/cases/trim_ladder_cel
 
 | Test (tests/test_drive_post.tcl) | Checks |
 |---|---|
-| known-1, known-2 | drive_known.txt against hand-computed figures (step1_error_db -0.03, compression_db 1.23, gain_deviation_db 0.53, pae_pct 10.9801, pae_0dbm_pct 3.14096, current_ratio_pct 46.4286, vce_peak_v 1.575, vcb_peak_v 0.725), from an argument and from $SIGNOFF_DIR |
+| known-1, known-2 | drive_known.txt against hand-computed figures (step1_error_db -0.03, compression_db 1.23, gain_deviation_db 0.53, pae_pct 10.9801, pae_0dbm_pct 3.14096, current_ratio_pct 46.4286, vce_peak_v 1.575, vcb_peak_v 0.725, ie_peak_ma 2.25), from an argument and from $SIGNOFF_DIR |
 | known-3, known-4 | gain deviation set by 0 dBm, once above and once below AC gain |
 | known-5 | a first step 0.04 dB off passes |
-| peak-1, peak-2 | the largest peak found in an early step and in the last step below 6 dBm, for both columns, with a larger value in the step above 6 dBm ignored |
+| peak-1, peak-2 | the largest peak found in an early step and in the last step below 6 dBm, for all three peak columns, with a larger value in the step above 6 dBm ignored |
 | fail-1, fail-2 | a staircase that stops below 6 dBm or starts above 0 dBm |
 | fail-3, fail-4, fail-12 | a missing file, a garbled number, an empty file |
 | fail-5, fail-6 | a first step 0.1 dB below and 0.1 dB above AC gain |
-| fail-7 to fail-11, fail-13 | no ac_gain_db, a missing column, nan, inf and 1e400, a short row, pout not rising, steps out of sequence |
+| fail-7 to fail-11, fail-13, fail-15 | no ac_gain_db, a missing column (ie_peak_ma), nan, inf and 1e400, a short row, pout not rising, steps out of sequence, a garbled emitter current |
 | fail-14 | no file and no SIGNOFF_DIR |
 
 ## Listed misses
