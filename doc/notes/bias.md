@@ -84,7 +84,23 @@ At ss_cold the replica node sits near 0.89 V, which leaves the DAC about 0.19 V,
 | 15 um by 3 um | 31190 | 3.99 | | |
 | 20 um by 4 um | 55440 | 3.58 | 4.19 | 3.79 |
 
-The 5 um by 1 um figures are from the earlier sign-off run. We chose 10 um by 2 um. It meets the 5% target at every corner run, and the worst corner of the longer units is ff_cold, which the unit length does not move, so the longer units buy little for four times the area. With 10 um by 2 um the trim bench gave iq_error_pct up to 3.44% at ss_hot and 3.25% at ff_hot. The startup bench settled in 50.5 ns at ss_cold. The bit gates are four times larger (about 13 pF for the MSB) and the bit switches were left as they were.
+The 5 um by 1 um figures are from the earlier sign-off run. We chose 10 um by 2 um. It meets the 5% target at every corner run, and the worst corner of the longer units is ff_cold, which the unit length does not move, so the longer units buy little for four times the area. With 10 um by 2 um the trim bench gave iq_error_pct up to 3.44% at ss_hot and 3.25% at ff_hot. The bit gates are four times larger (about 13 pF for the MSB) and the bit switches were left as they were.
+
+The longer unit slowed the start-up. At enable the DAC drains rise by about 0.3 V and the driver reference's drain by about 0.95 V, and their gate-drain overlap lifts the gate line. Only the 50 uA reference pulls it back, and the line now has four times the gate capacitance, so we estimate its recovery time constant at about 90 ns from the master's transconductance. The startup bench first took its final value as the average from 140 to 150 ns, which was itself still on the tail, and read 50 ns at ss_cold. We changed the bench to settle against the operating point with en high and to run to 300 ns. It then read 168 ns at tt and 187 ns at ff_cold against the 200 ns row, and 73 ns at tt with the old unit.
+
+A cap_cmim from the shunt line to the gate line returns the kick charge, because the shunt line falls by vdd at the same moment. The startup bench (schematic, 2026-12-20) gave these settling times:
+
+| Capacitor | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| none | 168 | 43 | 165 | 187 | 141 |
+| 0.72 pF | 4.9 | | | 37.9 | |
+| 0.85 pF | 5.3 | 13.7 | 6.0 | 14.7 | 5.6 |
+| 1.0 pF | 5.8 | 71.9 | 6.9 | 3.3 | 6.2 |
+| 1.42 pF | 84 | | | 4.3 | |
+
+All times are in ns. We kept 0.85 pF. By an estimate from overlap width and drain step, about three quarters of the kick comes from the driver reference, so the capacitor must scale with its finger count (280 today). Too large a capacitor pulls the line low, and the recovery from below is just as slow.
+
+The same runs give the disabled supply current (en low, both supplies) as 2.70 mA at tt, 2.79 mA at ss_hot, 2.67 mA at ss_cold, 2.73 mA at ff_cold and 2.73 mA at ff_hot. It is the DAC at full scale, the master and the driver reference into the driver's shunt. The quiescent supply current, now taken from the same operating point, is 25.44 mA at tt.
 
 ## Logic test
 
