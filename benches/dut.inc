@@ -2,7 +2,7 @@
 * Shared by the whole-circuit benches. The last .param wins, so a deck overrides these defaults
 * after including this file. code and trimming are driven by the trim search.
 .param code=6 trimming=0 supply_from=1 supply_ramp=1n en_from=1 en_at=1n en_edge=100p
-.param supply_inductance=0.3n loop_inductance=20p
+.param supply_inductance=0.3n loop_inductance=15p
 .csparam trim_nominal = 5.92m
 
 .include ../circuits/diabec.sp

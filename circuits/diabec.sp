@@ -1,4 +1,4 @@
-.subckt diabec in_p in_n out vdd vcc_pa vss iref en trim[3] trim[2] trim[1] trim[0] loop_inductance=20p
+.subckt diabec in_p in_n out vdd vcc_pa vss iref en trim[3] trim[2] trim[1] trim[0] loop_inductance=15p
 
 * CONTROL
 xctl en trim[3] trim[2] trim[1] trim[0] sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
@@ -20,6 +20,7 @@ xcore c_p c_n e_p e_n bret_p bret_n idrv iref sel[3] sel[2] sel[1] sel[0] selb[3
 + shunt vdd vss core
 xlep e_p vss coil l=1n ; emitter return, DC resistance copied by the replica
 xlen e_n vss coil l=1n
+* The base-loop inductance is estimated from the drawn base line and bypass bank at 13 to 20 pH.
 xlbp bret_p vss loop l={loop_inductance}
 xlbn bret_n vss loop l={loop_inductance}
 
