@@ -3,7 +3,7 @@ CONFIG := signoff/diabec.toml
 CORE := signoff/core.toml
 DECKS := tests/cases/coil_q.sp tests/cases/bias_ctrl_truth.sp
 
-.PHONY: typical test unit signoff steplength layout gds
+.PHONY: typical test unit signoff steplength layout gds corners
 
 typical: layout
 	$(SIGNOFF) sim $(CONFIG) top sparam drive startup --corner tt
@@ -42,3 +42,9 @@ gds:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null >build/gds/core.log
 	grep -q "^core written" build/gds/core.log
 	klayout -zz -r layout/finish.py -rd gds=build/gds/core.gds
+
+# Each block's shortest bench once at the corners that cross process, passives, supply and
+# temperature, outside the sign-off run.
+CROSSED := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+corners:
+	$(SIGNOFF) sim studies/crossed_corners.toml study_output_stage study_driver startup sparam kick --corner $(CROSSED) -j 2
