@@ -1,5 +1,6 @@
 * output-stage study: the pair with the real interstage, emitter coils and output match, driven
 * by a Norton current at the driver collectors, in one staircase
+.include ../circuits/diabec.sp
 .param code=6 tstep=4n
 .param amp1=0.3m amp2=2.5m amp3=3.5m amp4=4.5m amp5=5.5m amp6=7m
 
@@ -31,17 +32,17 @@ cop d_p 0 26f
 con d_n 0 26f
 
 * OUTPUT STAGE
-xldp d_p ctd coil l=0.216n
-xldn d_n ctd coil l=0.216n
+xldp d_p ctd coil l={l_load}
+xldn d_n ctd coil l={l_load}
 xis d_p d_n ctd e_p e_n vdd 0 interstage
 xcore c_p c_n e_p e_n bret_p bret_n idrv iref sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
 + shunt vdd 0 core
-xlep e_p 0 coil l=1n
-xlen e_n 0 coil l=1n
-xlbp bret_p 0 loop l=20p
-xlbn bret_n 0 loop l=20p
+xlep e_p 0 coil l={l_emitter}
+xlen e_n 0 coil l={l_emitter}
+xlbp bret_p 0 loop l={l_loop}
+xlbn bret_n 0 loop l={l_loop}
 xom c_p c_n out vcc_pa 0 output_match
-xout c_p vcc_pa c_n out 0 transformer l=200p
+xout c_p vcc_pa c_n out 0 transformer l={l_primary}
 rload out 0 50
 
 .control

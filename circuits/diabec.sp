@@ -1,3 +1,7 @@
+* COILS AND WIRING
+* Global, so that the block studies use the same values as the top level.
+.param l_input=0.275n l_load=0.216n l_emitter=1n l_loop=20p l_primary=200p
+
 .subckt diabec in_p in_n out vdd vcc_pa vss iref en trim[3] trim[2] trim[1] trim[0]
 
 * CONTROL
@@ -6,24 +10,24 @@ xctl en trim[3] trim[2] trim[1] trim[0] sel[3] sel[2] sel[1] sel[0] selb[3] selb
 
 * INPUT
 xin in_p in_n b_p b_n ctin vss input_match
-xlinp b_p ctin coil l=0.275n ; with its twin resonates the driver input
-xlinn ctin b_n coil l=0.275n
+xlinp b_p ctin coil l={l_input} ; with its twin resonates the driver input
+xlinn ctin b_n coil l={l_input}
 
 * DRIVER
 xdrv b_p b_n d_p d_n idrv drv_off vdd vss driver
-xldp d_p ctd coil l=0.216n ; driver load, shunt arm of the L-match
-xldn d_n ctd coil l=0.216n
+xldp d_p ctd coil l={l_load} ; driver load, shunt arm of the L-match
+xldn d_n ctd coil l={l_load}
 xis d_p d_n ctd e_p e_n vdd vss interstage
 
 * OUTPUT STAGE
 xcore c_p c_n e_p e_n bret_p bret_n idrv iref sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
 + shunt vdd vss core
-xlep e_p vss coil l=1n ; emitter return, DC resistance copied by the replica
-xlen e_n vss coil l=1n
-xlbp bret_p vss loop l=20p
-xlbn bret_n vss loop l=20p
+xlep e_p vss coil l={l_emitter} ; emitter return, DC resistance copied by the replica
+xlen e_n vss coil l={l_emitter}
+xlbp bret_p vss loop l={l_loop}
+xlbn bret_n vss loop l={l_loop}
 
 * OUTPUT
 xom c_p c_n out vcc_pa vss output_match
-xout c_p vcc_pa c_n out vss transformer l=200p
+xout c_p vcc_pa c_n out vss transformer l={l_primary}
 .ends diabec

@@ -72,6 +72,69 @@ slow corners, because the limit there is the driver's output power and not its i
 
 It was not kept.
 
+## Diagnosis at the slow corners
+
+Before the next attempts we split the chain's compression at 6 dBm output into shares with the driver
+study (benches/study_driver.sp, schematic, runs of 2026-12-20 at ss_hot and ss_cold). The study runs
+the whole chain from the 25 ohm source to the 50 ohm load, with the drive bench's staircase, and takes
+the fundamental of each quantity over the last 24 periods of a step. Each share is the loss of one
+ratio against the small-signal step, and the shares add up to the chain's compression.
+
+| Share | Ratio |
+|---|---|
+| input and base | differential base voltage squared over available power |
+| transconductance | driver collector current over base voltage |
+| collector | power out of the driver collectors over collector current squared, the load the current sees |
+| interstage | power into the output stage over power out of the driver collectors |
+| output stage | output power over power into the output stage |
+
+A second run at the same drive raises the load coils' supply by 0.4 V, which lifts the driver
+collectors off their knee and leaves everything else alone. The difference between the runs is the
+cost of the knee.
+
+| Share at 6 dBm (dB) | ss_hot | ss_hot, 0.4 V more headroom | ss_cold | ss_cold, 0.4 V more headroom |
+|---|---|---|---|---|
+| input and base | 0.23 | -0.07 | 0.03 | -0.05 |
+| transconductance | 1.19 | 0.70 | 0.52 | 0.39 |
+| collector | 0.56 | 0.52 | 0.09 | 0.08 |
+| interstage | -0.01 | -0.01 | 0.07 | 0.07 |
+| output stage | -0.49 | -0.49 | 0.05 | 0.05 |
+| chain | 1.48 | 0.64 | 0.75 | 0.54 |
+| least driver VCE (V) | 0.55 | 0.94 | 0.62 | 1.01 |
+
+The study feeds the driver mirror from an ideal 1.08 mA, so it hides the supply dependence of the
+driver reference. The same study deck reads the quiescent point with the core's own reference in
+place, and the drive bench gives the same figure as its vdd current at the small-signal step less the
+master, the DAC and the reference (drive bench, schematic, 2026-12-20).
+
+| Corner | Driver a side, ideal reference (mA) | Driver a side, own reference (mA) | Reference (mA) | Voltage across the reference PMOS (V) | Drive bench, own reference (mA) |
+|---|---|---|---|---|---|
+| ss_hot | 8.14 | 7.83 | 1.04 | 0.22 | 7.8 |
+| ss_cold | 8.61 | 7.75 | 0.97 | 0.13 | 7.7 |
+
+With its own reference the chain compresses by 1.56 dB at ss_hot and 0.88 dB at ss_cold in the drive
+bench, against 1.48 and 0.75 dB in the study.
+
+We read the split as follows.
+
+- At ss_hot the knee costs 0.84 dB. Half of it shows as lost collector current and a third as base
+  compression, because the forward-biased collector junction draws base current at the bottom of the
+  swing. At ss_cold the knee costs only 0.22 dB.
+- Without the knee the driver still compresses by 0.70 dB (ss_hot) and 0.39 dB (ss_cold) in its
+  transconductance. At 6 dBm the collector current fundamental is 8.3 mA a side against 8.5 mA of DC
+  at ss_hot, so the class-A stage uses nearly all of its current.
+- The collector and output-stage shares cancel. As the pair clamps, its emitter resistance falls, the
+  driver sees a lower load, and the common-base stage gains back the same amount.
+- The interstage does not compress, but it costs a steady 0.8 dB. At 6 dBm the driver collectors
+  deliver 3.30 mW at ss_hot for 2.74 mW into the output stage.
+- The reference costs 4% of the driver current at ss_hot and 10% at ss_cold.
+
+So the binding corner is limited by the driver's output capability, in swing and in current. The
+levers that apply are a reference that holds at 1.08 V, less power demanded from the driver (a
+higher collector load and a lower interstage loss), and a lower emitter density against the knee.
+The transconductance share without the knee is large enough to qualify a DC current that rises with
+drive, which is kept for last because it adds expansion at 3 dBm.
+
 ## What is left
 
 The three rows stay on the pending list. The remaining levers all need a change that the plan

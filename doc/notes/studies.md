@@ -25,23 +25,24 @@ plan's 2.5 to 3.0 mA. An earlier run of the pair alone, driven through an ideal 
 emitters (tt, 2.9 mA a side), showed no expansion for any source resistance from 10 ohm up, only
 0.1 dB of compression at 6 dBm.
 
-## Driver into its real load (study_driver, ss_hot and tt)
+## Driver into its real load (study_driver, ss_hot and ss_cold)
 
-The input match, the driver and the interstage drive 16 ohm stand-ins for the pair's emitters, the
-pair's emitter resistance at ss_hot. The power is the sum over both emitters.
+The first version of this study loaded the driver and interstage with 16 ohm stand-ins for the pair's
+emitters. At ss_hot it showed the driver chain compressed by about 1.4 dB where both emitters take
+2.5 mW, with the driver collectors swinging down to 0.5 V from a 1.08 V supply.
 
-| Available input (dBm) | Emitter power ss_hot (mW) | Gain ss_hot (dB) | Collector minimum ss_hot (V) | Emitter power tt (mW) | Gain tt (dB) |
-|---|---|---|---|---|---|
-| -35 | 0.019 | 17.9 | 0.99 | 0.059 | 22.7 |
-| -20 | 0.585 | 17.7 | 0.79 | 1.74 | 22.4 |
-| -17 | 1.10 | 17.4 | 0.70 | 3.20 | 22.1 |
-| -14 | 1.96 | 16.9 | 0.59 | 5.37 | 21.3 |
-| -12 | 2.75 | 16.4 | 0.51 | 6.54 | 19.2 |
-| -10 | 3.67 | 15.6 | 0.43 | 7.39 | 16.7 |
+The study now runs the whole chain from the 25 ohm source to the 50 ohm load with the drive bench's
+staircase, an ideal 1.08 mA driver reference and code 6. For every step it prints the base voltage,
+the collector current and the powers out of the driver collectors and into the output stage, and it
+splits the compression into the shares of the input, the transconductance, the collector load, the
+interstage and the output stage. A second run raises the load coils' supply by 0.4 V to price the
+collector knee, and a last operating point puts the core's own reference back in. The split of the
+first cut is recorded in the attempts on unmet rows (Diagnosis at the slow corners). One corner takes
+about 5 minutes.
 
-At 6 dBm output both emitters together need about 2.5 mW at ss_hot, where the driver chain has
-already compressed by about 1.4 dB and its collectors swing down to 0.5 V from a 1.08 V supply.
-That is the cause of the missed compression row at ss_hot. At tt the same power costs about 0.4 dB.
+With the real pair as its load the driver sees the pair's falling emitter resistance under drive, which
+the 16 ohm stand-ins could not show. The collector share and the output stage's share then cancel
+within 0.1 dB at ss_hot.
 
 ## Ringing after a kick (kick, every corner)
 
