@@ -12,16 +12,25 @@ xcnp c_p b_n cap_cmim w=3.1u l=3.1u ; 14.4 fF
 xcnn c_n b_p cap_cmim w=3.1u l=3.1u
 
 * BIAS MIRROR
-* The diode's base resistor is eight times the feed, so its base current drops what a side's base current drops in its feed.
-xqd idrv bd vss vss npn13G2 Nx=1 ; one emitter against eight a side, 8.6 mA a side from 1.08 mA
-xrx idrv bd vss rppd w=0.5u l=15.9u ; 8.2 kohm
-xrfp idrv b_p vss rppd w=0.5u l=1.75u ; 1 kohm, RF isolation of the base
-xrfn idrv b_n vss rppd w=0.5u l=1.75u
-xcb0 idrv vss cap_cmim w=18.2u l=18.2u ; 0.5 pF, AC ground for the feeds
+* The reference drains into the mirror collector, which the PMOS follower holds near 0.45 V. That leaves
+* the core's reference PMOS 0.5 V or more at 1.08 V, where it sat at 0.13 V with a diode-connected mirror.
+* The feeds take their base current from the pull-up, not from the reference.
+xqd idrv bq vss vss npn13G2 Nx=1 ; one emitter against eight a side
+xrx bd bq vss rppd w=0.5u l=15.9u ; 8.2 kohm, eight times the feed, so its drop matches a side's
+xcx bd bq cap_cmim w=8.2u l=8.2u ; 0.1 pF, keeps the loop's second pole above the first
+xmf vss idrv bd bd sg13_lv_pmos w=40u l=0.13u ng=4 as=9.1p ad=9.1p ps=51.8u pd=51.8u ; own well, 0.35 to 0.5 V below the base line
+xmpu pu drv_off vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u
+xrp pu bd vss rppd w=0.5u l=2.73u ; 1.5 kohm, 76 uA at ss_cold against 26 uA of base current
+xrfp bd b_p vss rppd w=0.5u l=1.75u ; 1 kohm, RF isolation of the base
+xrfn bd b_n vss rppd w=0.5u l=1.75u
+xcb0 idrv vss cap_cmim w=18.2u l=18.2u ; 0.5 pF, dominant pole of the mirror loop
 xcb1 idrv vss cap_cmim w=18.2u l=18.2u
 
 * DISABLE SHUNT
-xmoff idrv drv_off vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.3p ad=0.95p ps=8.04u pd=5.38u ; sinks the 1.08 mA reference below 0.1 V
+* Both lines are held low while disabled, so the follower is on at enable and the base line rises
+* with the mirror collector instead of overshooting through the pull-up.
+xmoff idrv drv_off vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.3p ad=0.95p ps=8.04u pd=5.38u ; sinks the reference below 0.2 V
+xmoffb bd drv_off vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SUPPLY DECOUPLING
 xcd0 vdd vss cap_cmim w=26u l=26u ; 1 pF each, local charge for the driver swing
@@ -35,4 +44,5 @@ xcwbn b_n vss cparasitic c=4f
 xcwcp c_p vss cparasitic c=6f
 xcwcn c_n vss cparasitic c=6f
 xcwi idrv vss cparasitic c=8f
+xcwd bd vss cparasitic c=8f
 .ends driver

@@ -135,6 +135,31 @@ higher collector load and a lower interstage loss), and a lower emitter density 
 The transconductance share without the knee is large enough to qualify a DC current that rises with
 drive, which is kept for last because it adds expansion at 3 dBm.
 
+## Attempt 4: mirror collector held low by a follower
+
+The driver reference now drains into the collector of the mirror device, and a PMOS follower from that
+collector drives the base line, so the collector sits near 0.45 V and the reference PMOS keeps 0.5 V or
+more at 1.08 V. The base currents come from a 1.5 kohm rppd pull-up with a PMOS switch for disable.
+The reference went from 280 to 248 unit fingers, because the mirror device now sits at a lower VCE than
+the pair and the pair ran 13% high at tt. Figures are from the drive, sparam and startup benches on the
+schematic, 2026-12-20.
+
+| Corner | compression | gain deviation | VCE peak (V) | current ratio (%) | gain (dB) | mu_min |
+|---|---|---|---|---|---|---|
+| tt | 0.28 | 0.15 | 1.43 | 56.8 | 24.72 | 1.010 |
+| ss_hot | 1.78 | 0.70 | 1.24 | 57.3 | 19.16 | 1.013 |
+| ss_cold | 0.82 | 0.48 | 1.29 | 55.9 | 23.27 | 1.008 |
+| ff_cold | -0.14 | 0.10 | 1.61 | 56.1 | 29.07 | 1.008 |
+| ff_hot | -0.30 | 0.24 | 1.55 | 57.4 | 24.86 | 1.013 |
+
+PAE at tt is 8.68%, the quiescent supply at tt 25.31 mA and the start-up settles in 21 ns. The driver
+runs at 8.62 mA a side at tt, 7.98 at ss_hot and 8.27 at ss_cold (operating point, own reference), so
+ss_cold gained 7%. ss_hot got worse by 0.22 dB. The rppd pull-up gives only 87 uA at ss_hot against
+85 uA of base current, so the follower is nearly off, the base line sags under drive and the driver's DC
+current no longer rises with drive as it did from the stiff diode node (8.0 to 8.1 mA a side at 5.6 dBm
+against 7.8 to 8.3 mA in the first cut). The driver study gives the transconductance share at 6 dBm as
+1.60 dB against 1.19 dB. Not kept as it stands.
+
 ## What is left
 
 The three rows stay on the pending list. The remaining levers all need a change that the plan
