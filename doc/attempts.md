@@ -156,8 +156,9 @@ PAE at tt is 8.68%, the quiescent supply at tt 25.31 mA and the start-up settles
 runs at 8.62 mA a side at tt, 7.98 at ss_hot and 8.27 at ss_cold (operating point, own reference), so
 ss_cold gained 7%. ss_hot got worse by 0.22 dB. The rppd pull-up gives only 87 uA at ss_hot against
 85 uA of base current, so the follower is nearly off, the base line sags under drive and the driver's DC
-current no longer rises with drive as it did from the stiff diode node (8.0 to 8.1 mA a side at 5.6 dBm
-against 7.8 to 8.3 mA in the first cut). The driver study gives the transconductance share at 6 dBm as
+current no longer rises with drive as it did from the stiff diode node. In the driver study with its own
+reference it goes from 7.97 to 8.09 mA a side between the small-signal step and 5.6 dBm, where the first
+cut rose from 8.14 to 8.49 mA with the ideal reference, and the transconductance share at 6 dBm is
 1.60 dB against 1.19 dB. Not kept as it stands.
 
 ## What is left
