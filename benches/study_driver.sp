@@ -43,7 +43,7 @@ rsn sn in_n 25
 xin in_p in_n b_p b_n ctin 0 input_match
 xlinp b_p ctin coil l={l_input}
 xlinn ctin b_n coil l={l_input}
-xdrv b_p b_n d_p d_n idrv drv_off vdd 0 driver
+xdrv b_p b_n d_p d_n idrv iref drv_off vdd 0 driver
 xldp d_p ctd coil l={l_load}
 xldn d_n ctd coil l={l_load}
 xis d_p d_n ctd e_p e_n vload 0 interstage

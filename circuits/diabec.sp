@@ -14,7 +14,7 @@ xlinp b_p ctin coil l={l_input} ; with its twin resonates the driver input
 xlinn ctin b_n coil l={l_input}
 
 * DRIVER
-xdrv b_p b_n d_p d_n idrv drv_off vdd vss driver
+xdrv b_p b_n d_p d_n idrv iref drv_off vdd vss driver
 xldp d_p ctd coil l={l_load} ; driver load, shunt arm of the L-match
 xldn d_n ctd coil l={l_load}
 xis d_p d_n ctd e_p e_n vdd vss interstage

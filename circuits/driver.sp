@@ -1,4 +1,4 @@
-.subckt driver b_p b_n c_p c_n idrv drv_off vdd vss
+.subckt driver b_p b_n c_p c_n idrv iref drv_off vdd vss
 
 * CE PAIR
 xqp0 c_p b_p vss vss npn13G2 Nx=4 ; 4.3 mA, 1.1 mA an emitter, near 310 GHz fT
@@ -12,15 +12,17 @@ xcnp c_p b_n cap_cmim w=3.1u l=3.1u ; 14.4 fF
 xcnn c_n b_p cap_cmim w=3.1u l=3.1u
 
 * BIAS MIRROR
+* The diode's base resistor is eight times the feed, so its base current drops what a side's base current drops in its feed.
 * The reference drains into the mirror collector, which the PMOS follower holds near 0.45 V. That leaves
-* the core's reference PMOS 0.5 V or more at 1.08 V, where it sat at 0.13 V with a diode-connected mirror.
-* The feeds take their base current from the pull-up, not from the reference.
+* the core's reference PMOS 0.5 V or more at 1.08 V, where it had 0.13 V across it with a diode-connected
+* mirror. The base current comes from a pull-up mirrored off the master, with enough to spare that the
+* follower stays on and the base line stays stiff under drive.
 xqd idrv bq vss vss npn13G2 Nx=1 ; one emitter against eight a side
-xrx bd bq vss rppd w=0.5u l=15.9u ; 8.2 kohm, eight times the feed, so its drop matches a side's
+xrx bd bq vss rppd w=0.5u l=15.9u ; 8.2 kohm
 xcx bd bq cap_cmim w=8.2u l=8.2u ; 0.1 pF, keeps the loop's second pole above the first
 xmf vss idrv bd bd sg13_lv_pmos w=40u l=0.13u ng=4 as=9.1p ad=9.1p ps=51.8u pd=51.8u ; own well, 0.35 to 0.5 V below the base line
-xmpu pu drv_off vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.06p ad=1.06p ps=7.06u pd=7.06u
-xrp pu bd vss rppd w=0.5u l=2.73u ; 1.5 kohm, 76 uA at ss_cold against 26 uA of base current
+xmpu pu iref vdd vdd sg13_lv_pmos w=220u l=1u ng=44 as=41.2p ad=41.2p ps=251.4u pd=251.4u ; 170 uA, 44 unit fingers
+xmsw bd drv_off pu vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=28.82u pd=28.82u ; 10 mV at 170 uA
 xrfp bd b_p vss rppd w=0.5u l=1.75u ; 1 kohm, RF isolation of the base
 xrfn bd b_n vss rppd w=0.5u l=1.75u
 xcb0 idrv vss cap_cmim w=18.2u l=18.2u ; 0.5 pF, dominant pole of the mirror loop

@@ -161,6 +161,30 @@ reference it goes from 7.97 to 8.09 mA a side between the small-signal step and 
 cut rose from 8.14 to 8.49 mA with the ideal reference, and the transconductance share at 6 dBm is
 1.60 dB against 1.19 dB. Not kept as it stands.
 
+## Attempt 5: follower mirror with a pull-up from the master
+
+Attempt 4 with the rppd pull-up replaced by 44 unit fingers (5 um by 1 um) mirrored off the master's
+gate line, which the driver now takes as a port, and a PMOS switch for disable. The pull-up gives 145 to
+171 uA at every corner, and the follower keeps 74 uA or more at ss_hot. The driver runs at 8.63 mA a
+side at tt, 8.10 at ss_hot and 8.36 at ss_cold (operating point, own reference), and the reference itself
+stays within 0.965 to 0.988 mA. In the driver study at ss_hot the base line now holds within 2 mV up to
+5.7 dBm and the DC current rises from 8.10 to 8.53 mA a side, as in the first cut. Drive, sparam and
+startup benches, schematic, 2026-12-20:
+
+| Corner | compression | gain deviation | VCE peak (V) | current ratio (%) | gain (dB) | mu_min |
+|---|---|---|---|---|---|---|
+| tt | 0.28 | 0.14 | 1.43 | 56.8 | 24.72 | 1.010 |
+| ss_hot | 1.51 | 0.65 | 1.24 | 57.1 | 19.18 | 1.013 |
+| ss_cold | 0.81 | 0.48 | 1.29 | 55.9 | 23.29 | 1.008 |
+| ff_cold | -0.14 | 0.10 | 1.61 | 56.1 | 29.05 | 1.008 |
+| ff_hot | -0.30 | 0.24 | 1.55 | 57.4 | 24.83 | 1.013 |
+
+PAE at tt is 8.67%, the quiescent supply at tt 25.51 mA and the start-up settles in 37 ns. The reference
+now holds, but the pair still runs 6% lower at ss_hot than at tt, because the mirror device sits at a
+lower VCE and heats less than the pair, whose own VCE follows the supply. Kept, because every later
+attempt needs a reference that holds at 1.08 V. The supply rose 0.46 mA at tt, which the larger
+mirror ratio of a later attempt must pay back.
+
 ## What is left
 
 The three rows stay on the pending list. The remaining levers all need a change that the plan
