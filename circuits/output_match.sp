@@ -6,11 +6,11 @@
 * centre-tapped primary, so its resonance stays near 156 GHz instead of 54 GHz, and the
 * capacitor area is a quarter of the single-ended one. The two halves face opposite ways so
 * that the bottom-plate parasitic loads c_p and c_n alike.
-xcp c_p c_n cap_cmim w=6.82u l=6.82u ; 71 fF, with its twin and the pair tunes a 200 pH primary
-xcn c_n c_p cap_cmim w=6.82u l=6.82u
+xcp c_p c_n cap_cmim w=7.4u l=7.4u ; 82 fF, with its twin and the pair tunes a 200 pH primary
+xcn c_n c_p cap_cmim w=7.4u l=7.4u
 
 * SECONDARY TUNING
-xcs out vss cap_cmim w=7.7u l=7.7u ; 90 fF, sets 58 ohm across the collectors
+xcs out vss cap_cmim w=5.5u l=5.5u ; 46 fF, sets 64 ohm across the collectors
 
 * CENTRE TAP DECOUPLING
 * Second-harmonic and common-mode currents of the pair return here, not through the supply pin.

@@ -180,10 +180,30 @@ startup benches, schematic, 2026-12-20:
 | ff_hot | -0.30 | 0.24 | 1.55 | 57.4 | 24.83 | 1.013 |
 
 PAE at tt is 8.67%, the quiescent supply at tt 25.51 mA and the start-up settles in 37 ns. The reference
-now holds, but the pair still runs 6% lower at ss_hot than at tt, because the mirror device sits at a
-lower VCE and heats less than the pair, whose own VCE follows the supply. Kept, because every later
+now holds, but the pair still runs 6% lower at ss_hot than at tt. We read that as the mirror device
+sitting at 0.45 V while the pair's VCE and self-heating follow the supply, which was not run apart. Kept, because every later
 attempt needs a reference that holds at 1.08 V. The supply rose 0.46 mA at tt, which the larger
 mirror ratio of a later attempt must pay back.
+
+## Attempt 6: higher collector load
+
+The secondary tuning went from 90 to 46 fF and the primary tuning from 71 to 82 fF a half, which raises
+the load across the collectors from 58 to 64 ohm (output-match study at tt, 64.4 + j1.5 ohm) for 0.10 dB
+more loss in the match (0.87 dB). The output pair then needs fewer emitter amperes for the same power,
+so the driver has 0.5 dB less to deliver. Drive, sparam and startup benches, schematic, 2026-12-20:
+
+| Corner | compression | gain deviation | VCE peak (V) | current ratio (%) | gain (dB) | mu_min |
+|---|---|---|---|---|---|---|
+| tt | 0.26 | 0.13 | 1.46 | 57.3 | 25.09 | 1.010 |
+| ss_hot | 1.32 | 0.59 | 1.28 | 57.7 | 19.61 | 1.013 |
+| ss_cold | 0.74 | 0.45 | 1.32 | 56.4 | 23.74 | 1.008 |
+| ff_cold | -0.14 | 0.10 | 1.63 | 56.5 | 29.30 | 1.008 |
+| ff_hot | -0.30 | 0.24 | 1.58 | 57.7 | 25.07 | 1.013 |
+
+PAE at tt is 8.85%, the quiescent supply 25.51 mA and the start-up settles in 37 ns. A first try at
+67 ohm needed a 250 pH transformer, because 200 pH cannot reach past about 65 ohm with tuning alone.
+It gave 1.21 dB of compression at ss_hot, but the peak VCE at ff_cold rose to 2.06 V against the 1.8 V
+row (drive bench, ss_hot and ff_cold only), so the transformer stayed at 200 pH. Kept.
 
 ## What is left
 
