@@ -100,6 +100,6 @@ xmtp3 iref selb[3] g3 g3 sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u p
 xmpu3 g3 sel[3] vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls a 13 pF gate to vdd
 
 * DRIVER REFERENCE
-xmd idrv iref vdd vdd sg13_lv_pmos w=2800u l=2u ng=280 as=533.5p ad=533.5p ps=2916.7u pd=2916.7u ; 1.08 mA, 280 unit fingers
+xmd idrv iref vdd vdd sg13_lv_pmos w=2480u l=2u ng=248 as=472.7p ad=472.7p ps=2584.5u pd=2584.5u ; 0.95 mA, 248 unit fingers, 8.6 mA a side at tt
 
 .ends core

@@ -72,6 +72,139 @@ slow corners, because the limit there is the driver's output power and not its i
 
 It was not kept.
 
+## Diagnosis at the slow corners
+
+Before the next attempts we split the chain's compression at 6 dBm output into shares with the driver
+study (benches/study_driver.sp, schematic, runs of 2026-12-20 at ss_hot and ss_cold). The study runs
+the whole chain from the 25 ohm source to the 50 ohm load, with the drive bench's staircase, and takes
+the fundamental of each quantity over the last 24 periods of a step. Each share is the loss of one
+ratio against the small-signal step, and the shares add up to the chain's compression.
+
+| Share | Ratio |
+|---|---|
+| input and base | differential base voltage squared over available power |
+| transconductance | driver collector current over base voltage |
+| collector | power out of the driver collectors over collector current squared, the load the current sees |
+| interstage | power into the output stage over power out of the driver collectors |
+| output stage | output power over power into the output stage |
+
+A second run at the same drive raises the load coils' supply by 0.4 V, which lifts the driver
+collectors off their knee and leaves everything else alone. The difference between the runs is the
+cost of the knee.
+
+| Share at 6 dBm (dB) | ss_hot | ss_hot, 0.4 V more headroom | ss_cold | ss_cold, 0.4 V more headroom |
+|---|---|---|---|---|
+| input and base | 0.23 | -0.07 | 0.03 | -0.05 |
+| transconductance | 1.19 | 0.70 | 0.52 | 0.39 |
+| collector | 0.56 | 0.52 | 0.09 | 0.08 |
+| interstage | -0.01 | -0.01 | 0.07 | 0.07 |
+| output stage | -0.49 | -0.49 | 0.05 | 0.05 |
+| chain | 1.48 | 0.64 | 0.75 | 0.54 |
+| least driver VCE (V) | 0.55 | 0.94 | 0.62 | 1.01 |
+
+The study feeds the driver mirror from an ideal 1.08 mA, so it hides the supply dependence of the
+driver reference. The same study deck reads the quiescent point with the core's own reference in
+place, and the drive bench gives the same figure as its vdd current at the small-signal step less the
+master, the DAC and the reference (drive bench, schematic, 2026-12-20).
+
+| Corner | Driver a side, ideal reference (mA) | Driver a side, own reference (mA) | Reference (mA) | Voltage across the reference PMOS (V) | Drive bench, own reference (mA) |
+|---|---|---|---|---|---|
+| ss_hot | 8.14 | 7.83 | 1.04 | 0.22 | 7.8 |
+| ss_cold | 8.61 | 7.75 | 0.97 | 0.13 | 7.7 |
+
+With its own reference the chain compresses by 1.56 dB at ss_hot and 0.88 dB at ss_cold in the drive
+bench, against 1.48 and 0.75 dB in the study.
+
+We read the split as follows.
+
+- At ss_hot the knee costs 0.84 dB. Half of it shows as lost collector current and a third as base
+  compression, because the forward-biased collector junction draws base current at the bottom of the
+  swing. At ss_cold the knee costs only 0.22 dB.
+- Without the knee the driver still compresses by 0.70 dB (ss_hot) and 0.39 dB (ss_cold) in its
+  transconductance. At 6 dBm the collector current fundamental is 8.3 mA a side against 8.5 mA of DC
+  at ss_hot, so the class-A stage uses nearly all of its current.
+- The collector and output-stage shares cancel. As the pair clamps, its emitter resistance falls, the
+  driver sees a lower load, and the common-base stage gains back the same amount.
+- The interstage does not compress, but it costs a steady 0.8 dB. At 6 dBm the driver collectors
+  deliver 3.30 mW at ss_hot for 2.74 mW into the output stage.
+- The reference costs 4% of the driver current at ss_hot and 10% at ss_cold.
+
+So the binding corner is limited by the driver's output capability, in swing and in current. The
+levers that apply are a reference that holds at 1.08 V, less power demanded from the driver (a
+higher collector load and a lower interstage loss), and a lower emitter density against the knee.
+The transconductance share without the knee is large enough to qualify a DC current that rises with
+drive, which is kept for last because it adds expansion at 3 dBm.
+
+## Attempt 4: mirror collector held low by a follower
+
+The driver reference now drains into the collector of the mirror device, and a PMOS follower from that
+collector drives the base line, so the collector sits near 0.45 V and the reference PMOS keeps 0.5 V or
+more at 1.08 V. The base currents come from a 1.5 kohm rppd pull-up with a PMOS switch for disable.
+The reference went from 280 to 248 unit fingers, because the mirror device now sits at a lower VCE than
+the pair and the pair ran 13% high at tt. Figures are from the drive, sparam and startup benches on the
+schematic, 2026-12-20.
+
+| Corner | compression | gain deviation | VCE peak (V) | current ratio (%) | gain (dB) | mu_min |
+|---|---|---|---|---|---|---|
+| tt | 0.28 | 0.15 | 1.43 | 56.8 | 24.72 | 1.010 |
+| ss_hot | 1.78 | 0.70 | 1.24 | 57.3 | 19.16 | 1.013 |
+| ss_cold | 0.82 | 0.48 | 1.29 | 55.9 | 23.27 | 1.008 |
+| ff_cold | -0.14 | 0.10 | 1.61 | 56.1 | 29.07 | 1.008 |
+| ff_hot | -0.30 | 0.24 | 1.55 | 57.4 | 24.86 | 1.013 |
+
+PAE at tt is 8.68%, the quiescent supply at tt 25.31 mA and the start-up settles in 21 ns. The driver
+runs at 8.62 mA a side at tt, 7.98 at ss_hot and 8.27 at ss_cold (operating point, own reference), so
+ss_cold gained 7%. ss_hot got worse by 0.22 dB. The rppd pull-up gives only 87 uA at ss_hot against
+85 uA of base current, so the follower is nearly off, the base line sags under drive and the driver's DC
+current no longer rises with drive as it did from the stiff diode node. In the driver study with its own
+reference it goes from 7.97 to 8.09 mA a side between the small-signal step and 5.6 dBm, where the first
+cut rose from 8.14 to 8.49 mA with the ideal reference, and the transconductance share at 6 dBm is
+1.60 dB against 1.19 dB. Not kept as it stands.
+
+## Attempt 5: follower mirror with a pull-up from the master
+
+Attempt 4 with the rppd pull-up replaced by 44 unit fingers (5 um by 1 um) mirrored off the master's
+gate line, which the driver now takes as a port, and a PMOS switch for disable. The pull-up gives 145 to
+171 uA at every corner, and the follower keeps 74 uA or more at ss_hot. The driver runs at 8.63 mA a
+side at tt, 8.10 at ss_hot and 8.36 at ss_cold (operating point, own reference), and the reference itself
+stays within 0.965 to 0.988 mA. In the driver study at ss_hot the base line now holds within 2 mV up to
+5.7 dBm and the DC current rises from 8.10 to 8.53 mA a side, as in the first cut. Drive, sparam and
+startup benches, schematic, 2026-12-20:
+
+| Corner | compression | gain deviation | VCE peak (V) | current ratio (%) | gain (dB) | mu_min |
+|---|---|---|---|---|---|---|
+| tt | 0.28 | 0.14 | 1.43 | 56.8 | 24.72 | 1.010 |
+| ss_hot | 1.51 | 0.65 | 1.24 | 57.1 | 19.18 | 1.013 |
+| ss_cold | 0.81 | 0.48 | 1.29 | 55.9 | 23.29 | 1.008 |
+| ff_cold | -0.14 | 0.10 | 1.61 | 56.1 | 29.05 | 1.008 |
+| ff_hot | -0.30 | 0.24 | 1.55 | 57.4 | 24.83 | 1.013 |
+
+PAE at tt is 8.67%, the quiescent supply at tt 25.51 mA and the start-up settles in 37 ns. The reference
+now holds, but the pair still runs 6% lower at ss_hot than at tt. We read that as the mirror device
+sitting at 0.45 V while the pair's VCE and self-heating follow the supply, which was not run apart. Kept, because every later
+attempt needs a reference that holds at 1.08 V. The supply rose 0.46 mA at tt, which the larger
+mirror ratio of a later attempt must pay back.
+
+## Attempt 6: higher collector load
+
+The secondary tuning went from 90 to 46 fF and the primary tuning from 71 to 82 fF a half, which raises
+the load across the collectors from 58 to 64 ohm (output-match study at tt, 64.4 + j1.5 ohm) for 0.10 dB
+more loss in the match (0.87 dB). The output pair then needs fewer emitter amperes for the same power,
+so the driver has 0.5 dB less to deliver. Drive, sparam and startup benches, schematic, 2026-12-20:
+
+| Corner | compression | gain deviation | VCE peak (V) | current ratio (%) | gain (dB) | mu_min |
+|---|---|---|---|---|---|---|
+| tt | 0.26 | 0.13 | 1.46 | 57.3 | 25.09 | 1.010 |
+| ss_hot | 1.32 | 0.59 | 1.28 | 57.7 | 19.61 | 1.013 |
+| ss_cold | 0.74 | 0.45 | 1.32 | 56.4 | 23.74 | 1.008 |
+| ff_cold | -0.14 | 0.10 | 1.63 | 56.5 | 29.30 | 1.008 |
+| ff_hot | -0.30 | 0.24 | 1.58 | 57.7 | 25.07 | 1.013 |
+
+PAE at tt is 8.85%, the quiescent supply 25.51 mA and the start-up settles in 37 ns. A first try at
+67 ohm needed a 250 pH transformer, because 200 pH cannot reach past about 65 ohm with tuning alone.
+It gave 1.21 dB of compression at ss_hot, but the peak VCE at ff_cold rose to 2.06 V against the 1.8 V
+row (drive bench, ss_hot and ff_cold only), so the transformer stayed at 200 pH. Kept.
+
 ## What is left
 
 The three rows stay on the pending list. The remaining levers all need a change that the plan
