@@ -70,8 +70,10 @@ xmm iref iref vdd vdd sg13_lv_pmos w={master_fingers*10u} l=2u ng={master_finger
 + ps={2*(10u*((master_fingers-1)/2+1)+0.34u+(master_fingers-1)/2*0.38u)} pd={2*(10u*((master_fingers-1)/2+1)+0.34u+(master_fingers-1)/2*0.38u)}
 * At enable the DAC and driver reference drains rise and kick the gate line up through their overlap
 * capacitance, and only the 50 uA reference pulls it back down, which took up to 187 ns with the 2 um
-* unit. The falling shunt line takes the same charge back through this capacitor.
-xcgk iref shunt cap_cmim w=24u l=24u ; 0.85 pF, matched to the 280-finger driver reference
+* unit. The falling shunt line takes the same charge back through this capacitor. The drain steps
+* change with corner (the driver reference drain sits at 0.15 V while disabled at tt and 0.38 V at
+* ss_hot), so the value splits what is left between ss_hot, left high, and ff_cold, left low.
+xcgk iref shunt cap_cmim w=23u l=23u ; 0.8 pF, set on the extracted core
 
 * TRIM DAC
 * Unit finger 10u/2u at about 3.6 uA and 0.11 V overdrive. The bits are switched at the gate because ss_cold leaves

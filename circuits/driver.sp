@@ -21,7 +21,7 @@ xqd idrv bq vss vss npn13G2 Nx=1 ; one emitter against eight a side
 xrx bd bq vss rppd w=0.5u l=15.9u ; 8.2 kohm
 xcx bd bq cap_cmim w=8.2u l=8.2u ; 0.1 pF, keeps the loop's second pole above the first
 xmf vss idrv bd bd sg13_lv_pmos w=40u l=0.13u ng=4 as=9.1p ad=9.1p ps=51.8u pd=51.8u ; own well, 0.35 to 0.5 V below the base line
-xmpu pu iref vdd vdd sg13_lv_pmos w=220u l=1u ng=44 as=41.2p ad=41.2p ps=251.4u pd=251.4u ; 170 uA, 44 unit fingers
+xmpu pu iref vdd vdd sg13_lv_pmos w=220u l=1u ng=44 as=41.2p ad=41.2p ps=251.4u pd=251.4u ; 157 uA at tt, 137 uA at ss_cold, short unit keeps the gate line light
 xmsw bd drv_off pu vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=28.82u pd=28.82u ; 10 mV at 170 uA
 xrfp bd b_p vss rppd w=0.5u l=1.75u ; 1 kohm, RF isolation of the base
 xrfn bd b_n vss rppd w=0.5u l=1.75u

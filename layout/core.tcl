@@ -11,7 +11,7 @@ set replica_count 4
 set bypass_count 4             ;# cap_cmim a half
 set clamp_fingers 40           ;# 5 um NMOS fingers
 set shunt_fingers 8
-set kick_cap_side 24.0         ;# gate-line cap_cmim, follows the driver reference count
+set kick_cap_side 23.0         ;# gate-line cap_cmim, 0.8 pF
 set npn_pitch 6.7
 set output build/gds/core.gds
 
