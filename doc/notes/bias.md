@@ -98,9 +98,44 @@ A cap_cmim from the shunt line to the gate line returns the kick charge, because
 | 1.0 pF | 5.8 | 71.9 | 6.9 | 3.3 | 6.2 |
 | 1.42 pF | 84 | | | 4.3 | |
 
-All times are in ns. We kept 0.85 pF. By an estimate from overlap width and drain step, about three quarters of the kick comes from the driver reference, so the capacitor must scale with its finger count (280 today). Too large a capacitor pulls the line low, and the recovery from below is just as slow.
+All times are in ns. These runs had a 280-finger driver reference on the schematic core, and we kept 0.85 pF for it. By an estimate from overlap width and drain step, about three quarters of the kick came from the driver reference. Too large a capacitor pulls the line low, and the recovery from below is just as slow.
 
 The same runs give the disabled supply current (en low, both supplies) as 2.70 mA at tt, 2.79 mA at ss_hot, 2.67 mA at ss_cold, 2.73 mA at ff_cold and 2.73 mA at ff_hot. It is the DAC at full scale, the master and the driver reference into the driver's shunt. The quiescent supply current, now taken from the same operating point, is 25.44 mA at tt.
+
+### Start-up on the extracted core
+
+Extraction adds about 400 fF from the drains to the gate line, and with the 280-finger reference and 0.85 pF the startup bench took 152 ns at tt on the extracted core. The driver reference now has 248 fingers and drains into the follower mirror, which holds its drain near 0.43 V. We ran the startup bench on the extracted core (make layout, 2026-12-20) at every corner with 0.85 pF and then with 0.8 pF, which we kept. The other rows were run on copies of the bench's deck with only the capacitor's size edited in the extracted netlist.
+
+| Capacitor | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| none | 159.5 | 52.3 | | | |
+| 0.67 pF | 26.9 | 26.0 | 32.6 | 34.6 | 20.2 |
+| 0.74 pF | 26.2 | 25.4 | 32.2 | 28.9 | 19.8 |
+| 0.8 pF | 25.8 | 24.9 | 31.8 | 25.9 | 19.6 |
+| 0.85 pF | 25.3 | 24.4 | 31.3 | 25.0 | 19.3 |
+| 0.91 pF | 25.0 | 24.1 | 31.0 | 24.6 | 19.1 |
+| 1.0 pF | 24.6 | 62.6 | 30.3 | 24.0 | 18.7 |
+
+All times are in ns, from the extracted core with the other blocks as schematics. The capacitor values are at the kit's typical capacitance, which the slow corners raise by 10% and the fast corners lower by 10%. The rows at 0.67 and 0.91 pF are 0.8 pF less and more 15%, and those at 0.74 and 1.0 pF are 0.85 pF less and more 15%. The 20 to 30 ns that remain are not the gate line. For about 20 ns after enable the driver's mirror collector sits at vdd while the pull-up charges the driver's base line, and the output-stage current stays 20 to 30% low until that loop has come up.
+
+The gate line still leaves a slow tail inside the 5% band, and its sign changes with corner. While disabled the driver's shunt holds the reference drain at 0.15 V at tt but at 0.38 V at ss_hot, so the reference kicks the line much less at ss_hot and the capacitor overcorrects there. The largest error after 40 ns, in percent of the operating point with en high, was:
+
+| Capacitor | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| none | -11.6 | -6.0 | | | |
+| 0.67 pF | -3.3 | +1.9 | -3.0 | -4.7 | -1.8 |
+| 0.74 pF | -2.5 | +2.5 | -2.4 | -3.8 | -1.1 |
+| 0.85 pF | -0.9 | +3.7 | | | |
+| 0.91 pF | -0.3 | +4.2 | -0.9 | -1.4 | +1.0 |
+| 1.0 pF | +1.1 | +5.0 | +1.3 | +0.3 | +1.9 |
+
+At 1.0 pF the ss_hot tail just crosses the band and the settling jumps to 62.6 ns. We moved from 0.85 to 0.8 pF, which puts ss_hot and ff_cold about equally far from the band, so 15% either way keeps every corner near 35 ns or less. The tail decays with a time constant of 150 to 190 ns, so a tail a little above 5% costs some tens of ns rather than failing the 200 ns row outright. At any one capacitor the tail spreads by about 6% over the corners, which is as much as a fixed capacitor can cancel inside a 5% band. Removing the cause needs the driver reference's drain at the same voltage disabled and enabled, for example a disable shunt in the driver that holds it near 0.43 V, or a cascode on the reference. Neither was tried.
+
+The startup bench reads the disabled supply current as 2.58 mA at tt, 2.58 mA at ss_hot, 2.55 mA at ss_cold, 2.61 mA at ff_cold and 2.60 mA at ff_hot, and the quiescent supply current at tt as 25.27 mA (extracted core, 0.8 pF).
+
+### Driver pull-up
+
+The driver's pull-up mirrors the gate line with 44 fingers of 5 um by 1 um, while the master uses the 10 um by 2 um unit. From the operating point of the startup deck with en high (extracted core, trimmed code) it gives 157 uA at tt and 137 uA at ss_cold, against 169 uA for an exact copy of the master. At ss_cold it has only 0.10 V across it and sits below its saturation voltage. The follower still carries 127 uA at tt and 110 uA at ss_cold, so the base line stays stiff. With the master's unit (44 fingers of 10 um by 2 um) the figures were 166 uA and 149 uA, but that puts four times the gate area and twice the overlap width on the gate line, whose recovery sets the start-up. We kept the 5 um by 1 um unit. The switch in series drops 27 mV at tt and 22 mV at ss_cold.
 
 ## Logic test
 
