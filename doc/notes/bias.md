@@ -129,7 +129,7 @@ The gate line still leaves a slow tail inside the 5% band, and its sign changes 
 | 0.91 pF | -0.3 | +4.2 | -0.9 | -1.4 | +1.0 |
 | 1.0 pF | +1.1 | +5.0 | +1.3 | +0.3 | +1.9 |
 
-At 1.0 pF the ss_hot tail just crosses the band and the settling jumps to 62.6 ns. We moved from 0.85 to 0.8 pF, which puts ss_hot and ff_cold about equally far from the band, so 15% either way keeps every corner near 35 ns or less. The tail decays with a time constant of 150 to 190 ns, so a tail a little above 5% costs some tens of ns rather than failing the 200 ns row outright. At any one capacitor the tail spreads by about 6% over the corners, which is as much as a fixed capacitor can cancel inside a 5% band. Removing the cause needs the driver reference's drain at the same voltage disabled and enabled, for example a disable shunt in the driver that holds it near 0.43 V, or a cascode on the reference. Neither was tried.
+At 1.0 pF the ss_hot tail just crosses the band and the settling jumps to 62.6 ns. We moved from 0.85 to 0.8 pF, which puts ss_hot and ff_cold about equally far from the band, so 15% either way keeps every corner near 35 ns or less. The tail decays with a time constant of 150 to 190 ns, so a tail a little above 5% costs some tens of ns rather than failing the 200 ns row outright. At any one capacitor the tail spreads by about 6% over the corners, which is as much as a fixed capacitor can cancel inside a 5% band. Removing the cause needs the driver reference's drain at the same voltage disabled and enabled. On copies of the deck without the capacitor, an NMOS diode (80 fingers of 5 um) in series with the driver's disable shunt held that drain at 0.55 to 0.81 V while disabled, and the tail still ran from -8.3% at ff_cold to -1.7% at ss_hot, no narrower a spread, because the diode's own voltage moves with corner and the DAC drains still step. A cascode on the reference was not tried.
 
 The startup bench reads the disabled supply current as 2.58 mA at tt, 2.58 mA at ss_hot, 2.55 mA at ss_cold, 2.61 mA at ff_cold and 2.60 mA at ff_hot, and the quiescent supply current at tt as 25.27 mA (extracted core, 0.8 pF).
 
