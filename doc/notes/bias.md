@@ -84,7 +84,7 @@ At ss_cold the replica node sits near 0.89 V, which leaves the DAC about 0.19 V,
 | 15 um by 3 um | 31190 | 3.99 | | |
 | 20 um by 4 um | 55440 | 3.58 | 4.19 | 3.79 |
 
-The 5 um by 1 um figures are from the earlier sign-off run. We chose 10 um by 2 um. It meets the 5% target at every corner run, and the worst corner of the longer units is ff_cold, which the unit length does not move, so the longer units buy little for four times the area. With 10 um by 2 um the trim bench gave iq_error_pct up to 3.44% at ss_hot and 3.25% at ff_hot. The bit gates are four times larger (about 13 pF for the MSB) and the bit switches were left as they were.
+The 5 um by 1 um figures are from the earlier sign-off run. We chose 10 um by 2 um. It meets the 5% target at every corner run, and the worst corner of the longer units is ff_cold, which the unit length does not move, so the longer units buy little for four times the area. With 10 um by 2 um the trim bench gave iq_error_pct up to 1.46% at tt, 3.44% at ss_hot and 3.25% at ff_hot, and the largest step at any corner was 3.78% (ff_cold and ff_hot). The runs at the four outer corners came before the supply damping and the gate-line capacitor below went in, which carry no DC. The bit gates are four times larger (about 13 pF for the MSB) and the bit switches were left as they were.
 
 The longer unit slowed the start-up. At enable the DAC drains rise by about 0.3 V and the driver reference's drain by about 0.95 V, and their gate-drain overlap lifts the gate line. Only the 50 uA reference pulls it back, and the line now has four times the gate capacitance, so we estimate its recovery time constant at about 90 ns from the master's transconductance. The startup bench first took its final value as the average from 140 to 150 ns, which was itself still on the tail, and read 50 ns at ss_cold. We changed the bench to settle against the operating point with en high and to run to 300 ns. It then read 168 ns at tt and 187 ns at ff_cold against the 200 ns row, and 73 ns at tt with the old unit.
 
