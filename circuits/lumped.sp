@@ -53,9 +53,10 @@ kprimaryb lmainb lmains 0.7566
 .ends transformer
 
 * BASE LOOP
-* Estimated wiring inductance from a half's base line through its bypass capacitors back to vss,
-* for ten devices on a line of about 40 um with the capacitors alongside.
-.subckt loop p m l=20p
+* Wiring inductance from a half's base line through its bypass capacitors back to vss. The drawn core
+* feeds a 60 um Metal3 line at its centre and returns through a TopMetal1 strap over the bypass bank,
+* about 15 pH with 2 to 5 pH allowed for the return outside the core (l_loop in diabec.sp).
+.subckt loop p m l=15p
 rwire p n1 0.1
 lwire n1 m {l}
 .ends loop

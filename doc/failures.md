@@ -26,3 +26,21 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - **Coil test counted across plots.** `let failures = failures + 1` after a new analysis split the count. The count is carried in a `set` variable.
 - **Step-length script found no summary of its long run.** `signoff sim` labels a run with a changed parameter as `drive tt tstep=24n:`, and the script looked only for `drive tt:`. The pattern now takes any condition after the corner.
 - **Drive self-check failed in the sign-off run (tt, ss_hot, ss_cold).** The configuration set `method=gear` for every run, and gear's numerical damping put the small-signal step 0.05 to 0.09 dB below AC gain. The benches run with trapezoidal integration, which gives 0.03 dB or less, and the start-up and trim runs stayed clean without gear.
+
+## Core layout
+
+- **Generated devices lost their contacts.** A helper procedure of layout/core.tcl was named `port`, which hid Magic's own `port` command that the kit's device generators call. The procedures were renamed.
+- **Three pull-up PMOS were missing.** `magic::gencell` returns no new cell when the parameters repeat. The script keeps a cache of generated cells keyed by their parameters.
+- **Every sel and selb track was shorted.** `lsearch` took `sel[0]` as a glob pattern. The script uses `lsearch -exact`.
+- **Bit switches placed 0.5 um low, with a Metal2 notch.** Tcl divided an integer width by 2 as integers. The script divides by 2.0.
+- **npn13G2 collectors and resistor ends open in LVS.** Magic's extraction dropped a Via1 stacked on an npn13G2 collector contact or a resistor head. Each now leaves on a Metal1 tab to a Via1 of its own, and the resistors are generated with `vias 0`.
+- **Cnt.c at the ends of taps.** Magic places contacts on a fixed 0.34 um grid anywhere inside a contact area. Diffusion and Metal1 are drawn 0.1 um beyond the contact area.
+- **M1.b, M2.b, TM1.b and TV1.d.** Gate contacts of the multi-finger NMOS were joined (`conn_gates 1`), the small MOS got their own Via1 (`viagate 0`), and the TopMetal1 pads grew to 3 um.
+- **The dac bench was refused.** `signoff run` requires a deck to take its supply from `{vdd}`. The supplies are written `{trimming ? 1.2 : vdd}` as in the trim search.
+- **Extracted netlist too slow.** The netlist that signoff extracts keeps 908 separate PMOS units, and the dac bench took 13 minutes for 20 samples on two cores. layout/merge.py merges parallel MOS units into one instance with m, and signoff simulates that netlist through `extracted` (100 dac runs in 150 to 190 s on two cores). The npn13G2 devices stay separate, so each keeps its own mismatch draw.
+
+## Second cut
+
+- **Start-up read against an unsettled value.** The startup bench took its final current as the average from 140 to 150 ns, which was still on the tail, and read 50 ns at ss_cold where the current settled at 165 ns. Its quiescent supply figure was low for the same reason (25.05 mA at tt against 25.27 mA at the operating point). The bench now settles against the operating point with en high, runs to 300 ns and takes the supply current from that operating point.
+- **The 10 um by 2 um PMOS unit slowed start-up to 187 ns at ff_cold (schematic).** At enable the DAC and driver reference drains rise and lift the gate line through their overlap capacitance, and only the 50 uA reference pulls it back. A cap_cmim from the shunt line, which falls by vdd at the same moment, returns the charge.
+- **The common-mode kick figure was the supply wire.** The 0.3 nH bench wire rang against lossless decoupling near 6.6 GHz. Each supply now has a series rsil and cap_cmim beside its decoupling (13.4 ohm and 8 pF on vdd, 19 ohm and 4 pF on vcc_pa), and the vcc_pa ring at ff_cold fell from 0.63 to 0.71 late over early to at most 0.017.
