@@ -205,6 +205,32 @@ PAE at tt is 8.85%, the quiescent supply 25.51 mA and the start-up settles in 37
 It gave 1.21 dB of compression at ss_hot, but the peak VCE at ff_cold rose to 2.06 V against the 1.8 V
 row (drive bench, ss_hot and ff_cold only), so the transformer stayed at 200 pH. Kept.
 
+## Attempt 7: lower emitter density and a larger mirror ratio
+
+Each driver side went from eight to twelve emitters (three npn13G2 of Nx=4) at the same current, so an
+emitter carries 0.72 mA instead of 1.08 mA and the mirror ratio becomes 1:12. The reference drops from
+248 to 167 unit fingers (0.64 mA), which pays back the supply of attempt 5. The neutralization went to
+21.6 fF, where the differential reverse gain at tt is least, the input coil to 0.232 nH and the load coil
+to 0.185 nH. The larger devices pushed the common-mode input reflection above 1 near 18 GHz at ff_cold
+(mu_min -1.12, sparam bench), so the input coil's centre-tap damping went from 25 to 10 ohm, which
+brings it back to 0.988 at most, as in attempt 5. Drive, sparam and startup benches, schematic,
+2026-12-20:
+
+| Corner | compression | gain deviation | VCE peak (V) | current ratio (%) | gain (dB) | mu_min |
+|---|---|---|---|---|---|---|
+| tt | -0.07 | 0.08 | 1.46 | 57.4 | 26.37 | 1.010 |
+| ss_hot | 0.88 | 0.36 | 1.27 | 57.8 | 20.56 | 1.013 |
+| ss_cold | 0.50 | 0.30 | 1.32 | 56.4 | 25.53 | 1.008 |
+| ff_cold | -0.44 | 0.27 | 1.63 | 56.8 | 30.68 | 1.008 |
+| ff_hot | -0.80 | 0.56 | 1.57 | 57.8 | 25.59 | 1.013 |
+
+PAE at tt is 8.95%, the quiescent supply 25.04 mA and the start-up settles in 23 ns. The input
+reflection's stretch row reads -8.4 dB at ff_cold. The slow corners gain what the split promised, 0.44 dB
+at ss_hot and 0.24 dB at ss_cold, but ff_hot now expands by 0.56 dB at 3 dBm, past the 0.5 dB row. The
+driver study at ff_hot puts 0.74 dB of expansion at 6 dBm in the output stage's share and only 0.13 dB in
+the driver. The larger driver has less output resistance and its load coil less inductance, so the
+emitters see a lower source impedance and the pair's clamping shows as gain (review DR8). Not kept.
+
 ## What is left
 
 The three rows stay on the pending list. The remaining levers all need a change that the plan
