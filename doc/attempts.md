@@ -213,7 +213,7 @@ emitter carries 0.72 mA instead of 1.08 mA and the mirror ratio becomes 1:12. Th
 21.6 fF, where the differential reverse gain at tt is least, the input coil to 0.232 nH and the load coil
 to 0.185 nH. The larger devices pushed the common-mode input reflection above 1 near 18 GHz at ff_cold
 (mu_min -1.12, sparam bench), so the input coil's centre-tap damping went from 25 to 10 ohm, which
-brings it back to 0.988 at most, as in attempt 5. Drive, sparam and startup benches, schematic,
+brings it back to 0.989 at most near 20 GHz, against 0.987 in attempt 5. Drive, sparam and startup benches, schematic,
 2026-12-20:
 
 | Corner | compression | gain deviation | VCE peak (V) | current ratio (%) | gain (dB) | mu_min |
@@ -225,11 +225,21 @@ brings it back to 0.988 at most, as in attempt 5. Drive, sparam and startup benc
 | ff_hot | -0.80 | 0.56 | 1.57 | 57.8 | 25.59 | 1.013 |
 
 PAE at tt is 8.95%, the quiescent supply 25.04 mA and the start-up settles in 23 ns. The input
-reflection's stretch row reads -8.4 dB at ff_cold. The slow corners gain what the split promised, 0.44 dB
-at ss_hot and 0.24 dB at ss_cold, but ff_hot now expands by 0.56 dB at 3 dBm, past the 0.5 dB row. The
-driver study at ff_hot puts 0.74 dB of expansion at 6 dBm in the output stage's share and only 0.13 dB in
-the driver. The larger driver has less output resistance and its load coil less inductance, so the
-emitters see a lower source impedance and the pair's clamping shows as gain (review DR8). Not kept.
+reflection's stretch row reads -8.4 dB at ff_cold. Against attempt 6 the slow corners gain 0.44 dB
+at ss_hot and 0.24 dB at ss_cold, but ff_hot now expands by 0.56 dB at 3 dBm, past the 0.5 dB row.
+Not kept.
+
+The driver study at ff_hot (own reference, one run) shows where the expansion comes from. With this
+design and with that of attempt 6 alike, the output stage's share is 0.74 dB of expansion at 6 dBm. With
+eight emitters the driver's collector load falls by 0.32 dB under drive and cancels most of it, while
+with twelve it falls by only 0.04 dB and the driver's transconductance expands by 0.12 dB on top. We have
+not found out why the collector load stops following the emitters. Raising the interstage step-up from
+2.2 to 2.4 (276 and 386 fF) moved the output stage's share by 0.03 dB only (study, ff_hot).
+
+As a trial on top of this attempt, base feeds of 500 ohm instead of 1 kohm (diode base resistor 6 kohm)
+let the driver's DC current rise further with drive. The drive bench gave 0.78 dB and 0.32 dB at ss_hot,
+-0.41 dB and 0.26 dB at ff_cold, and -0.75 dB and 0.53 dB at ff_hot, so ff_hot still failed and the
+trial was stopped before tt and ss_cold.
 
 ## What is left
 
