@@ -241,6 +241,26 @@ let the driver's DC current rise further with drive. The drive bench gave 0.78 d
 -0.41 dB and 0.26 dB at ff_cold, and -0.75 dB and 0.53 dB at ff_hot, so ff_hot still failed and the
 trial was stopped before tt and ss_cold.
 
+## Attempt 8: ten emitters a side
+
+The middle way between attempts 6 and 7. Each side has ten emitters (two npn13G2 of Nx=5, 0.86 mA an
+emitter), the mirror ratio is 1:10 with 200 reference fingers (0.77 mA), the neutralization 18 fF
+(differential reverse gain least at tt, -66 dB), the input coil 0.252 nH and the load coil 0.200 nH. The
+input coil's centre-tap damping stays at 10 ohm, which holds the common-mode input reflection to 0.976 at
+most at ff_cold (near 20 GHz). Drive, sparam and startup benches, schematic, 2026-12-20:
+
+| Corner | compression | gain deviation | VCE peak (V) | current ratio (%) | gain (dB) | mu_min |
+|---|---|---|---|---|---|---|
+| tt | 0.09 | 0.03 | 1.46 | 57.3 | 25.81 | 1.010 |
+| ss_hot | 1.06 | 0.46 | 1.27 | 57.8 | 20.14 | 1.013 |
+| ss_cold | 0.62 | 0.37 | 1.32 | 56.4 | 24.72 | 1.008 |
+| ff_cold | -0.30 | 0.19 | 1.63 | 56.7 | 30.15 | 1.008 |
+| ff_hot | -0.55 | 0.40 | 1.57 | 57.9 | 25.44 | 1.013 |
+
+PAE at tt is 8.89%, the quiescent supply 25.30 mA and the start-up settles in 24 ns. The input
+reflection's stretch row reads -10.05 dB at ff_cold. Every gain deviation is now within the 0.5 dB row,
+and compression at ss_hot misses the 1.0 dB row by 0.06 dB. Kept as the base of the next attempt.
+
 ## What is left
 
 The three rows stay on the pending list. The remaining levers all need a change that the plan
