@@ -1,6 +1,6 @@
 * COILS AND WIRING
 * Global, so that the block studies use the same values as the top level.
-.param l_input=0.275n l_load=0.216n l_emitter=1n l_loop=20p l_primary=200p
+.param l_input=0.252n l_load=0.200n l_emitter=1n l_loop=20p l_primary=200p
 
 .subckt diabec in_p in_n out vdd vcc_pa vss iref en trim[3] trim[2] trim[1] trim[0]
 

@@ -1,30 +1,31 @@
 .subckt driver b_p b_n c_p c_n idrv iref drv_off vdd vss
 
 * CE PAIR
-xqp0 c_p b_p vss vss npn13G2 Nx=4 ; 4.3 mA, 1.1 mA an emitter, near 310 GHz fT
-xqp1 c_p b_p vss vss npn13G2 Nx=4
-xqn0 c_n b_n vss vss npn13G2 Nx=4
-xqn1 c_n b_n vss vss npn13G2 Nx=4
+xqp0 c_p b_p vss vss npn13G2 Nx=5 ; 4.3 mA, 0.86 mA an emitter, which eases the collector knee at ss_hot
+xqp1 c_p b_p vss vss npn13G2 Nx=5
+xqn0 c_n b_n vss vss npn13G2 Nx=5
+xqn1 c_n b_n vss vss npn13G2 Nx=5
 
 * NEUTRALIZATION
-* C_BC of a side reads 14.4 fF from Y12 at 24.125 GHz and 6 mA, base and collector ohmic parts included.
-xcnp c_p b_n cap_cmim w=3.1u l=3.1u ; 14.4 fF
-xcnn c_n b_p cap_cmim w=3.1u l=3.1u
+* C_BC of a side read 14.4 fF from Y12 with eight emitters at 6 mA. Ten emitters scale it to 18 fF,
+* and the differential reverse gain at tt is least (-66 dB) with this size.
+xcnp c_p b_n cap_cmim w=3.46u l=3.46u ; 18 fF
+xcnn c_n b_p cap_cmim w=3.46u l=3.46u
 
 * BIAS MIRROR
-* The diode's base resistor is eight times the feed, so its base current drops what a side's base current drops in its feed.
-* The reference drains into the mirror collector, which the PMOS follower holds near 0.45 V. That leaves
-* the core's reference PMOS 0.5 V or more at 1.08 V, where it had 0.13 V across it with a diode-connected
+* The diode's base resistor is ten times the feed, so its base current drops what a side's base current drops in its feed.
+* The reference drains into the mirror collector, which the PMOS follower holds near 0.4 V. That leaves
+* the core's reference PMOS 0.6 V or more at 1.08 V, where it had 0.13 V across it with a diode-connected
 * mirror. The base current comes from a pull-up mirrored off the master, with enough to spare that the
 * follower stays on and the base line stays stiff under drive.
-xqd idrv bq vss vss npn13G2 Nx=1 ; one emitter against eight a side
-xrx bd bq vss rppd w=0.5u l=15.9u ; 8.2 kohm
-xcx bd bq cap_cmim w=8.2u l=8.2u ; 0.1 pF, keeps the loop's second pole above the first
-xmf vss idrv bd bd sg13_lv_pmos w=40u l=0.13u ng=4 as=9.1p ad=9.1p ps=51.8u pd=51.8u ; own well, 0.35 to 0.5 V below the base line
+xqd idrv bq vss vss npn13G2 Nx=1 ; one emitter against ten a side
+xrx bd bq vss rppd w=0.5u l=9.61u ; 5 kohm, ten times the feed
+xcx bd bq cap_cmim w=8.2u l=8.2u ; 0.1 pF, bypasses the diode's base resistor inside the mirror loop
+xmf vss idrv bd bd sg13_lv_pmos w=40u l=0.13u ng=4 as=9.1p ad=9.1p ps=51.8u pd=51.8u ; own well, 0.4 to 0.5 V below the base line
 xmpu pu iref vdd vdd sg13_lv_pmos w=220u l=1u ng=44 as=41.2p ad=41.2p ps=251.4u pd=251.4u ; 170 uA, 44 unit fingers
-xmsw bd drv_off pu vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=28.82u pd=28.82u ; 10 mV at 170 uA
-xrfp bd b_p vss rppd w=0.5u l=1.75u ; 1 kohm, RF isolation of the base
-xrfn bd b_n vss rppd w=0.5u l=1.75u
+xmsw bd drv_off pu vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=28.82u pd=28.82u ; opens the pull-up while disabled
+xrfp bd b_p vss rppd w=0.5u l=0.77u ; 500 ohm, low enough that the DC current rises with drive
+xrfn bd b_n vss rppd w=0.5u l=0.77u
 xcb0 idrv vss cap_cmim w=18.2u l=18.2u ; 0.5 pF, dominant pole of the mirror loop
 xcb1 idrv vss cap_cmim w=18.2u l=18.2u
 

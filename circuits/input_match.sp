@@ -9,7 +9,7 @@ xcsn in_n b_n cap_cmim w=7.75u l=7.75u
 * The series capacitors leave the bases almost open to the source's common mode, so a small negative
 * resistance of the driver from 3 to 20 GHz would show. The coil's centre tap is loaded here instead,
 * through a capacitor so that the base bias is untouched.
-xrct ct ctc vss rsil w=0.5u l=1.6u ; 25 ohm
+xrct ct ctc vss rsil w=1.2u l=1.6u ; 10 ohm, holds the common-mode |S11| of the larger driver below 0.98 at ff_cold
 xcct0 ctc vss cap_cmim w=26u l=26u ; 1 pF each, low enough at 3 GHz
 xcct1 ctc vss cap_cmim w=26u l=26u
 xcct2 ctc vss cap_cmim w=26u l=26u

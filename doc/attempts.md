@@ -261,9 +261,50 @@ PAE at tt is 8.89%, the quiescent supply 25.30 mA and the start-up settles in 24
 reflection's stretch row reads -10.05 dB at ff_cold. Every gain deviation is now within the 0.5 dB row,
 and compression at ss_hot misses the 1.0 dB row by 0.06 dB. Kept as the base of the next attempt.
 
+## Attempt 9: base feeds that let the DC current rise
+
+Attempt 8 with base feeds of 500 ohm instead of 1 kohm and the mirror diode's base resistor at 5 kohm,
+so that the driver's DC current rises further with drive (the plan's last lever). The driver study of the
+first cut still had 0.70 dB of transconductance compression at ss_hot with the knee taken away, which
+qualifies it. Drive, sparam and startup benches, schematic, 2026-12-20:
+
+| Corner | compression | gain deviation | VCE peak (V) | current ratio (%) | gain (dB) | mu_min |
+|---|---|---|---|---|---|---|
+| tt | 0.07 | 0.02 | 1.46 | 57.3 | 25.00 | 1.010 |
+| ss_hot | 0.95 | 0.42 | 1.27 | 57.8 | 19.56 | 1.013 |
+| ss_cold | 0.57 | 0.35 | 1.32 | 56.3 | 24.00 | 1.008 |
+| ff_cold | -0.27 | 0.18 | 1.63 | 56.7 | 29.19 | 1.008 |
+| ff_hot | -0.52 | 0.38 | 1.57 | 57.9 | 24.54 | 1.013 |
+
+PAE at tt is 8.78%, the quiescent supply 25.65 mA and the start-up settles in 32 ns. The input
+reflection's stretch row reads -10.2 dB at ff_cold and -10.2 dB at ss_hot. The shorter rppd feeds do not
+keep the 1:10 ratio of their resistance exactly, so the driver also runs 2% higher than in attempt 8
+(8.81 mA a side at tt, 8.28 at ss_hot, 8.54 at ss_cold, operating point), which costs 0.35 mA at tt and
+accounts for part of the gain at ss_hot. Compression at ss_hot meets its row by 0.05 dB only. Kept, as
+the design that is committed.
+
 ## What is left
 
-The three rows stay on the pending list. The remaining levers all need a change that the plan
-should review first: a driver whose bias rises with temperature (the quiescent-current row binds
-only at typical, where 25 mA of the 26 mA limit is already used), a cascode or class-AB driver, or a
-transformer interstage with a higher kQ than the L-match.
+Against the first cut the committed design (attempt 9) brings compression at ss_hot from 1.56 to 0.95 dB
+and the worst gain deviation from 0.67 to 0.42 dB. The drive bench's rows are met at every corner on the
+schematic, and so are gain, stability and start-up. The top, kick and trim benches were not run on it,
+apart from the trim bench at tt. It misses these targets of the plan:
+
+| Target | Schematic | Where |
+|---|---|---|
+| compression at most 0.8 dB | 0.95 dB | ss_hot |
+| gain deviation at most 0.4 dB | 0.42 dB | ss_hot |
+| quiescent supply at most 25 mA | 25.65 mA | tt |
+| PAE at least 9% | 8.78% | tt |
+
+The extracted core will take some of the thin margins, so the compression and flatness rows are not
+closed until it has run. The next steps are, in order:
+
+- Trim the reference to about 195 fingers, which should take the driver back to 8.6 mA a side at tt
+  and 0.35 mA off the supply, at some cost at ss_hot (not run).
+- Find out why the driver's collector load stops following the emitters with more emitters (Attempt 7).
+  With that understood, twelve emitters gave 0.88 dB at ss_hot.
+- The interstage loss (0.8 dB) is untouched. A lower loaded Q needs a larger load coil, which the larger
+  driver's output capacitance works against.
+- The remaining levers need the plan's review first: a cascode or class-AB driver, or a transformer
+  interstage with a higher kQ than the L-match.

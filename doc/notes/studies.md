@@ -42,7 +42,11 @@ about 5 minutes.
 
 With the real pair as its load the driver sees the pair's falling emitter resistance under drive, which
 the 16 ohm stand-ins could not show. The collector share and the output stage's share then cancel
-within 0.1 dB at ss_hot.
+within 0.1 dB at ss_hot. At ff_hot the output stage expands by 0.74 dB at 6 dBm, and how much of that
+reaches the output depends on the driver, as the attempts on unmet rows record (Attempt 7).
+
+The deck names the driver's transistors to read their collector currents, so it must follow the CE pair
+when its instances change.
 
 ## Ringing after a kick (kick, every corner)
 
