@@ -95,7 +95,7 @@ xmtp3 iref selb[3] g3 g3 sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u p
 xmpu3 g3 sel[3] vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls a 3.2 pF gate to vdd
 
 * DRIVER REFERENCE
-xmd idrv iref vdd vdd sg13_lv_pmos w=1000u l=1u ng=200 as=190.6p ad=190.6p ps=1081.2u pd=1081.2u ; 0.77 mA, 200 unit fingers, 8.6 mA a side at tt
+xmd idrv iref vdd vdd sg13_lv_pmos w=1000u l=1u ng=200 as=190.6p ad=190.6p ps=1081.2u pd=1081.2u ; 0.79 mA, 200 unit fingers, 8.8 mA a side at tt
 
 * WIRE LOAD
 xcwr rep vss cparasitic c=10f

@@ -22,6 +22,9 @@ xqd idrv bq vss vss npn13G2 Nx=1 ; one emitter against ten a side
 xrx bd bq vss rppd w=0.5u l=9.61u ; 5 kohm, ten times the feed
 xcx bd bq cap_cmim w=8.2u l=8.2u ; 0.1 pF, bypasses the diode's base resistor inside the mirror loop
 xmf vss idrv bd bd sg13_lv_pmos w=40u l=0.13u ng=4 as=9.1p ad=9.1p ps=51.8u pd=51.8u ; own well, 0.4 to 0.5 V below the base line
+* The operating point failed to converge for one of 20 mismatch samples at tt (trim reading at code 15)
+* with the follower as the only path between the lines. This 100 kohm leak gives it one, for 0.6% more driver current.
+xrl bd idrv vss rppd w=0.5u l=196u ; 100 kohm
 xmpu pu iref vdd vdd sg13_lv_pmos w=220u l=1u ng=44 as=41.2p ad=41.2p ps=251.4u pd=251.4u ; 170 uA, 44 unit fingers
 xmsw bd drv_off pu vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=28.82u pd=28.82u ; opens the pull-up while disabled
 xrfp bd b_p vss rppd w=0.5u l=0.77u ; 500 ohm, low enough that the DC current rises with drive

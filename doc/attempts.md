@@ -283,6 +283,13 @@ keep the 1:10 ratio of their resistance exactly, so the driver also runs 2% high
 accounts for part of the gain at ss_hot. Compression at ss_hot meets its row by 0.05 dB only. Kept, as
 the design that is committed.
 
+The trim bench at tt (20 samples) then failed on one sample, whose operating point did not converge at
+code 15 with the follower as the only path between the base line and the mirror collector. A 100 kohm
+rppd between the two lines mends it for that sample. It adds 0.6% to the driver current, and the table
+above was not run again with it. With the leak in place the trim bench at tt met its rows on all 20
+samples (trimmed Iq within 1.72%, range margin 9.2% at least, largest step 3.71%), and the startup bench
+at tt gives 25.74 mA and 23 ns (schematic, 2026-12-20).
+
 ## What is left
 
 Against the first cut the committed design (attempt 9) brings compression at ss_hot from 1.56 to 0.95 dB
@@ -294,7 +301,7 @@ apart from the trim bench at tt. It misses these targets of the plan:
 |---|---|---|
 | compression at most 0.8 dB | 0.95 dB | ss_hot |
 | gain deviation at most 0.4 dB | 0.42 dB | ss_hot |
-| quiescent supply at most 25 mA | 25.65 mA | tt |
+| quiescent supply at most 25 mA | 25.74 mA | tt |
 | PAE at least 9% | 8.78% | tt |
 
 The extracted core will take some of the thin margins, so the compression and flatness rows are not
