@@ -34,7 +34,7 @@ meas tran ios_avg avg ios from=$&start to=20n
 let ios_ma = 1e3 * ios_avg
 
 * STRESS AT THE FUNCTION DRIVE
-* Twenty output instances share the vcc_pa current. The driver is read on one instance (Nx=4),
+* Twenty output instances share the vcc_pa current. The driver is read on one instance (Nx=5),
 * its emitter current averaged over the same periods.
 let vce = max(v(xdut.c_p) - v(xdut.e_p), v(xdut.c_n) - v(xdut.e_n))
 let vcb = max(v(xdut.c_p) - v(xdut.xcore.b_p), v(xdut.c_n) - v(xdut.xcore.b_n))

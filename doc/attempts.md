@@ -205,9 +205,113 @@ PAE at tt is 8.85%, the quiescent supply 25.51 mA and the start-up settles in 37
 It gave 1.21 dB of compression at ss_hot, but the peak VCE at ff_cold rose to 2.06 V against the 1.8 V
 row (drive bench, ss_hot and ff_cold only), so the transformer stayed at 200 pH. Kept.
 
+## Attempt 7: lower emitter density and a larger mirror ratio
+
+Each driver side went from eight to twelve emitters (three npn13G2 of Nx=4) at the same current, so an
+emitter carries 0.72 mA instead of 1.08 mA and the mirror ratio becomes 1:12. The reference drops from
+248 to 167 unit fingers (0.64 mA), which pays back the supply of attempt 5. The neutralization went to
+21.6 fF, where the differential reverse gain at tt is least, the input coil to 0.232 nH and the load coil
+to 0.185 nH. The larger devices pushed the common-mode input reflection above 1 near 18 GHz at ff_cold
+(mu_min -1.12, sparam bench), so the input coil's centre-tap damping went from 25 to 10 ohm, which
+brings it back to 0.989 at most near 20 GHz, against 0.987 in attempt 5. Drive, sparam and startup benches, schematic,
+2026-12-20:
+
+| Corner | compression | gain deviation | VCE peak (V) | current ratio (%) | gain (dB) | mu_min |
+|---|---|---|---|---|---|---|
+| tt | -0.07 | 0.08 | 1.46 | 57.4 | 26.37 | 1.010 |
+| ss_hot | 0.88 | 0.36 | 1.27 | 57.8 | 20.56 | 1.013 |
+| ss_cold | 0.50 | 0.30 | 1.32 | 56.4 | 25.53 | 1.008 |
+| ff_cold | -0.44 | 0.27 | 1.63 | 56.8 | 30.68 | 1.008 |
+| ff_hot | -0.80 | 0.56 | 1.57 | 57.8 | 25.59 | 1.013 |
+
+PAE at tt is 8.95%, the quiescent supply 25.04 mA and the start-up settles in 23 ns. The input
+reflection's stretch row reads -8.4 dB at ff_cold. Against attempt 6 the slow corners gain 0.44 dB
+at ss_hot and 0.24 dB at ss_cold, but ff_hot now expands by 0.56 dB at 3 dBm, past the 0.5 dB row.
+Not kept.
+
+The driver study at ff_hot (own reference, one run) shows where the expansion comes from. With this
+design and with that of attempt 6 alike, the output stage's share is 0.74 dB of expansion at 6 dBm. With
+eight emitters the driver's collector load falls by 0.32 dB under drive and cancels most of it, while
+with twelve it falls by only 0.04 dB and the driver's transconductance expands by 0.12 dB on top. We have
+not found out why the collector load stops following the emitters. Raising the interstage step-up from
+2.2 to 2.4 (276 and 386 fF) moved the output stage's share by 0.03 dB only (study, ff_hot).
+
+As a trial on top of this attempt, base feeds of 500 ohm instead of 1 kohm (diode base resistor 6 kohm)
+let the driver's DC current rise further with drive. The drive bench gave 0.78 dB and 0.32 dB at ss_hot,
+-0.41 dB and 0.26 dB at ff_cold, and -0.75 dB and 0.53 dB at ff_hot, so ff_hot still failed and the
+trial was stopped before tt and ss_cold.
+
+## Attempt 8: ten emitters a side
+
+The middle way between attempts 6 and 7. Each side has ten emitters (two npn13G2 of Nx=5, 0.86 mA an
+emitter), the mirror ratio is 1:10 with 200 reference fingers (0.77 mA), the neutralization 18 fF
+(differential reverse gain least at tt, -66 dB), the input coil 0.252 nH and the load coil 0.200 nH. The
+input coil's centre-tap damping stays at 10 ohm, which holds the common-mode input reflection to 0.976 at
+most at ff_cold (near 20 GHz). Drive, sparam and startup benches, schematic, 2026-12-20:
+
+| Corner | compression | gain deviation | VCE peak (V) | current ratio (%) | gain (dB) | mu_min |
+|---|---|---|---|---|---|---|
+| tt | 0.09 | 0.03 | 1.46 | 57.3 | 25.81 | 1.010 |
+| ss_hot | 1.06 | 0.46 | 1.27 | 57.8 | 20.14 | 1.013 |
+| ss_cold | 0.62 | 0.37 | 1.32 | 56.4 | 24.72 | 1.008 |
+| ff_cold | -0.30 | 0.19 | 1.63 | 56.7 | 30.15 | 1.008 |
+| ff_hot | -0.55 | 0.40 | 1.57 | 57.9 | 25.44 | 1.013 |
+
+PAE at tt is 8.89%, the quiescent supply 25.30 mA and the start-up settles in 24 ns. The input
+reflection's stretch row reads -10.05 dB at ff_cold. Every gain deviation is now within the 0.5 dB row,
+and compression at ss_hot misses the 1.0 dB row by 0.06 dB. Kept as the base of the next attempt.
+
+## Attempt 9: base feeds that let the DC current rise
+
+Attempt 8 with base feeds of 500 ohm instead of 1 kohm and the mirror diode's base resistor at 5 kohm,
+so that the driver's DC current rises further with drive (the plan's last lever). The driver study of the
+first cut still had 0.70 dB of transconductance compression at ss_hot with the knee taken away, which
+qualifies it. Drive, sparam and startup benches, schematic, 2026-12-20:
+
+| Corner | compression | gain deviation | VCE peak (V) | current ratio (%) | gain (dB) | mu_min |
+|---|---|---|---|---|---|---|
+| tt | 0.07 | 0.02 | 1.46 | 57.3 | 25.00 | 1.010 |
+| ss_hot | 0.95 | 0.42 | 1.27 | 57.8 | 19.56 | 1.013 |
+| ss_cold | 0.57 | 0.35 | 1.32 | 56.3 | 24.00 | 1.008 |
+| ff_cold | -0.27 | 0.18 | 1.63 | 56.7 | 29.19 | 1.008 |
+| ff_hot | -0.52 | 0.38 | 1.57 | 57.9 | 24.54 | 1.013 |
+
+PAE at tt is 8.78%, the quiescent supply 25.65 mA and the start-up settles in 32 ns. The input
+reflection's stretch row reads -10.2 dB at ff_cold and -10.2 dB at ss_hot. The shorter rppd feeds do not
+keep the 1:10 ratio of their resistance exactly, so the driver also runs 2% higher than in attempt 8
+(8.81 mA a side at tt, 8.28 at ss_hot, 8.54 at ss_cold, operating point), which costs 0.35 mA at tt and
+accounts for part of the gain at ss_hot. Compression at ss_hot meets its row by 0.05 dB only. Kept, as
+the design that is committed.
+
+The trim bench at tt (20 samples) then failed on one sample, whose operating point did not converge at
+code 15 with the follower as the only path between the base line and the mirror collector. A 100 kohm
+rppd between the two lines mends it for that sample. It adds 0.6% to the driver current, and the table
+above was not run again with it. With the leak in place the trim bench at tt met its rows on all 20
+samples (trimmed Iq within 1.72%, range margin 9.2% at least, largest step 3.71%), and the startup bench
+at tt gives 25.74 mA and 23 ns (schematic, 2026-12-20).
+
 ## What is left
 
-The three rows stay on the pending list. The remaining levers all need a change that the plan
-should review first: a driver whose bias rises with temperature (the quiescent-current row binds
-only at typical, where 25 mA of the 26 mA limit is already used), a cascode or class-AB driver, or a
-transformer interstage with a higher kQ than the L-match.
+Against the first cut the committed design (attempt 9) brings compression at ss_hot from 1.56 to 0.95 dB
+and the worst gain deviation from 0.67 to 0.42 dB. The drive bench's rows are met at every corner on the
+schematic, and so are gain, stability and start-up. The top, kick and trim benches were not run on it,
+apart from the trim bench at tt. It misses these targets of the plan:
+
+| Target | Schematic | Where |
+|---|---|---|
+| compression at most 0.8 dB | 0.95 dB | ss_hot |
+| gain deviation at most 0.4 dB | 0.42 dB | ss_hot |
+| quiescent supply at most 25 mA | 25.74 mA | tt |
+| PAE at least 9% | 8.78% | tt |
+
+The extracted core will take some of the thin margins, so the compression and flatness rows are not
+closed until it has run. The next steps are, in order:
+
+- Trim the reference to about 195 fingers, which should take the driver back to 8.6 mA a side at tt
+  and 0.35 mA off the supply, at some cost at ss_hot (not run).
+- Find out why the driver's collector load stops following the emitters with more emitters (Attempt 7).
+  With that understood, twelve emitters gave 0.88 dB at ss_hot.
+- The interstage loss (0.8 dB) is untouched. A lower loaded Q needs a larger load coil, which the larger
+  driver's output capacitance works against.
+- The remaining levers need the plan's review first: a cascode or class-AB driver, or a transformer
+  interstage with a higher kQ than the L-match.
