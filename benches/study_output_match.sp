@@ -11,6 +11,7 @@ output match study, output pair collectors into transformer and 50 ohm
 
 .include circuits/lumped.sp
 .include circuits/output_match.sp
+.include circuits/diabec.sp
 
 * SUPPLY AND BIAS
 * Ideal sources here, so the centre tap is an AC short and only the collector admittance of
@@ -51,8 +52,8 @@ vsense_p q_p c_p 0
 vsense_n q_n c_n 0
 
 * MATCH, TRANSFORMER AND LOAD
-xmatch c_p c_n out 0 output_match
-xout c_p vcc_pa c_n out 0 transformer l=200p
+xmatch c_p c_n out vcc_pa 0 output_match
+xout c_p vcc_pa c_n out 0 transformer l={l_primary}
 rload out 0 50
 
 .control

@@ -44,3 +44,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - **Start-up read against an unsettled value.** The startup bench took its final current as the average from 140 to 150 ns, which was still on the tail, and read 50 ns at ss_cold where the current settled at 165 ns. Its quiescent supply figure was low for the same reason (25.05 mA at tt against 25.27 mA at the operating point). The bench now settles against the operating point with en high, runs to 300 ns and takes the supply current from that operating point.
 - **The 10 um by 2 um PMOS unit slowed start-up to 187 ns at ff_cold (schematic).** At enable the DAC and driver reference drains rise and lift the gate line through their overlap capacitance, and only the 50 uA reference pulls it back. A cap_cmim from the shunt line, which falls by vdd at the same moment, returns the charge.
 - **The common-mode kick figure was the supply wire.** The 0.3 nH bench wire rang against lossless decoupling near 6.6 GHz. Each supply now has a series rsil and cap_cmim beside its decoupling (13.4 ohm and 8 pF on vdd, 19 ohm and 4 pF on vcc_pa), and the vcc_pa ring at ff_cold fell from 0.63 to 0.71 late over early to at most 0.017.
+- **Follower mirror starved at ss_hot (driver attempt 4).** An rppd pull-up for the driver's base line gave 87 uA at ss_hot against 85 uA of base current, so the follower turned off, the base line sagged and the DC current stopped rising with drive. The pull-up is now mirrored off the master's gate line.
+- **Driver overshoot at enable.** The base line overshot when enabled, and the driver reached 34 mA a side at ff_cold in a bias run. The mirror collector and the base line are both held low while disabled.
+- **Common-mode input reflection above 1 near 18 GHz with the larger driver (ff_cold).** mu_cc read -1.12. The input coil's centre-tap damping went from 25 to 10 ohm, which holds the common-mode reflection at 0.976 at most with ten emitters a side.
+- **One trim reading failed to converge (tt, sample 19, code 15).** The driver pair stopped the operating point with "timestep too small" while the follower was the only path between the base line and the mirror collector. A 100 kohm rppd between them gives the solver a path, for 0.6% more driver current.
+- **The gate-line capacitor was sized for the wrong reference.** It was tuned on the schematic with a 280-finger driver reference whose drain stepped by 0.95 V at enable, and on the extracted core start-up took 152 ns at tt. With the follower mirror the reference drain moves about 0.28 V, and the capacitor was tuned again on the extracted core to 0.8 pF.
