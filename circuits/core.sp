@@ -102,6 +102,6 @@ xmtp3 iref selb[3] g3 g3 sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u p
 xmpu3 g3 sel[3] vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls a 13 pF gate to vdd
 
 * DRIVER REFERENCE
-xmd idrv iref vdd vdd sg13_lv_pmos w=2000u l=2u ng=200 as=381.5p ad=381.5p ps=2086.3u pd=2086.3u ; 0.79 mA, 200 unit fingers, 8.8 mA a side at tt
+xmd idrv iref vdd vdd sg13_lv_pmos w=1840u l=2u ng=184 as=351.1p ad=351.1p ps=1920.2u pd=1920.2u ; 0.73 mA, 184 unit fingers, about 8.1 mA a side at tt
 
 .ends core

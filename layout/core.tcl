@@ -4,7 +4,7 @@ set unit_l 2.0                 ;# unit PMOS length, um
 set master_units 13
 set fixed_units 250
 set bit_units {10 20 40 80}
-set driver_units 200
+set driver_units 184
 set array_columns 88           ;# unit columns inside the dummy ring
 set pair_count 10              ;# npn13G2 a half
 set replica_count 4

@@ -290,6 +290,27 @@ above was not run again with it. With the leak in place the trim bench at tt met
 samples (trimmed Iq within 1.72%, range margin 9.2% at least, largest step 3.71%), and the startup bench
 at tt gives 25.74 mA and 23 ns (schematic, 2026-12-20).
 
+## Attempt 10: driver reference count on the extracted core
+
+The sign-off run of attempt 9 with the core extracted (merged Magic netlist, other blocks schematic,
+2026-12-20) gave 1.002 dB of compression at ss_hot, 0.002 dB over the row, and gain deviation 0.44 dB at
+ss_hot. We ran the drive bench at ss_hot (and tt for the last two) on copies with only the driver
+reference's finger count changed, in circuits/core.sp and in the drawn core:
+
+| Reference fingers | compression ss_hot | gain deviation ss_hot | PAE tt (%) |
+|---|---|---|---|
+| 208 | 1.007 | 0.442 | |
+| 204 | 1.004 | 0.441 | |
+| 200 | 1.002 | 0.440 | 8.79 |
+| 192 | 0.9998 | 0.440 | 8.95 |
+| 184 | 0.9998 | 0.441 | 9.10 |
+
+Compression at ss_hot hardly moves with the driver current any more. At 200 fingers and below it sits on
+a floor near 1.0 dB that the driver's current does not set, so less current costs nothing there and
+returns supply current and PAE at tt. We kept 184 fingers (about 0.73 mA of reference). Its margin on
+the compression row is 0.0002 dB, which is far inside the bench's own 0.05 dB self-check, so the row is
+met in name only. The whole sign-off run on this design is in the README.
+
 ## What is left
 
 Against the first cut the committed design (attempt 9) brings compression at ss_hot from 1.56 to 0.95 dB
