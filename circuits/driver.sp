@@ -1,7 +1,7 @@
 .subckt driver b_p b_n c_p c_n idrv iref drv_off vdd vss
 
 * CE PAIR
-xqp0 c_p b_p vss vss npn13G2 Nx=5 ; 4.3 mA, 0.86 mA an emitter, which eases the collector knee at ss_hot
+xqp0 c_p b_p vss vss npn13G2 Nx=5 ; about 4 mA, 0.8 mA an emitter, which eases the collector knee at ss_hot
 xqp1 c_p b_p vss vss npn13G2 Nx=5
 xqn0 c_n b_n vss vss npn13G2 Nx=5
 xqn1 c_n b_n vss vss npn13G2 Nx=5

@@ -144,8 +144,8 @@ Review of the first cut
 -----------------------
 
 The first cut was read as netlists, benches and logs, and its sign-off run was repeated. Unless a row
-says otherwise, each result below is from ``signoff run signoff/diabec.toml`` of 2026-12-20 on the
-second cut, with the core simulated as extracted (merged Magic extraction) and every other block as
+says otherwise, each result below is from ``signoff run signoff/diabec.toml`` in ``.ci/run`` on a clean
+clone of 2026-12-20 on the second cut, with the core simulated as extracted (merged Magic extraction) and every other block as
 its schematic, or from ``signoff run signoff/core.toml`` for the drawn core alone.
 
 .. list-table::
@@ -163,31 +163,31 @@ its schematic, or from ``signoff run signoff/core.toml`` for the drawn core alon
      - Compression 1.56 dB at ss_hot and gain deviation 0.67 dB, with a driver reference that had 0.13 V across it at ss_cold.
      - The compression at 6 dBm was split into input, transconductance, collector, interstage and output-stage shares before any change. A PMOS follower holds the driver mirror's collector near 0.4 V, so the reference keeps 0.6 V or more. The collector load went from 58 to 64 ohm, and each driver side has ten emitters (two npn13G2 of Nx=5) on a 1:10 mirror with 500 ohm base feeds.
      - driver study split at ss_hot and ss_cold, attempts 4 to 9 in doc/attempts.md, drive bench at every corner
-     - Compression 1.002 dB at ss_hot (0.95 dB on the schematic core), open by 0.002 dB. Gain deviation 0.44 dB at ss_hot, met. Driver 8.28 mA a side at ss_hot against 8.81 at tt (schematic operating point).
+     - Compression 0.9998 dB at ss_hot, met by 0.0002 dB, which is inside the bench's 0.05 dB self-check. Gain deviation 0.44 dB at ss_hot, met. The plan's targets of 0.8 and 0.4 dB were not reached.
    * - C2
      - serious
      - No bench reported the emitter current, VCE or VCB at the -2 dBm function drive, nor the peak emitter current up to 6 dBm.
      - The drive bench prints ie_peak_ma and the top bench vce_peak_v, vcb_peak_v, output_instance_ma and driver_instance_ma, each held in a row of the project's own against ICMAX (3.5 mA an emitter) and BVcbo (3.8 V).
      - drive and top benches, every corner
-     - Peak emitter current 2.80 mA (ss_hot), VCB 1.82 V (ff_hot), output instance 2.63 mA and driver instance 11.1 mA of 17.5 (ff_cold). VCE at the function drive reaches 2.43 V at ff_cold, printed as a stretch row because the specification bounds VCE up to 6 dBm only.
+     - Peak emitter current 2.81 mA (ss_hot), VCB 1.83 V (ff_hot), output instance 2.72 mA and driver instance 10.7 mA of 17.5 (ff_cold). VCE at the function drive reaches 2.49 V at ff_cold, printed as a stretch row because the specification bounds VCE up to 6 dBm only.
    * - C3
      - medium
      - The common-mode kick figure was the 6.6 GHz ring of the bench's 0.3 nH supply wire against lossless decoupling.
      - Series rsil and cap_cmim beside each supply's decoupling (13.4 ohm and 8 pF on vdd, 19 ohm and 4 pF on vcc_pa).
      - kick bench at 0.3 and 1 nH of supply inductance, row ringing_supply
-     - Supply ring 0.0094 late over early at most (ff_hot, 1 nH) against 0.05. Without the damping it read 0.63 to 0.71 at ff_cold (schematic).
+     - Supply ring 0.0091 late over early at most (ff_hot, 1 nH) against 0.05. Without the damping it read 0.63 to 0.71 at ff_cold (schematic).
    * - C4
      - medium
      - Thin margins that extraction would eat: PAE 8.7%, quiescent supply 25.1 mA, trim step 3.76%.
      - Targets on the schematic left room for extraction.
      - sign-off run with the extracted core
-     - PAE 8.79% and quiescent supply 25.53 mA at tt, trim step 3.65%, all met. The plan's targets of 9% PAE and 25 mA were not reached.
+     - PAE 9.10% and quiescent supply 24.06 mA at tt, trim step 3.69%, all met, and the plan's targets of 9% and 25 mA are met too.
    * - C5
      - medium
      - The 8 ohm base damping was sized on an estimated 20 pH, and extraction moves the common-mode mode near 100 GHz.
      - The loop was estimated again from the drawn base line (60 um of Metal3 fed at its centre) and bypass bank at 15 pH (13 to 20 pH), and the kick rows run at 15 and 30 pH.
      - kick bench on the extracted core, both loop values and both supply inductances
-     - Common-mode growth 9.1e-5 and differential growth 8.7e-5 at most.
+     - Common-mode growth 1.1e-4 and differential growth 6.0e-5 at most.
    * - C6
      - minor
      - The plan's tables did not describe the built design.
@@ -225,28 +225,28 @@ Review of the plan change
      - A DC current that rises with drive cannot close compression alone.
      - Taken last, after the split showed 0.70 dB of transconductance compression at ss_hot with the collector knee removed. Expansion at 3 dBm was watched at every corner.
      - driver study split, drive bench gain_deviation_db
-     - Attempt 9 (500 ohm feeds) gained 0.11 dB at ss_hot. Gain deviation at most 0.44 dB (ss_hot), ff_hot 0.37 dB.
+     - Attempt 9 (500 ohm feeds) gained 0.11 dB at ss_hot on the schematic. Gain deviation at most 0.44 dB (ss_hot).
    * - P3
      - medium
      - With 0.19 V across the DAC at ss_cold, Iq after trim was 6.2%.
      - The PMOS unit of master, DAC and driver reference went from 5 um by 1 um to 10 um by 2 um at the same W/L.
      - trim bench at every corner, 20 samples
-     - Iq after trim 4.66% at most (ss_cold), step 3.65% at most (ff_cold). 20 um by 4 um gave 3.58% at ss_cold but 4.19% at ff_cold (schematic), for twice the area again.
+     - Iq after trim 4.51% at most (ss_cold), step 3.69% at most (ff_hot). 20 um by 4 um gave 3.58% at ss_cold but 4.19% at ff_cold (schematic), for four times the area.
    * - P4
      - medium
      - A driver instance whose current rises with drive may reach ICMAX at the function drive.
      - The top bench reads one driver instance, held against ICMAX times Nx.
      - top bench, every corner
-     - 11.1 mA at ff_cold against 17.5 mA for Nx = 5.
+     - 10.7 mA at ff_cold against 17.5 mA for Nx = 5.
    * - P5
      - minor
      - A 3.6% step target needs about a 3.0% LSB.
      - Target 3.8%, LSB left at 3.25%.
      - trim and dac benches
-     - Trim step 3.65% (ff_cold), dac step 3.54% on the drawn core alone.
+     - Trim step 3.69% (ff_hot), dac step 3.50% on the drawn core alone.
    * - P6
      - minor
      - The disabled supply current was taken from an early study.
      - The startup bench prints disabled_ma with en low.
      - startup bench, every corner
-     - 2.36 to 2.42 mA.
+     - 2.30 to 2.35 mA.

@@ -313,26 +313,14 @@ met in name only. The whole sign-off run on this design is in the README.
 
 ## What is left
 
-Against the first cut the committed design (attempt 9) brings compression at ss_hot from 1.56 to 0.95 dB
-and the worst gain deviation from 0.67 to 0.42 dB. The drive bench's rows are met at every corner on the
-schematic, and so are gain, stability and start-up. The top, kick and trim benches were not run on it,
-apart from the trim bench at tt. It misses these targets of the plan:
+Against the first cut the committed design (attempt 10) brings compression at ss_hot from 1.56 to
+1.00 dB and the worst gain deviation from 0.67 to 0.44 dB, with the core extracted. Both rows are met
+at every corner in the sign-off run that the README names, compression by 0.0002 dB only. The plan's
+targets of 0.8 dB compression and 0.4 dB gain deviation are not reached. The next levers, in order:
 
-| Target | Schematic | Where |
-|---|---|---|
-| compression at most 0.8 dB | 0.95 dB | ss_hot |
-| gain deviation at most 0.4 dB | 0.42 dB | ss_hot |
-| quiescent supply at most 25 mA | 25.74 mA | tt |
-| PAE at least 9% | 8.78% | tt |
-
-The extracted core will take some of the thin margins, so the compression and flatness rows are not
-closed until it has run. The next steps are, in order:
-
-- Trim the reference to about 195 fingers, which should take the driver back to 8.6 mA a side at tt
-  and 0.35 mA off the supply, at some cost at ss_hot (not run).
-- Find out why the driver's collector load stops following the emitters with more emitters (Attempt 7).
+- Find out why the driver's collector load stops following the emitters with more emitters (attempt 7).
   With that understood, twelve emitters gave 0.88 dB at ss_hot.
 - The interstage loss (0.8 dB) is untouched. A lower loaded Q needs a larger load coil, which the larger
   driver's output capacitance works against.
-- The remaining levers need the plan's review first: a cascode or class-AB driver, or a transformer
-  interstage with a higher kQ than the L-match.
+- A cascode or class-AB driver, or a transformer interstage with a higher kQ than the L-match, which
+  the plan must review first.

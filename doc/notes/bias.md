@@ -133,6 +133,8 @@ At 1.0 pF the ss_hot tail just crosses the band and the settling jumps to 62.6 n
 
 The startup bench reads the disabled supply current as 2.58 mA at tt, 2.58 mA at ss_hot, 2.55 mA at ss_cold, 2.61 mA at ff_cold and 2.60 mA at ff_hot, and the quiescent supply current at tt as 25.27 mA (extracted core, 0.8 pF).
 
+The driver reference then went to 200 and then 184 fingers (driver attempts 9 and 10 in doc/attempts.md), with the capacitor left at 0.8 pF. With 200 fingers the startup bench on the extracted core settled in 18.0 to 29.7 ns over the five corners (sign-off run of 2026-12-20). The figures of the committed design, with 184 fingers, are in the README.
+
 ### Driver pull-up
 
 The driver's pull-up mirrors the gate line with 44 fingers of 5 um by 1 um, while the master uses the 10 um by 2 um unit. From the operating point of the startup deck with en high (extracted core, trimmed code) it gives 157 uA at tt and 137 uA at ss_cold, against 169 uA for an exact copy of the master. At ss_cold it has only 0.10 V across it and sits below its saturation voltage. The follower still carries 127 uA at tt and 110 uA at ss_cold, so the base line stays stiff. With the master's unit (44 fingers of 10 um by 2 um) the figures were 166 uA and 149 uA, but that puts four times the gate area and twice the overlap width on the gate line, whose recovery sets the start-up. We kept the 5 um by 1 um unit. The switch in series drops 27 mV at tt and 22 mV at ss_cold.

@@ -61,3 +61,7 @@ took 3.6 mW at ss_bcs_hot with the collectors at 0.42 V least, close to the 3.7 
   corner, although the gain there is 5 dB above ss_hot.
 
 Not run here: the drive, top and trim benches, which are too long for a single study, and mismatch.
+
+These runs were made on the schematic core before the driver's attempts 7 to 10 (doc/attempts.md),
+with the first-cut driver of eight emitters a side, and before the core was drawn. The crossed corners
+were not run again on the committed design.

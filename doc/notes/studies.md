@@ -62,10 +62,13 @@ with the estimated 20 pH base loop. The figure is the peak-to-peak common-mode c
 | ff_cold | 0.81 | 6e-5 |
 | ff_hot | 0.78 | 1e-4 |
 
-The kick deck became a bench of its own, with rows on both figures at every corner. The slow common-mode remainder is the 7 GHz ring of the bench's 0.3 nH supply wire against the
-on-chip decoupling. With 4 ohm of base damping and twice the loop inductance, ff_cold also decayed.
-Before the damping resistor went in, the same kick grew into a 0.47 V common-mode oscillation near
-100 GHz at ff_cold.
+The kick deck became a bench of its own, with rows on both figures at every corner. That table is
+from the first cut, with a 3 ns run whose windows could not separate the slow remainder, the 6.6 GHz
+ring of the bench's 0.3 nH supply wire against lossless decoupling. The second cut damps each supply
+with a series RC, adds kicks at vdd and vcc_pa, runs 6 ns with windows 4 ns apart, and runs every row
+at 0.3 and 1 nH of supply inductance and at 15 and 30 pH of base-loop inductance (the README gives the
+figures). Before the damping resistor went in, the same kick grew into a 0.47 V common-mode
+oscillation near 100 GHz at ff_cold.
 
 ## Timed drive run
 
