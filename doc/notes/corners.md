@@ -63,5 +63,36 @@ took 3.6 mW at ss_bcs_hot with the collectors at 0.42 V least, close to the 3.7 
 Not run here: the drive, top and trim benches, which are too long for a single study, and mismatch.
 
 These runs were made on the schematic core before the driver's attempts 7 to 10 (doc/attempts.md),
-with the first-cut driver of eight emitters a side, and before the core was drawn. The crossed corners
-were not run again on the committed design.
+with the first-cut driver of eight emitters a side, and before the core was drawn.
+
+## Committed design
+
+We ran the same benches again on the committed design (driver attempt 10, the core extracted and the
+other blocks as schematics), with `signoff sim studies/crossed_corners.toml` on eight cores on
+2026-12-20, on commit 92b1073, whose circuits are those of the README's sign-off run.
+
+| Corner | Gain (dB) | mu_min | S11 (dB) | Startup (ns) | Quiescent supply (mA) | Disabled (mA) | Output stage at 7 mA drive (dBm) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high | 24.32 | 1.0077 | -17.7 | 27.1 | 24.71 | 2.33 | 6.42 |
+| ff_hot_low | 23.72 | 1.0129 | -11.1 | 18.3 | 23.64 | 2.33 | 7.91 |
+| ss_bcs_cold | 22.35 | 1.0077 | -7.0 | 25.0 | 23.57 | 2.30 | 8.06 |
+| ss_bcs_hot | 18.31 | 1.0129 | -5.4 | 20.4 | 23.13 | 2.34 | 6.97 |
+| ff_wcs_cold | 31.21 | 1.0077 | -1.7 | 26.2 | 25.84 | 2.35 | 6.88 |
+| ff_wcs_hot | 25.82 | 1.0129 | -7.3 | 20.6 | 24.67 | 2.35 | 6.31 |
+
+The kick bench read at most 1.4e-4 for common-mode and differential growth (ss_cold_high, 1 nH and
+30 pH) and 0.0098 for supply ringing (ff_hot_low, 1 nH), against 1, 1 and 0.05.
+
+- The input match still detunes with the wcs capacitors against fast transistors and with the bcs
+  capacitors against slow ones. S11 misses its stretch row at four of the six crossings, worst -1.7 dB
+  at ff_wcs_cold, where the gain also reaches 31.2 dB.
+- The driver block study stopped with "timestep too small" at its operating point at ss_cold_high and
+  ss_bcs_cold, and ran at the other four crossings. The whole amplifier converged at both (sparam,
+  startup and kick above). The study stops the same way at the locked ss_cold corner (run of
+  2026-12-20), while the whole amplifier converges there in every sign-off bench, so the cold operating
+  point of the study deck is at fault rather than the crossing. It is not mended yet.
+- The kit's resistor models warn that the current density exceeds jmax in several rsil devices: the
+  2 ohm centre-tap resistor of the load coils (about 16 mA of DC), the input coil's centre-tap damping,
+  both supply damping resistors, and rsil devices of the extracted core. The same warnings appear in the
+  sign-off run at the locked corners. The warning is taken on the instantaneous current, and the devices
+  have not been checked against the kit's average-current rule. This stays an open point.
