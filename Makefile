@@ -3,7 +3,7 @@ CONFIG := signoff/diabec.toml
 CORE := signoff/core.toml
 DECKS := tests/cases/coil_q.sp tests/cases/bias_ctrl_truth.sp
 
-.PHONY: typical test unit signoff steplength layout gds corners
+.PHONY: typical test unit signoff steplength layout gds corners rtl flow
 
 typical: layout
 	$(SIGNOFF) sim $(CONFIG) top sparam drive startup --corner tt
@@ -20,6 +20,7 @@ unit:
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_merge.py
 	tclsh tests/test_drive_post.tcl
 	tests/run_decks.sh $(DECKS)
+	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_flow_reports.py tests/test_equiv.py
 
 signoff: layout
 	$(SIGNOFF) run $(CORE)
@@ -48,3 +49,12 @@ gds:
 CROSSED := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 corners:
 	$(SIGNOFF) sim studies/crossed_corners.toml study_output_stage study_driver startup sparam kick --corner $(CROSSED) -j 2
+
+# bias_ctrl: the Icarus bench alone, and the stock flow with its timing, routing and equivalence checks.
+rtl:
+	mkdir -p build/rtl
+	sh rtl/logic.sh build/rtl | tee build/rtl/bench.log
+	grep -q '^failures = 0$$' build/rtl/bench.log
+
+flow:
+	sh flow/flow.sh build/flow
