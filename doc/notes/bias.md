@@ -152,4 +152,4 @@ tests/cases/bias_ctrl_truth.sp steps en and trim through all 32 combinations, re
 
 ## Listed misses
 
-- tests/cases/bias_ctrl_truth.sp cannot tell shunt from drv_off, because both are NOT en. Swapping the two outputs leaves bias_ctrl_failures at 0. The other swaps and inversions tried on a copy (sel[0] with sel[1], sel[2] with selb[2], en not inverted, shunt not inverted, drv_off open) gave counts from 16 to 128.
+- tests/cases/bias_ctrl_truth.sp cannot tell shunt from drv_off, because both are NOT en from identical inv_2 cells. Swapping the two outputs leaves bias_ctrl_failures at 0. The other swaps and inversions tried on a copy (sel[0] with sel[1], sel[2] with selb[2], en not inverted, shunt not inverted, drv_off open) gave counts from 16 to 128. The equivalence check of the logic closes this miss (Bias control logic, shunt and drv_off). It shows that swapping shunt and drv_off gives the same cells and connections, so the swapped circuit differs only in instance names and in which estimated wire load (5 fF or 10 fF) sits on which output. No test of function can tell the two apart, and a unit test fails if they stop being interchangeable. The circuit was not changed.
