@@ -15,12 +15,13 @@ export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export HOLD_SLACK_MARGIN = 0.05
 
 # FLOORPLAN
-# The stock grid's TopMetal straps need a core over 53.6 um wide (PDN-0185), far more than the cells.
+# The stock grid's TopMetal straps stopped the floorplan (PDN-0185) in a core 52.9 um wide, so the
+# core is 61 um, far more than the cells need. A 20 um margin keeps the outer ring off the pins.
 export DIE_AREA  = 0 0 101 101
 export CORE_AREA = 20 20 81 81
-export PLACE_DENSITY    = 0.6
+export PLACE_DENSITY = 0.6
 
-# Decap cells are left out of the fill, which is clean on this kit only without them.
+# Fill without decap cells, a trap of this kit
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES ?= 2

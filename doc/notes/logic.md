@@ -39,13 +39,13 @@ flow/flow.sh runs the stock ORFS flow of the platform ihp-sg13g2 through to the 
 | Port loads | 20 fF on sel and selb, 60 fF on shunt, 30 fF on drv_off, inputs driven by sg13g2_buf_1 |
 | Sign-off timing | set_timing_derate -early 0.95 and -late 1.05, OpenRCX parasitics of the routed block |
 
-The core is far larger than the cells need because the stock power grid's TopMetal straps stop floorplanning (PDN-0185) in a core under about 54 um wide. With a 17.5 um margin between die and core, the outer core ring left about 1 um to the Metal3 pins and the detailed router kept one spacing violation between VDD and selb[3], so the margin is 20 um.
+The core is far larger than the cells need because the stock power grid's TopMetal straps stopped the floorplan (PDN-0185) in a core 52.9 um wide. With a 17.5 um margin between die and core, the outer core ring ended 1 um from the die edge, and the detailed router kept one Metal3 spacing violation between VDD and the pin of selb[3] there through more than 25 iterations. We stopped that run and widened the margin to 20 um.
 
 The budget leaves the cells 2 ns from any input to any output. The outputs move the DAC's bit switches and the shunt, whose cap_cmim cancels the gate line's kick at enable, so their edges must stay close to one another and well inside the gate line's recovery of some tens of ns. 2 ns keeps them there and is still a real bound on a chain of slow cells.
 
 ### Results
 
-All figures are from the flow bench (`signoff sim signoff/diabec.toml logic flow --corner tt -j 2`, 2026-12-20) on the routed layout with OpenRCX parasitics. An earlier run of flow/flow.sh by hand on the same files gave the same slacks.
+All figures are from the flow bench (`signoff sim signoff/diabec.toml logic flow --corner tt -j 2`, run twice on 2026-12-20) on the routed layout with OpenRCX parasitics. Both runs and an earlier run of flow/flow.sh by hand gave the same slacks.
 
 | Figure | Value |
 |---|---|
@@ -56,7 +56,7 @@ All figures are from the flow bench (`signoff sim signoff/diabec.toml logic flow
 | Cells | 25: 1 inv_1, 4 nand2b_1, 4 nor2b_2 and 16 buf_1 that the flow adds at the ports and in placement |
 | Cell area | 209 um2, 6% of the core |
 | Fill cells | 895 |
-| Run time of the stock flow | 64 s wall, 72 s CPU |
+| Run time of the stock flow | 64 s wall and 72 s CPU, then 99 s wall and 100 s CPU on a second run with the machine busier |
 
 Synthesis maps sel[k] to a nand2b and selb[k] to a nor2b, each from trim[k] and en, and drives shunt and drv_off from one inverter through separate output buffers. The timing reports, the flow's logs and its DRC report stay in the run folder. flow/reports.py reads them. It fails on a slack line it cannot parse, a slack whose sign disagrees with MET or VIOLATED, fewer than the 10 outputs reached by setup or by hold paths, or a DRC report that is not made of whole violation records.
 
