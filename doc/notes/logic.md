@@ -56,7 +56,7 @@ All figures are from the flow bench (`signoff sim signoff/diabec.toml logic flow
 | Cells | 25: 1 inv_1, 4 nand2b_1, 4 nor2b_2 and 16 buf_1 that the flow adds at the ports and in placement |
 | Cell area | 209 um2, 6% of the core |
 | Fill cells | 895 |
-| Run time of the stock flow | 64 s wall and 72 s CPU, then 99 s wall and 100 s CPU on a second run with the machine busier |
+| Run time of the stock flow | 64 s wall and 72 s CPU on the first run, 99 s wall and 100 s CPU on the second |
 
 Synthesis maps sel[k] to a nand2b and selb[k] to a nor2b, each from trim[k] and en, and drives shunt and drv_off from one inverter through separate output buffers. The timing reports, the flow's logs and its DRC report stay in the run folder. flow/reports.py reads them. It fails on a slack line it cannot parse, a slack whose sign disagrees with MET or VIOLATED, fewer than the 10 outputs reached by setup or by hold paths, or a DRC report that is not made of whole violation records.
 
