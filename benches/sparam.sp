@@ -36,6 +36,17 @@ let mu_dd_min = vecmin(mu_dd)
 let mu_cc_min = vecmin(mu_cc)
 print mu_dd_min mu_cc_min mu_min
 
+* CURVES
+* Written to the run folder for the datasheet plots. Nothing here is printed, so the figures stay as they were.
+let sdd11_db = db(sdd11)
+let sdd21_db = db(s3d)
+let s33_db = db(s_3_3)
+let scc11_db = db(scc11)
+let scc21_db = db(s3c)
+set wr_singlescale
+set wr_vecnames
+wrdata sparam_curves.txt sdd11_db sdd21_db s33_db scc11_db scc21_db mu_dd mu_cc
+
 * BAND
 sp lin 11 24e9 24.25e9
 let sdd11 = 0.5 * (s_1_1 - s_1_2 - s_2_1 + s_2_2)
