@@ -3,7 +3,7 @@ CONFIG := signoff/diabec.toml
 CORE := signoff/core.toml
 DECKS := tests/cases/coil_q.sp tests/cases/bias_ctrl_truth.sp
 
-.PHONY: typical test unit signoff steplength layout gds corners
+.PHONY: typical test unit signoff steplength layout gds corners datasheet
 
 typical: layout
 	$(SIGNOFF) sim $(CONFIG) top sparam drive startup --corner tt
@@ -18,6 +18,7 @@ test: unit layout
 unit:
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider trim/test_trim.py
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_merge.py
+	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_datasheet_plots.py
 	tclsh tests/test_drive_post.tcl
 	tests/run_decks.sh $(DECKS)
 
@@ -48,3 +49,13 @@ gds:
 CROSSED := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 corners:
 	$(SIGNOFF) sim studies/crossed_corners.toml study_output_stage study_driver startup sparam kick --corner $(CROSSED) -j 2
+
+# Datasheet plots from the sparam bench at every corner and the dac bench on the drawn core alone
+# (nominal sample), outside the sign-off. The extracted core must exist (make layout).
+CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+datasheet:
+	@test -f build/extracted/core.merged.spice || { echo "Error: build/extracted/core.merged.spice is missing, run make layout" >&2; exit 1; }
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	$(SIGNOFF) sim $(CONFIG) sparam --corner $(CORNERS) -j 2 --out build/datasheet/sparam
+	$(SIGNOFF) sim $(CORE) dac --corner $(CORNERS) --samples 0 -j 2 --out build/datasheet/dac
+	python3 doc/plots/datasheet_plots.py --runs build/datasheet --out doc/plots
