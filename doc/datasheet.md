@@ -1,0 +1,182 @@
+# Diabec datasheet
+
+Diabec is a 24 GHz differential power amplifier hard macro on IHP SG13G2 for industrial and automotive
+radar transmitters. It delivers 6 dBm into 50 ohm at every corner of process, supply (1.08 to 1.32 V)
+and temperature (-40 to 125 C), and its supply current falls with output power. A neutralized
+common-emitter driver feeds a common-base npn13G2 output pair through a tapped-capacitor L-match. Each
+output emitter returns to ground through a coil, so the base-emitter junction rectifies the drive and
+the output stage's DC current follows the envelope (current clamping). A lumped 1:1 transformer of Q 15
+turns the collector swing into a single-ended 50 ohm output. The output pair's bias comes from a
+diode-connected replica fed by a 4-bit trim DAC, which is referenced to a bench current and trimmed once
+in production at 27 C and 1.2 V.
+
+The drawn core (output pair, replica, base lines and bypass, bias master, trim DAC, driver reference and
+disable shunt) occupies 67,229 um2. The coils, the transformer and the base-loop inductance are lumped
+models outside the drawn core, because the PDK has no inductor model, so the area of the whole macro is
+not given here.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| in_p, in_n | input | RF input from a 50 ohm differential source, 24.0 to 24.25 GHz |
+| out | output | RF output into 50 ohm, single-ended at the transformer secondary |
+| vdd | supply | driver, bias, DAC and logic |
+| vcc_pa | supply | output-stage collectors through the transformer centre tap, separate so that the tester can read the output-stage current |
+| vss | ground | common ground and substrate |
+| iref | input | bench reference current, drawn out of the pin |
+| en | input | enable, active high, 1.2 V CMOS |
+| trim[3:0] | input | trim code, binary, trim[3] is the MSB |
+
+## Absolute maximum ratings
+
+| Parameter | Rating | Conditions |
+|---|---|---|
+| Available input power | -2 dBm | 50 ohm differential source at 24.125 GHz, every corner, with the output-pair and driver stress in the function-drive rows of the electrical characteristics |
+
+The rating is the function drive of the sign-off, 8 to 10 dB past the drive for 6 dBm output. The
+stress rows at this drive hold against the process specification's limits for npn13G2 (BVcbo 3.8 V
+least, ICMAX 3.5 mA an emitter, 17.5 mA for a driver device of five emitters), except peak VCE. Peak
+VCE at this drive exceeds 1.8 V at three corners (2.49 V at ff_cold), and the process specification gives
+BVceo as 1.6 V typical. The specification bounds VCE at 1.8 V only for output up to 6 dBm, where it
+holds. Continuous operation at this drive is therefore not covered.
+
+No rating above the recommended supply and temperature range has been characterised. With en low the
+amplifier draws the disabled supply current of the electrical characteristics, whatever the trim pins
+do.
+
+## Recommended operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd and vcc_pa | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Reference current out of iref | | 50 | | uA |
+| Frequency | 24.0 | 24.125 | 24.25 | GHz |
+| Source impedance, differential | | 50 | | ohm |
+| Load impedance | | 50 | | ohm |
+| Output power | | | 6 | dBm |
+| en, trim[3:0] high level | | vdd | | V |
+
+The trim code is set once by the trim procedure below and held on trim[3:0].
+
+## Electrical characteristics
+
+Min and max are the extremes over the five corners (tt, ss_hot, ss_cold, ff_cold and ff_hot), and typ is
+tt. Rows with mismatch take the worst of 20 samples at each corner. Output power is the fundamental
+at 24.125 GHz into 50 ohm, and gain is transducer gain against the source's available power. Every
+figure is from a simulation with the drawn core extracted (capacitance only, parallel MOS units
+merged) and the other blocks as schematics, marked "extraction". The source column names the run.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Small-signal gain | 24.125 GHz | 19.3 | 24.7 | 28.9 | dB | at least 9 | S, D1 |
+| Stability factor mu | 1 to 60 GHz, differential and common mode, least | 1.008 | 1.010 | 1.013 | | at least 1 | S, D1 |
+| Input reflection, differential | 24.0 to 24.25 GHz, largest | -18.1 | -18.1 | -9.7 | dB | at most -10 (stretch, missed) | S |
+| Output power | -2 dBm available | 11.2 | 13.7 | 15.0 | dBm | at least 6 | S |
+| Compression | 6 dBm output, against small-signal gain | -0.55 | 0.08 | 1.00 | dB | at most 1.0 | S, D2 |
+| Gain against small-signal gain | 0 and 3 dBm output, larger | 0.03 | 0.03 | 0.44 | dB | at most 0.5 | S, D2 |
+| PAE | 6 dBm output | | 9.10 | | % | at least 8, typical | S |
+| PAE | 0 dBm output | | 2.94 | | % | at least 4 (stretch, missed) | S |
+| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.5 | 57.4 | 57.9 | % | at most 65 | S, D2 |
+| Peak VCE of the output pair | up to 6 dBm output | 1.27 | 1.45 | 1.63 | V | at most 1.8 | S, D2 |
+| Peak VCB of the output pair | up to 6 dBm output | 0.60 | 0.79 | 1.01 | V | at most 3.8 | S, D2 |
+| Peak emitter current of an output instance | up to 6 dBm output | 2.32 | 2.55 | 2.81 | mA | at most 3.5 | S, D2 |
+| Peak VCE of the output pair | function drive, -2 dBm available | 1.49 | 1.87 | 2.49 | V | 1.8 (printed only) | S, D2 |
+| Peak VCB of the output pair | function drive | 1.01 | 1.41 | 1.83 | V | at most 3.8 | S, D2 |
+| Collector current of an output instance, average | function drive | 1.59 | 2.30 | 2.72 | mA | at most 3.5 | S, D2 |
+| Emitter current of a driver instance (five emitters), average | function drive | 6.1 | 8.8 | 10.7 | mA | at most 17.5 | S, D2 |
+| Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 24.06 | | mA | at most 26, typical | S |
+| Disabled supply current, vdd and vcc_pa | en low | 2.30 | 2.33 | 2.35 | mA | | S, D2 |
+| Start-up, output-stage current within 5% | from en rising | 17.6 | 23.4 | 28.9 | ns | at most 200 | S, D2 |
+| Quiescent output-stage current, vcc_pa | trimmed, nominal sample | 5.82 | 5.86 | 6.03 | mA | nominal 5.92 | D3 |
+| Quiescent output-stage current error after trim | 20 samples a corner | 0.01 | | 4.51 | % | at most 10 | S |
+| Quiescent output-stage current before trim | code 6, 20 samples a corner | -8.7 | | 12.2 | % | printed | S |
+| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 9.6 | | 23.3 | % | at least 0 | S |
+| Largest trim step, whole amplifier | 27 C and 1.2 V | 3.03 | | 3.69 | % of nominal | at most 4 | S |
+| Largest trim step, drawn core alone | 27 C and 1.2 V | 3.02 | | 3.50 | % of nominal | at most 4 | S |
+
+Sources, all run on 2026-12-20 on circuits equal to those of commit e41cac9:
+
+- S: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit e41cac9).
+- D1: the sparam bench at every corner, from `make datasheet`.
+- D2: the drive, startup and top benches at tt (`signoff sim signoff/diabec.toml drive startup top --corner tt`), which give typ where the sign-off table gives only the range.
+- D3: the dac bench of signoff/core.toml at every corner, nominal sample, from `make datasheet`. It reads the trimmed code at each corner's own temperature and supplies. The sparam bench's operating point (D1) gives the same currents on the whole amplifier within 1 uA.
+
+Where both S and D are named, min and max are from S and typ from D. Typ is left empty where
+neither gives a tt figure.
+
+Compression at ss_hot reads 0.9998 dB against the 1.0 dB limit. That margin lies far inside the drive
+bench's own 0.05 dB agreement between its first step and AC gain, so the row is met in name only.
+
+## Trim procedure
+
+The output-stage current is trimmed once at 27 C with vdd and vcc_pa at 1.2 V, en high, iref drawing
+50 uA and no RF drive. The tester reads the current into vcc_pa at each code that it applies to
+trim[3:0]. trim/trim.py is the tester's flow, and the same search runs inside every whole-circuit
+testbench.
+
+1. Codes 0 and 15 are read, and the nominal 5.92 mA must lie strictly between them.
+2. The bits are decided from the MSB down. For each bit the code with that bit added is read, and the
+   bit is kept when the reading is at or below nominal.
+3. The resulting code and the code above it are read, and the one nearer nominal is kept.
+
+A reading that is missing, not a number, or outside 50% to 170% of nominal stops the procedure with an
+error, and so do codes 0 and 15 that do not bracket nominal. After trim the current holds within
+4.51% of nominal over every corner and mismatch sample (row above).
+
+The procedure writes one log a part. Its lines, in order:
+
+| Line | Example | Meaning |
+|---|---|---|
+| deck | `deck .../trim.sp, nominal 0.00592 A, corner {'temp': 27.0, 'vdd': 1.2, 'vcc_pa': 1.2}` | nominal current and the condition of the final reading |
+| trim | `trim code  5 temp 27 C vdd 1.1996 V vcc_pa 1.1999 V current 5.8550075480e-03 A` | one reading at the trim condition |
+| search | `search code  5 current 0.005855007548028368` | the reading that the search used |
+| note | `note: the operating point at code 5 converged only through transient op` | simulation only, not an error |
+| result | `result code 5 residual -1.098 %` | chosen code, and its reading against nominal |
+| corner | `corner code  5 temp 27 C vdd 1.1996 V vcc_pa 1.1999 V current 5.8550075480e-03 A` | the chosen code read at the part's own condition |
+| cpu | `cpu 14.701 s` | processor time |
+
+The examples are from the trim bench at tt, nominal sample (`signoff sim signoff/diabec.toml trim
+--corner tt --samples 0`, 2026-12-20, extraction). A failure prints one line starting with `Error:` and
+the procedure exits with 1. The figures range_margin_pct, step_max_pct, spread_pct, trim_code,
+iq_error_pct, iq_ma and cpu_s go to the standard output as `name = value`.
+
+## Plots
+
+### S-parameters
+
+Differential gain (Sdd21, to the single-ended output) and differential input reflection (Sdd11) of the
+trimmed amplifier at every corner, with the band shaded (sparam bench, D1, extraction).
+
+![Mixed-mode S-parameters](plots/sparam.png)
+
+### Stability factor
+
+mu of the differential and the common-mode input against the output, at every corner (D1, extraction).
+The least value lies at the 1 GHz end of the sweep at every corner and is the same in both modes. There
+the input's series capacitors reflect almost everything, and mu reduces to 1/|S33|, which the loss of
+the output transformer sets. The two agree to four decimals at every corner (1.0098 at tt). At 24.0 and
+24.25 GHz mu is 1.23 or more.
+
+![Stability factor](plots/mu.png)
+
+### Quiescent current against trim code
+
+Lines give the output-stage current at 27 C and 1.2 V, the trim condition, with each corner's models.
+The readings do not depend on the corner's temperature and supplies, so ss_hot lies under ss_cold and
+ff_cold under ff_hot. The open markers give the trimmed code read at each corner's own temperature and
+supplies. Drawn core alone, nominal sample (dac bench, D3, extraction).
+
+![Quiescent output-stage current against trim code](plots/iq_trim.png)
+
+### Gain and output-stage current against output power
+
+These curves come from the Verilog-A model at every corner, which is not built yet, so this plot is not
+drawn yet.
+
+### Core layout
+
+The drawn core as built by `make layout`.
+
+![Core layout](plots/core.png)
