@@ -10,9 +10,9 @@ own rule instead.
 
 The model files set no jmax, so r3_cmc keeps its default of 100 A per um of width, which no current in
 this design comes near. The same runs also warn that V(i1,c) exceeds vmax, whose default is 9.9e9 V.
-Both warnings therefore come from intermediate Newton iterates and not from a converged solution. A
-single rsil (6.2 um by 0.5 um) carrying 16 mA DC, or 16 mA with 5 mA of 1 GHz on top in transient,
-gives no warning.
+Both warnings can therefore come only from intermediate Newton iterates and not from a converged
+solution. In a deck of a single rsil (6.2 um by 0.5 um, typical models, not kept in the project) 16 mA
+DC, or 16 mA with 5 mA at 1 GHz on top in transient, gave no warning.
 
 The rule is in the process specification (SG13G2 Process Specification, Rev. 1.2). Its limits hold
 for less than 0.01% failures in 11 years at 105 C.
