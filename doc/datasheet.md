@@ -2,7 +2,7 @@
 
 Diabec is a 24 GHz differential power amplifier hard macro on IHP SG13G2 for industrial and automotive
 radar transmitters. It delivers 6 dBm into 50 ohm at every corner of process, supply (1.08 to 1.32 V)
-and temperature (-40 to 125 C), and its supply current falls with output power. A neutralized
+and temperature (-40 to 125 C), and its supply current falls as the output is backed off. A neutralized
 common-emitter driver feeds a common-base npn13G2 output pair through a tapped-capacitor L-match. Each
 output emitter returns to ground through a coil, so the base-emitter junction rectifies the drive and
 the output stage's DC current follows the envelope (current clamping). A lumped 1:1 transformer of Q 15
@@ -38,8 +38,8 @@ The rating is the function drive of the sign-off, 8 to 10 dB past the drive for 
 stress rows at this drive hold against the process specification's limits for npn13G2 (BVcbo 3.8 V
 least, ICMAX 3.5 mA an emitter, 17.5 mA for a driver device of five emitters), except peak VCE. Peak
 VCE at this drive exceeds 1.8 V at three corners (2.49 V at ff_cold), and the process specification gives
-BVceo as 1.6 V typical. The specification bounds VCE at 1.8 V only for output up to 6 dBm, where it
-holds. Continuous operation at this drive is therefore not covered.
+BVceo as 1.6 V typical. The 1.8 V bound on VCE applies to output up to 6 dBm, where it holds, so
+continuous operation at this drive is not covered.
 
 No rating above the recommended supply and temperature range has been characterised. With en low the
 amplifier draws the disabled supply current of the electrical characteristics, whatever the trim pins
@@ -62,46 +62,52 @@ The trim code is set once by the trim procedure below and held on trim[3:0].
 
 ## Electrical characteristics
 
-Min and max are the extremes over the five corners (tt, ss_hot, ss_cold, ff_cold and ff_hot), and typ is
-tt. Rows with mismatch take the worst of 20 samples at each corner. Output power is the fundamental
-at 24.125 GHz into 50 ohm, and gain is transducer gain against the source's available power. Every
+Min and max are the extremes over the five corners (tt, ss_hot, ss_cold, ff_cold and ff_hot), and typ
+is tt. Rows with mismatch give the range of the sign-off table over 20 samples at each corner. Output
+power is the fundamental at 24.125 GHz into 50 ohm, and gain is transducer gain against the source's
+available power. Every
 figure is from a simulation with the drawn core extracted (capacitance only, parallel MOS units
-merged) and the other blocks as schematics, marked "extraction". The source column names the run.
+merged) and the other blocks as schematics, which the basis column marks as "extraction". The run
+column names the run.
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
-|---|---|---|---|---|---|---|---|
-| Small-signal gain | 24.125 GHz | 19.3 | 24.7 | 28.9 | dB | at least 9 | S, D1 |
-| Stability factor mu | 1 to 60 GHz, differential and common mode, least | 1.008 | 1.010 | 1.013 | | at least 1 | S, D1 |
-| Input reflection, differential | 24.0 to 24.25 GHz, largest | -18.1 | -18.1 | -9.7 | dB | at most -10 (stretch, missed) | S |
-| Output power | -2 dBm available | 11.2 | 13.7 | 15.0 | dBm | at least 6 | S |
-| Compression | 6 dBm output, against small-signal gain | -0.55 | 0.08 | 1.00 | dB | at most 1.0 | S, D2 |
-| Gain against small-signal gain | 0 and 3 dBm output, larger | 0.03 | 0.03 | 0.44 | dB | at most 0.5 | S, D2 |
-| PAE | 6 dBm output | | 9.10 | | % | at least 8, typical | S |
-| PAE | 0 dBm output | | 2.94 | | % | at least 4 (stretch, missed) | S |
-| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.5 | 57.4 | 57.9 | % | at most 65 | S, D2 |
-| Peak VCE of the output pair | up to 6 dBm output | 1.27 | 1.45 | 1.63 | V | at most 1.8 | S, D2 |
-| Peak VCB of the output pair | up to 6 dBm output | 0.60 | 0.79 | 1.01 | V | at most 3.8 | S, D2 |
-| Peak emitter current of an output instance | up to 6 dBm output | 2.32 | 2.55 | 2.81 | mA | at most 3.5 | S, D2 |
-| Peak VCE of the output pair | function drive, -2 dBm available | 1.49 | 1.87 | 2.49 | V | 1.8 (printed only) | S, D2 |
-| Peak VCB of the output pair | function drive | 1.01 | 1.41 | 1.83 | V | at most 3.8 | S, D2 |
-| Collector current of an output instance, average | function drive | 1.59 | 2.30 | 2.72 | mA | at most 3.5 | S, D2 |
-| Emitter current of a driver instance (five emitters), average | function drive | 6.1 | 8.8 | 10.7 | mA | at most 17.5 | S, D2 |
-| Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 24.06 | | mA | at most 26, typical | S |
-| Disabled supply current, vdd and vcc_pa | en low | 2.30 | 2.33 | 2.35 | mA | | S, D2 |
-| Start-up, output-stage current within 5% | from en rising | 17.6 | 23.4 | 28.9 | ns | at most 200 | S, D2 |
-| Quiescent output-stage current, vcc_pa | trimmed, nominal sample | 5.82 | 5.86 | 6.03 | mA | nominal 5.92 | D3 |
-| Quiescent output-stage current error after trim | 20 samples a corner | 0.01 | | 4.51 | % | at most 10 | S |
-| Quiescent output-stage current before trim | code 6, 20 samples a corner | -8.7 | | 12.2 | % | printed | S |
-| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 9.6 | | 23.3 | % | at least 0 | S |
-| Largest trim step, whole amplifier | 27 C and 1.2 V | 3.03 | | 3.69 | % of nominal | at most 4 | S |
-| Largest trim step, drawn core alone | 27 C and 1.2 V | 3.02 | | 3.50 | % of nominal | at most 4 | S |
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Basis | Run |
+|---|---|---|---|---|---|---|---|---|
+| Small-signal gain | 24.125 GHz | 19.3 | 24.7 | 28.9 | dB | at least 9 | extraction | S, D1 |
+| Stability factor mu | 1 to 60 GHz, differential and common mode, least | 1.008 | 1.010 | 1.013 | | at least 1 | extraction | S, D1 |
+| Input reflection, differential | 24.0 to 24.25 GHz, largest | -18.1 | -18.1 | -9.7 | dB | at most -10 (stretch, missed) | extraction | S |
+| Output power | -2 dBm available | 11.2 | 13.7 | 15.0 | dBm | at least 6 | extraction | S |
+| Compression | 6 dBm output, against small-signal gain | -0.55 | 0.08 | 1.00 | dB | at most 1.0 | extraction | S, D2 |
+| Gain against small-signal gain | 0 and 3 dBm output, larger | 0.03 | 0.03 | 0.44 | dB | at most 0.5 | extraction | S, D2 |
+| PAE | 6 dBm output | | 9.10 | | % | at least 8, typical | extraction | S |
+| PAE | 0 dBm output | | 2.94 | | % | at least 4 (stretch, missed) | extraction | S |
+| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.5 | 57.4 | 57.9 | % | at most 65 | extraction | S, D2 |
+| Peak VCE of the output pair | up to 6 dBm output | 1.27 | 1.45 | 1.63 | V | at most 1.8 | extraction | S, D2 |
+| Peak VCB of the output pair | up to 6 dBm output | 0.60 | 0.79 | 1.01 | V | at most 3.8 | extraction | S, D2 |
+| Peak emitter current of an output instance | up to 6 dBm output | 2.32 | 2.55 | 2.81 | mA | at most 3.5 | extraction | S, D2 |
+| Peak VCE of the output pair | function drive, -2 dBm available | 1.49 | 1.87 | 2.49 | V | 1.8 (printed only) | extraction | S, D2 |
+| Peak VCB of the output pair | function drive | 1.01 | 1.41 | 1.83 | V | at most 3.8 | extraction | S, D2 |
+| Collector current of an output instance, average | function drive | 1.59 | 2.30 | 2.72 | mA | at most 3.5 | extraction | S, D2 |
+| Emitter current of a driver instance (five emitters), average | function drive | 6.1 | 8.8 | 10.7 | mA | at most 17.5 | extraction | S, D2 |
+| Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 24.06 | | mA | at most 26, typical | extraction | S |
+| Disabled supply current, vdd and vcc_pa | en low | 2.30 | 2.33 | 2.35 | mA | | extraction | S, D2 |
+| Start-up, output-stage current within 5% | from en rising | 17.6 | 23.4 | 28.9 | ns | at most 200 | extraction | S, D2 |
+| Quiescent output-stage current, vcc_pa | trimmed, nominal sample, drawn core alone | 5.82 | 5.86 | 6.03 | mA | nominal 5.92 | extraction | D3 |
+| Quiescent output-stage current error after trim | 20 samples a corner | 0.01 | | 4.51 | % | at most 10 | extraction | S |
+| Quiescent output-stage current before trim | code 6, 20 samples a corner | -8.7 | | 12.2 | % | printed | extraction | S |
+| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 9.6 | | 23.3 | % | at least 0 | extraction | S |
+| Largest trim step, whole amplifier | 27 C and 1.2 V | 3.03 | | 3.69 | % of nominal | at most 4 | extraction | S |
+| Largest trim step, drawn core alone | 27 C and 1.2 V | 3.02 | | 3.50 | % of nominal | at most 4 | extraction | S |
 
-Sources, all run on 2026-12-20 on circuits equal to those of commit e41cac9:
+Runs, all on 2026-12-20 on circuits equal to those of commit e41cac9:
 
 - S: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit e41cac9).
 - D1: the sparam bench at every corner, from `make datasheet`.
-- D2: the drive, startup and top benches at tt (`signoff sim signoff/diabec.toml drive startup top --corner tt`), which give typ where the sign-off table gives only the range.
-- D3: the dac bench of signoff/core.toml at every corner, nominal sample, from `make datasheet`. It reads the trimmed code at each corner's own temperature and supplies. The sparam bench's operating point (D1) gives the same currents on the whole amplifier within 1 uA.
+- D2: the drive, startup and top benches at tt
+  (`signoff sim signoff/diabec.toml drive startup top --corner tt`), which give typ where the sign-off
+  table gives only the range.
+- D3: the dac bench of signoff/core.toml at every corner, nominal sample, from `make datasheet`. It
+  reads the trimmed code at each corner's own temperature and supplies. The operating point of the
+  sparam bench (D1) gives the same currents on the whole amplifier within 1 uA.
 
 Where both S and D are named, min and max are from S and typ from D. Typ is left empty where
 neither gives a tt figure.
