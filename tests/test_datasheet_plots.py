@@ -57,7 +57,7 @@ def test_falling_frequency_fails(tmp_path):
 # TRIM CODE READINGS
 
 def test_dac_known():
-    currents, trimmed, at_corner = plots.read_dac(CASES / "sheet_dac_known.log")
+    currents, trimmed, at_corner = plots.read_dac(CASES / "sheet_dac_known.log", 5.92)
     assert len(currents) == 16
     assert currents[0] == pytest.approx(4.8, abs=1e-9)
     assert currents[7] == pytest.approx(6.2, abs=1e-9)
@@ -77,9 +77,27 @@ def test_dac_known():
 ])
 def test_bad_dac_fails(name, message):
     with pytest.raises(plots.DataError, match=message):
-        plots.read_dac(CASES / name)
+        plots.read_dac(CASES / name, 5.92)
 
 
 def test_command_fails_without_runs(tmp_path, capsys):
     assert plots.main(["--runs", str(tmp_path), "--out", str(tmp_path)]) == 1
     assert capsys.readouterr().err.startswith("Error:")
+
+
+def test_nominal_known(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* dac bench\n.param code=0 trimming=1\n.csparam dac_nominal = 5.92m\n.end\n")
+    assert plots.read_nominal(deck) == pytest.approx(5.92, abs=1e-12)
+    deck.write_text("* dac bench\n.csparam dac_nominal = 0.00592\n.end\n")
+    assert plots.read_nominal(deck) == pytest.approx(5.92, abs=1e-12)
+
+
+@pytest.mark.parametrize("text", ["* no nominal\n.end\n", ".csparam dac_nominal = 5.9xm\n",
+                                  ".csparam dac_nominal = 5.92m\n.csparam dac_nominal = 5.5m\n",
+                                  ".csparam dac_nominal = -5.92m\n"])
+def test_bad_nominal_fails(tmp_path, text):
+    deck = tmp_path / "run.sp"
+    deck.write_text(text)
+    with pytest.raises(plots.DataError):
+        plots.read_nominal(deck)

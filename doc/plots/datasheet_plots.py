@@ -8,12 +8,12 @@ from pathlib import Path
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 CURVE_COLUMNS = ["frequency", "sdd11_db", "sdd21_db", "s33_db", "scc11_db", "scc21_db", "mu_dd", "mu_cc"]
 CODES = range(16)
-NOMINAL_MA = 5.92  # trim_nominal of the benches
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green", "ff_hot": "tab:orange"}
 
 DAC_LINE = re.compile(r"dac reading code (\S+) temp (\S+) vdd (\S+) current (\S+)")
 CORNER_LINE = re.compile(r"dac corner reading code (\S+) temp (\S+)")
 DRIFT_LINE = re.compile(r"drift_pct = (\S+)")
+NOMINAL_LINE = re.compile(r"(?im)^\.csparam\s+dac_nominal\s*=\s*(\S+?)(m?)\s*$")
 
 
 class DataError(Exception):
@@ -75,7 +75,22 @@ def worst_corner(minima):
 
 # TRIM CODE READINGS
 
-def read_dac(path):
+def read_nominal(deck):
+    """The dac bench's .csparam dac_nominal in mA."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise DataError(f"{deck}: missing")
+    found = NOMINAL_LINE.findall(deck.read_text())
+    if len(found) != 1:
+        raise DataError(f"{deck}: no single .csparam dac_nominal")
+    value, milli = found[0]
+    value = number(value, deck) * (1 if milli else 1e3)
+    if value <= 0:
+        raise DataError(f"{deck}: dac_nominal is not positive")
+    return value
+
+
+def read_dac(path, nominal_ma):
     """Output-stage current in mA at codes 0 to 15 from the dac bench's log, and the trimmed
     code with its current at the corner's own temperature and supplies."""
     path = Path(path)
@@ -116,7 +131,7 @@ def read_dac(path):
     if trimmed is None or drift is None:
         raise DataError(f"{path}: no corner reading of the trimmed code")
     # The bench gives the drift in percent of nominal from the trimmed code's reading at 27 C and 1.2 V.
-    at_corner = currents[trimmed] + drift / 100 * NOMINAL_MA
+    at_corner = currents[trimmed] + drift / 100 * nominal_ma
     return [currents[code] for code in CODES], trimmed, at_corner
 
 
@@ -147,7 +162,7 @@ def save(fig, path):
     small.save(path, optimize=True, pnginfo=note)
 
 
-def draw(curves, trim, out):
+def draw(curves, trim, nominal_ma, out):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -187,7 +202,7 @@ def draw(curves, trim, out):
         axis.plot(list(CODES), currents, marker="o", markersize=3, color=COLOURS[corner], label=f"{corner}, 27 C and 1.2 V")
         axis.plot([trimmed], [at_corner], marker="D", markersize=8, markerfacecolor="none",
                   markeredgecolor=COLOURS[corner], linestyle="none", label=f"{corner}, trimmed code at the corner")
-    axis.axhline(NOMINAL_MA, color="0.3", linewidth=0.8, linestyle=":")
+    axis.axhline(nominal_ma, color="0.3", linewidth=0.8, linestyle=":")
     axis.set_xticks(list(CODES))
     axis.set_xlabel("Trim code")
     axis.set_ylabel("Output-stage current (mA)")
@@ -206,10 +221,14 @@ def main(argv=None):
     runs = Path(args.runs)
     try:
         curves = {c: read_curves(runs / "sparam/spec/sparam" / c / "sparam_curves.txt") for c in CORNERS}
-        trim = {c: read_dac(runs / "dac/spec/dac" / c / "run.log") for c in CORNERS}
+        nominal = {c: read_nominal(runs / "dac/spec/dac" / c / "run.sp") for c in CORNERS}
+        if len(set(nominal.values())) != 1:
+            raise DataError(f"the dac runs disagree on the nominal current: {nominal}")
+        nominal_ma = nominal["tt"]
+        trim = {c: read_dac(runs / "dac/spec/dac" / c / "run.log", nominal_ma) for c in CORNERS}
         minima = {c: mu_minimum(columns) for c, columns in curves.items()}
         worst = worst_corner(minima)
-        draw(curves, trim, args.out)
+        draw(curves, trim, nominal_ma, args.out)
     except DataError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
