@@ -89,21 +89,47 @@ RMS current in mA, where it differs from the DC current:
 
 ## Proposal for xrcm
 
-We propose rsil w=24u l=5.62u for xrcm. It keeps 2.01 ohm (2.013 against 2.014 ohm, typical, from an
-operating point of the two devices at 16 mA) and has 70 contacts an end, so it allows 21.0 mA against
-the 18.6 mA near 6 dBm at ff_cold. The function drive at ff_cold (34.8 mA) would need 117 contacts, a
-width of 40 um and a length of 10.23 um. We size for the output up to 6 dBm, because the rule is a
-lifetime limit and the function drive is a test condition.
+We propose four parallel strings of four rsil of today's size (sixteen devices of w=6.2u l=0.5u, four
+in series a string). The array has exactly the resistance of today's device at every corner and
+temperature, and each string carries a quarter of the current, so its 18 contacts an end allow 21.6 mA
+against the 18.6 mA near 6 dBm at ff_cold. The function drive at ff_cold (34.8 mA) would need seven
+strings of seven. We size for output up to 6 dBm, because the rule is a lifetime limit and the
+function drive is a test condition.
 
-Other effects of the wider device:
+A single wider device does not keep the resistance at every corner. Its contacts carry a smaller share
+of the 2 ohm, and the wcs corner moves only the sheet resistance, so the same typical resistance comes
+out higher at ss_hot and the driver loses collector headroom. We ran both choices on a copy of the
+project with only xrcm changed (2026-12-20, core extracted, other blocks schematic):
 
-- Its capacitance to the substrate, from the model's ca and cp, rises from 1.1 fF to 15.5 fF (42 fF at
-  40 um), shared between the centre tap (ctd) and vdd. Both are common-mode nodes, and 8 fF at ctd is
-  about 1 kohm at 20 GHz against the 2 ohm that damps the driver's common mode, so we expect no change
-  in the differential figures and little in the common mode. The sparam and kick benches would show it.
-- The device grows from about 8 um2 to about 160 um2, heads included. It sits in the interstage, outside the drawn core.
+| xrcm | Resistance, tt | Limit | Compression ss_hot (dB) | Gain deviation ss_hot (dB) | Gain ss_hot (dB) |
+|---|---|---|---|---|---|
+| rsil w=6.2u l=0.5u (committed) | 2.014 ohm | 5.4 mA | 0.9998 | 0.441 | 19.300 |
+| rsil w=24u l=5.62u | 2.013 ohm | 21.0 mA | 1.0128 | 0.446 | 19.292 |
+| sixteen rsil w=6.2u l=0.5u, four strings of four | 2.014 ohm | 21.6 mA | 0.9998 | 0.441 | 19.300 |
+
+The committed row is from the sign-off run of the README. The others are the drive and sparam benches
+at ss_hot on the copy. The wide device misses the compression row by 0.013 dB, and the array leaves
+every figure as it was. The sparam bench at every corner moved by at most 0.009 dB of gain with the
+wide device and not at all with the array (ss_hot and ff_cold run). The kick bench with the array is
+in the table below, worst over the five corners and the four settings of supply and base-loop
+inductance:
+
+| xrcm | Common-mode growth | Differential growth | Supply ringing |
+|---|---|---|---|
+| committed (sign-off run) | 1.1e-4 | 6.0e-5 | 0.0091 |
+| rsil w=24u l=5.62u | 1.1e-4 | 9.7e-5 | 0.0092 |
+| sixteen rsil, four strings of four | 1.1e-4 | 1.2e-4 | 0.0091 |
+
+The growth figures differ only at a level where the late window reads a few nanovolts, against a limit
+of 1.
+
+Other effects of the array:
+
+- Its capacitance to the substrate, from the model's ca and cp, is 18 fF in all against 1.1 fF, of which
+  2.3 fF sits at the centre tap (ctd), 2.3 fF at vdd and the rest at the twelve inner nodes. Both ends
+  are common-mode nodes, so the differential figures do not move.
+- The sixteen devices take about 135 um2 with their heads, against 8 um2, in the interstage outside the
+  drawn core.
 - The wiring from the vdd pin to the centre tap carries the same 18.6 mA and must be sized for it.
 
-circuits/ is unchanged, and the figures above are those of the committed xrcm. Because the compression
-row has almost no margin at ss_hot, the change would need the drive bench at ss_hot, the sparam bench
-and the kick bench again before it is taken.
+circuits/ is unchanged, and every figure above the proposal is that of the committed xrcm.
