@@ -19,7 +19,7 @@ rload out 0 50
 set num_threads=1
 set resistors = ( xcore.xrfp xcore.xrfn xcore.xrdp xcore.xrdn xcore.xrb0 xcore.xrb1 xcore.xrb2 xcore.xrb3 )
 set resistors = ( $resistors xcore.xre0 xcore.xre1 xcore.xre2 xcore.xre3 )
-set resistors = ( $resistors xdrv.xrx xdrv.xrl xdrv.xrfp xdrv.xrfn xdrv.xrdd xin.xrct xis.xrcm xom.xrdp )
+set resistors = ( $resistors xdrv.xrx xdrv.xrl xdrv.xrfp xdrv.xrfn xdrv.xrdd xin.xrct xis.xrcma1 xom.xrdp )
 
 * QUIESCENT
 op

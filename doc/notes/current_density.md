@@ -87,9 +87,9 @@ RMS current in mA, where it differs from the DC current:
   estimate and was not simulated.
 - The rule holds at 105 C. The process specification gives no derating for 125 C.
 
-## Proposal for xrcm
+## The xrcm array
 
-We propose four parallel strings of four rsil of today's size (sixteen devices of w=6.2u l=0.5u, four
+The interstage now has four parallel strings of four rsil of today's size (sixteen devices of w=6.2u l=0.5u, four
 in series a string). The array has exactly the resistance of today's device at every corner and
 temperature, and each string carries a quarter of the current, so its 18 contacts an end allow 21.6 mA
 against the 18.6 mA near 6 dBm at ff_cold. The function drive at ff_cold (34.8 mA) would need seven
@@ -132,4 +132,8 @@ Other effects of the array:
   drawn core.
 - The wiring from the vdd pin to the centre tap carries the same 18.6 mA and must be sized for it.
 
-circuits/ is unchanged, and every figure above the proposal is that of the committed xrcm.
+The array is in circuits/interstage.sp. Every figure above this section is that of the single device
+it replaced. With the array in place, the sparam bench at ss_hot and ff_cold (2026-12-20, core extracted,
+other blocks schematic) gave the same gain, mu and S11 to the printed digits (19.300 and 28.874 dB,
+1.0129 and 1.0077, -10.74 and -9.72 dB). The function drive at ff_cold (34.8 mA) is above the array's
+21.6 mA, so the datasheet gives the function drive as a test condition and not for continuous use.
