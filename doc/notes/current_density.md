@@ -74,7 +74,7 @@ RMS current in mA, where it differs from the DC current:
 
 ## Findings
 
-- The load-coil centre-tap resistor (interstage xrcm) is over the rule. Its 18 contacts an end allow
+- The load-coil centre-tap resistor (interstage xrcm), a single device until the array below, was over the rule. Its 18 contacts an end allow
   5.4 mA, and it carries both driver halves' DC current, 16.1 mA quiescent at tt and 18.6 mA near 6 dBm
   at ff_cold. That is 3.4 times the rule in normal operation and 6.4 times at the function drive.
 - Every other resistor meets the rule with a wide margin. The replica emitter resistors come closest at
