@@ -49,3 +49,14 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - **Common-mode input reflection above 1 near 18 GHz with the larger driver (ff_cold).** mu_cc read -1.12. The input coil's centre-tap damping went from 25 to 10 ohm, which holds the common-mode reflection at 0.976 at most with ten emitters a side.
 - **One trim reading failed to converge (tt, sample 19, code 15).** The driver pair stopped the operating point with "timestep too small" while the follower was the only path between the base line and the mirror collector. A 100 kohm rppd between them gives the solver a path, for 0.6% more driver current.
 - **The gate-line capacitor was sized for the wrong reference.** It was tuned on the schematic with a 280-finger driver reference whose drain stepped by 0.95 V at enable, and on the extracted core start-up took 152 ns at tt. With the follower mirror the reference drain moves about 0.28 V, and the capacitor was tuned again on the extracted core to 0.8 pF.
+
+## Logic, flow and resistors
+
+- **Floorplan stopped with PDN-0185.** The stock grid's TopMetal straps refused a core 16.4 um wide, and then one 52.9 um wide. The flow now gives the die and core areas, with a 61 um core.
+- **One routing violation that would not clear.** With a 17.5 um margin between die and core, the detailed router kept a Metal3 spacing violation between VDD and the selb[3] pin where the outer ring ends 1 um from the die edge. A 20 um margin routes clean.
+- **Yosys could not read the kit's cell models.** Both read_verilog and read_slang refuse their `ifnone` edge-sensitive paths. The equivalence check writes a run-time copy of the cells it uses without their specify blocks.
+- **Yosys dropped the circuit's netlist in the comparison.** `flatten` after reading both netlists removed the one without a top attribute. The check clears the attribute and lets the miter flatten.
+- **Bus bits as escaped names.** The SPICE-to-Verilog converter first wrote `sel[0]` as an escaped identifier, which Yosys took as an undeclared wire. It now writes bus bits.
+- **Load-coil centre-tap resistor over the contact current rule.** The single 6.2 um by 0.5 um rsil carried 16 to 19 mA against 5.4 mA for its 18 contacts an end. One 24 um wide device of the same typical resistance read higher at ss_hot and put compression at 1.013 dB. Four strings of four of the original device keep the resistance at every corner and allow 21.6 mA.
+- **Study deck could not read resistor currents.** `@n.xdut.$name.nr1[ibody]` took `.nr1[ibody]` into the variable's name. The deck writes `{$name}`.
+- **Plot colours merged in the legends.** A 64-colour palette turned red into orange and green into grey. The plots use a 256-colour palette.
