@@ -3,12 +3,12 @@ CONFIG := signoff/diabec.toml
 CORE := signoff/core.toml
 DECKS := tests/cases/coil_q.sp tests/cases/bias_ctrl_truth.sp
 
-.PHONY: typical test unit signoff steplength layout gds corners
+.PHONY: typical test unit signoff steplength layout gds corners model curves
 
 typical: layout
 	$(SIGNOFF) sim $(CONFIG) top sparam drive startup --corner tt
 
-test: unit layout
+test: unit layout model
 	@status=0; \
 	$(SIGNOFF) run $(CORE) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
@@ -18,10 +18,17 @@ test: unit layout
 unit:
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider trim/test_trim.py
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_merge.py
+	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_model_fit.py
 	tclsh tests/test_drive_post.tcl
 	tests/run_decks.sh $(DECKS)
 
-signoff: layout
+model: build/model/diabec_pa.osdi
+
+build/model/diabec_pa.osdi: model/diabec_pa.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+signoff: layout model
 	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 
