@@ -55,3 +55,16 @@ gds:
 CROSSED := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 corners:
 	$(SIGNOFF) sim studies/crossed_corners.toml study_output_stage study_driver startup sparam kick --corner $(CROSSED) -j 2
+
+# Gain and output-stage current against output power at every corner, from the model bench's runs,
+# outside the sign-off run. The curves are the compiled model's, the dots the whole amplifier's steps.
+MODEL_RUNS := build/signoff/diabec.sim.model/spec/model
+curves: model
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2
+	for corner in tt ss_hot ss_cold ff_cold ff_hot; do \
+	  mkdir -p build/curves/$$corner && \
+	  cp $(MODEL_RUNS)/$$corner/whole/whole.txt $(MODEL_RUNS)/$$corner/model/model_sweep.txt \
+	    $(MODEL_RUNS)/$$corner/model/model.txt $(MODEL_RUNS)/$$corner/characterise.log build/curves/$$corner/ || exit 1; \
+	done
+	python3 doc/plots/curves.py build/curves doc/plots/gain_current.png

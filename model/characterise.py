@@ -22,6 +22,8 @@ NORTON_CAPACITANCE = 26e-15
 # last one reaches past 6 dBm with the compression of the slow corners.
 BLOCK_TARGETS = (-20, -6, -1, 2, 5, 8.5)
 COMPARISON_DBM = (0, 3, 6)
+ECHO_TOLERANCE = 1e-5  # ngspice echoes six significant digits
+FUNCTION_DRIVE_DBM = -2  # available power of the function rows, the hardest that a block is driven
 SWEEP_POINTS = 400
 
 # The blocks settle within 0.5% of 4 ns steps after 2 ns (output stage, tt), and the whole amplifier
@@ -85,12 +87,18 @@ def characterise(header, netlist, folder, log):
                 circuit(header, netlist, "driver.inc") + norton)
     values = fit.read_table(run / "driver.txt", ["transconductance"], [])[0]
     emf = fit.amplitude(BLOCK_TARGETS) / (values["transconductance"] * transimpedance)
+
+    # A chain with far too little gain would ask for absurd drive, so the staircase is scaled down
+    # as a whole until its top step is the function drive, and the fit reports the low gain.
+    if emf.max() > fit.amplitude(FUNCTION_DRIVE_DBM):
+        log(f"staircase scaled by {fit.amplitude(FUNCTION_DRIVE_DBM) / emf.max():.4g} to stay within the function drive")
+        emf *= fit.amplitude(FUNCTION_DRIVE_DBM) / emf.max()
     run = spice(folder, "driver", "driver block, trim, small signal and staircase",
                 circuit(header, netlist, "driver.inc") + norton + [f".param tstep={BLOCK_STEP}", parameters("emf", emf)])
     values, rows = fit.read_table(run / "driver.txt", ["transconductance", "conductance", "susceptance"],
                                   ["step", "emf_v", "current_cos", "current_sin", "voltage_cos", "voltage_sin"])
     expected = (1 / NORTON_RESISTANCE, 2 * np.pi * F0 * NORTON_CAPACITANCE)
-    if not np.allclose([values["conductance"], values["susceptance"]], expected, rtol=1e-6):
+    if not np.allclose([values["conductance"], values["susceptance"]], expected, rtol=ECHO_TOLERANCE, atol=0):
         raise FitError("the driver run's stand-in admittance differs from the output-stage block's")
     if len(rows) != len(BLOCK_TARGETS):
         raise FitError(f"the driver run has {len(rows)} steps, not {len(BLOCK_TARGETS)}")
@@ -103,7 +111,7 @@ def characterise(header, netlist, folder, log):
                 circuit(header, netlist, "output_stage.inc") + [f".param tstep={BLOCK_STEP}", parameters("drive", handed)])
     rows = fit.read_table(run / "output_stage.txt", ["transimpedance"], ["step", "drive_a", "output_v", "current_a"])[1]
     stage_drive, stage_output, stage_current = fit.columns(rows, "drive_a", "output_v", "current_a")
-    if len(rows) != len(handed) or not np.allclose(stage_drive, handed, rtol=1e-6):
+    if len(rows) != len(handed) or not np.allclose(stage_drive, handed, rtol=ECHO_TOLERANCE, atol=0):
         raise FitError("the output-stage run was not driven with the driver's Norton currents")
     stage_code = trim_code(run, "output_stage")
 
@@ -173,7 +181,7 @@ def compare(header, netlist, folder, osdi, gain, current, log):
     fit.read_sweep(run / "model_sweep.txt")
 
     at_output, at_drive = model[:len(target)], model[len(target):]
-    if not np.allclose(at_output[:, 1], target, rtol=1e-6):
+    if not np.allclose(at_output[:, 1], target, rtol=ECHO_TOLERANCE, atol=0):
         raise FitError("the compiled model does not give the transistors' output amplitude at the inverted drive")
     error, worst = fit.worst_error(at_output[:, 2], transistor_current)
     error_at_drive, _ = fit.worst_error(at_drive[:, 2], transistor_current)
