@@ -11,12 +11,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
-from fit import FitError  # noqa: E402
+from fit import ModelError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 F0 = 24.125e9
-NORTON_RESISTANCE = 3.9e3
-NORTON_CAPACITANCE = 26e-15
 
 # Output targets of the block staircases in dBm. They stay clear of the comparison points, and the
 # last one reaches past 6 dBm with the compression of the slow corners.
@@ -50,14 +48,14 @@ def spice(folder, name, title, lines):
     errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line) and "OSDI(debug)" not in line]
     if done.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit status {done.returncode}"
-        raise FitError(f"the {name} run failed ({reason}); see {folder / name}.log")
+        raise ModelError(f"the {name} run failed ({reason}); see {folder / name}.log")
     return folder
 
 
 def trim_code(folder, name):
     found = re.findall(r"^trim_code = (\d+)$", (Path(folder) / f"{name}.log").read_text(), re.M)
     if len(found) != 1:
-        raise FitError(f"the {name} run reports no trim code")
+        raise ModelError(f"the {name} run reports no trim code")
     return int(found[0])
 
 
@@ -74,19 +72,35 @@ def parameters(prefix, values):
 
 # BLOCK RUNS AND FIT
 
+def stand_in(values):
+    """The output-stage block's stand-in for the driver, from the driver's own output admittance:
+    differential at f0 and common mode at 2 f0."""
+    parts = {"differential": (values["conductance"], values["susceptance"], F0),
+             "common": (values["common_conductance"], values["common_susceptance"], 2 * F0)}
+    cards = []
+    for mode, (conductance, susceptance, frequency) in parts.items():
+        if conductance <= 0 or susceptance <= 0:
+            raise ModelError(f"the driver's {mode} output admittance ({conductance:.4g} + j{susceptance:.4g} S) "
+                           "is not a conductance and a capacitance")
+        cards.append(f"{mode}_conductance={conductance:.10g} {mode}_capacitance={susceptance / (2 * np.pi * frequency):.10g}")
+    return [".param " + " ".join(cards)]
+
+
 def characterise(header, netlist, folder, log):
-    norton = [f".param norton_resistance={NORTON_RESISTANCE:g} norton_capacitance={NORTON_CAPACITANCE:g}"]
+    # driver, small signal and output admittance
+    names = ["transconductance", "conductance", "susceptance", "common_conductance", "common_susceptance"]
+    run = spice(folder, "driver_ac", "driver block, trim and small signal", circuit(header, netlist, "driver.inc"))
+    driver = fit.read_table(run / "driver.txt", names, [])[0]
+    norton = stand_in(driver)
 
     # output stage, small signal
     run = spice(folder, "output_stage_ac", "output-stage block, trim and small signal",
-                circuit(header, netlist, "output_stage.inc"))
+                circuit(header, netlist, "output_stage.inc") + norton)
     transimpedance = fit.read_table(run / "output_stage.txt", ["transimpedance"], [])[0]["transimpedance"]
+    log(f"driver {driver}, stand-in {norton[0]}, output-stage transimpedance {transimpedance:.6g} ohm")
 
     # driver staircase, aimed at the output targets through both small-signal gains
-    run = spice(folder, "driver_ac", "driver block, trim and small signal",
-                circuit(header, netlist, "driver.inc") + norton)
-    values = fit.read_table(run / "driver.txt", ["transconductance"], [])[0]
-    emf = fit.amplitude(BLOCK_TARGETS) / (values["transconductance"] * transimpedance)
+    emf = fit.amplitude(BLOCK_TARGETS) / (driver["transconductance"] * transimpedance)
 
     # A chain with far too little gain would ask for absurd drive, so the staircase is scaled down
     # as a whole until its top step is the function drive, and the fit reports the low gain.
@@ -94,25 +108,25 @@ def characterise(header, netlist, folder, log):
         log(f"staircase scaled by {fit.amplitude(FUNCTION_DRIVE_DBM) / emf.max():.4g} to stay within the function drive")
         emf *= fit.amplitude(FUNCTION_DRIVE_DBM) / emf.max()
     run = spice(folder, "driver", "driver block, trim, small signal and staircase",
-                circuit(header, netlist, "driver.inc") + norton + [f".param tstep={BLOCK_STEP}", parameters("emf", emf)])
-    values, rows = fit.read_table(run / "driver.txt", ["transconductance", "conductance", "susceptance"],
+                circuit(header, netlist, "driver.inc") + [f".param tstep={BLOCK_STEP}", parameters("emf", emf)])
+    values, rows = fit.read_table(run / "driver.txt", names,
                                   ["step", "emf_v", "current_cos", "current_sin", "voltage_cos", "voltage_sin"])
-    expected = (1 / NORTON_RESISTANCE, 2 * np.pi * F0 * NORTON_CAPACITANCE)
-    if not np.allclose([values["conductance"], values["susceptance"]], expected, rtol=ECHO_TOLERANCE, atol=0):
-        raise FitError("the driver run's stand-in admittance differs from the output-stage block's")
+    if stand_in(values) != norton:
+        raise ModelError("the driver's output admittance differs between its two runs")
     if len(rows) != len(BLOCK_TARGETS):
-        raise FitError(f"the driver run has {len(rows)} steps, not {len(BLOCK_TARGETS)}")
+        raise ModelError(f"the driver run has {len(rows)} steps, not {len(BLOCK_TARGETS)}")
     driver_emf, = fit.columns(rows, "emf_v")
     handed = fit.norton_currents(rows, values["conductance"], values["susceptance"])
     driver_code = trim_code(run, "driver")
 
     # output stage driven with the driver's own Norton currents
     run = spice(folder, "output_stage", "output-stage block, trim and staircase",
-                circuit(header, netlist, "output_stage.inc") + [f".param tstep={BLOCK_STEP}", parameters("drive", handed)])
+                circuit(header, netlist, "output_stage.inc") + norton
+                + [f".param tstep={BLOCK_STEP}", parameters("drive", handed)])
     rows = fit.read_table(run / "output_stage.txt", ["transimpedance"], ["step", "drive_a", "output_v", "current_a"])[1]
     stage_drive, stage_output, stage_current = fit.columns(rows, "drive_a", "output_v", "current_a")
     if len(rows) != len(handed) or not np.allclose(stage_drive, handed, rtol=ECHO_TOLERANCE, atol=0):
-        raise FitError("the output-stage run was not driven with the driver's Norton currents")
+        raise ModelError("the output-stage run was not driven with the driver's Norton currents")
     stage_code = trim_code(run, "output_stage")
 
     # fits
@@ -182,7 +196,7 @@ def compare(header, netlist, folder, osdi, gain, current, log):
 
     at_output, at_drive = model[:len(target)], model[len(target):]
     if not np.allclose(at_output[:, 1], target, rtol=ECHO_TOLERANCE, atol=0):
-        raise FitError("the compiled model does not give the transistors' output amplitude at the inverted drive")
+        raise ModelError("the compiled model does not give the transistors' output amplitude at the inverted drive")
     error, worst = fit.worst_error(at_output[:, 2], transistor_current)
     error_at_drive, _ = fit.worst_error(at_drive[:, 2], transistor_current)
     gain_error = 20 * np.log10(at_drive[:, 1] / target)
@@ -206,15 +220,15 @@ def main(argv=None):
     try:
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
         if missing:
-            raise FitError(f"{' and '.join(missing)} not set")
+            raise ModelError(f"{' and '.join(missing)} not set")
         header, netlist = (Path(os.environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         osdi = Path(options.osdi).resolve()
         for path in [header, netlist] + ([osdi] if options.compare else []):
             if not path.is_file():
-                raise FitError(f"{path} is not a file")
+                raise ModelError(f"{path} is not a file")
         if any(re.search(r"\s", str(path)) for path in (header, netlist, folder, ROOT, osdi)):
-            raise FitError("ngspice can't take a path with spaces")
+            raise ModelError("ngspice can't take a path with spaces")
 
         with open(folder / "characterise.log", "w") as log_file:
             def log(line):
@@ -231,7 +245,7 @@ def main(argv=None):
                 value = value if isinstance(value, int) else float(value)
                 log(f"{name} = {value!r}")
                 print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
-    except FitError as error:
+    except ModelError as error:
         print(f"Error: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

@@ -9,7 +9,7 @@ MIN_POINTS = 4
 NUMBER = r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$"
 
 
-class FitError(Exception):
+class ModelError(Exception):
     pass
 
 
@@ -24,7 +24,7 @@ def rapp_drive(output, gain, saturation, order):
     """The drive at which the Rapp curve gives this output amplitude."""
     share = np.asarray(output, dtype=float) / saturation
     if np.any(share >= 1):
-        raise FitError(f"an output of {np.max(output):.4g} V is beyond the saturation amplitude {saturation:.4g} V")
+        raise ModelError(f"an output of {np.max(output):.4g} V is beyond the saturation amplitude {saturation:.4g} V")
     return np.asarray(output, dtype=float) / gain / (1 - share ** (2 * order)) ** (1 / (2 * order))
 
 
@@ -45,15 +45,15 @@ def amplitude(power_dbm):
 def _points(x, y, what):
     x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
     if x.shape != y.shape or x.ndim != 1:
-        raise FitError(f"{what}: the two columns differ in length")
+        raise ModelError(f"{what}: the two columns differ in length")
     if len(x) < MIN_POINTS:
-        raise FitError(f"{what}: {len(x)} points, at least {MIN_POINTS} are needed for three parameters")
+        raise ModelError(f"{what}: {len(x)} points, at least {MIN_POINTS} are needed for three parameters")
     if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise FitError(f"{what}: a point is not a finite number")
+        raise ModelError(f"{what}: a point is not a finite number")
     if np.any(x <= 0) or np.any(y <= 0):
-        raise FitError(f"{what}: every amplitude and current must be positive")
+        raise ModelError(f"{what}: every amplitude and current must be positive")
     if len(np.unique(x)) != len(x):
-        raise FitError(f"{what}: two points share one abscissa")
+        raise ModelError(f"{what}: two points share one abscissa")
     return x, y
 
 
@@ -93,12 +93,12 @@ def fit_current(output, current):
     costs = [_current_at_order(output, current, order)[1] for order in orders]
     best = int(np.argmin(costs))
     if not math.isfinite(costs[best]):
-        raise FitError("current fit: no order gives a positive quiescent current and slope")
+        raise ModelError("current fit: no order gives a positive quiescent current and slope")
     low, high = orders[max(best - 1, 0)], orders[min(best + 1, len(orders) - 1)]
     order = _golden(lambda n: _current_at_order(output, current, n)[1], low, high)
     (quiescent, slope), cost = _current_at_order(output, current, order)
     if not math.isfinite(cost):
-        raise FitError("current fit: the refined order gives no positive solution")
+        raise ModelError("current fit: the refined order gives no positive solution")
     return {"quiescent": quiescent, "slope": slope, "order": order,
             "rms_pct": 100 * math.sqrt(cost / len(output))}
 
@@ -162,7 +162,7 @@ def fit_gain(drive, output):
 def read_table(path, names, columns):
     path = Path(path)
     if not path.is_file():
-        raise FitError(f"{path} is missing")
+        raise ModelError(f"{path} is missing")
     values, header, rows = {}, None, []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
@@ -171,31 +171,31 @@ def read_table(path, names, columns):
             continue
         if words[0] == "step":
             if header is not None:
-                raise FitError(f"{where}: a second header line")
+                raise ModelError(f"{where}: a second header line")
             missing = [column for column in columns if column not in words]
             if missing:
-                raise FitError(f"{where}: the column {missing[0]} is missing")
+                raise ModelError(f"{where}: the column {missing[0]} is missing")
             header = words
             continue
         numbers = []
         for word in words[1:] if header is None else words:
             if not re.match(NUMBER, word):
-                raise FitError(f"{where}: '{word}' is not a number")
+                raise ModelError(f"{where}: '{word}' is not a number")
             numbers.append(float(word))
         if header is None:
             if words[0] not in names or len(words) != 2 or words[0] in values:
-                raise FitError(f"{where}: expected one of {', '.join(names)} with one value: {line.strip()}")
+                raise ModelError(f"{where}: expected one of {', '.join(names)} with one value: {line.strip()}")
             values[words[0]] = numbers[0]
         else:
             if len(numbers) != len(header):
-                raise FitError(f"{where}: {len(numbers)} fields, the header has {len(header)}")
+                raise ModelError(f"{where}: {len(numbers)} fields, the header has {len(header)}")
             row = dict(zip(header, numbers))
             if row["step"] != len(rows) + 1:
-                raise FitError(f"{where}: step {words[0]} out of sequence")
+                raise ModelError(f"{where}: step {words[0]} out of sequence")
             rows.append(row)
     missing = [name for name in names if name not in values]
     if missing:
-        raise FitError(f"{path.name} has no {missing[0]}")
+        raise ModelError(f"{path.name} has no {missing[0]}")
     return values, rows
 
 
@@ -203,17 +203,17 @@ def read_points(path, count):
     """The model's table: a header 'point drive_v response_v current_a' and count numbered rows."""
     path = Path(path)
     if not path.is_file():
-        raise FitError(f"{path} is missing")
+        raise ModelError(f"{path} is missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines or lines[0] != ["point", "drive_v", "response_v", "current_a"]:
-        raise FitError(f"{path.name} has no header")
+        raise ModelError(f"{path.name} has no header")
     rows = []
     for number, words in enumerate(lines[1:], 2):
         if len(words) != 4 or not all(re.match(NUMBER, word) for word in words) or float(words[0]) != len(rows) + 1:
-            raise FitError(f"{path.name} line {number} is garbled: {' '.join(words)}")
+            raise ModelError(f"{path.name} line {number} is garbled: {' '.join(words)}")
         rows.append([float(word) for word in words[1:]])
     if len(rows) != count:
-        raise FitError(f"{path.name} has {len(rows)} points, not {count}")
+        raise ModelError(f"{path.name} has {len(rows)} points, not {count}")
     return np.array(rows)
 
 
@@ -221,20 +221,20 @@ def read_sweep(path, least=50):
     """The model's DC sweep as ngspice's wrdata writes it: drive, response and current columns."""
     path = Path(path)
     if not path.is_file():
-        raise FitError(f"{path} is missing")
+        raise ModelError(f"{path} is missing")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines or len(lines[0]) != 3 or re.match(NUMBER, lines[0][0]):
-        raise FitError(f"{path.name} has no header of three names")
+        raise ModelError(f"{path.name} has no header of three names")
     rows = []
     for number, words in enumerate(lines[1:], 2):
         if len(words) != 3 or not all(re.match(NUMBER, word) for word in words):
-            raise FitError(f"{path.name} line {number} is garbled: {' '.join(words)}")
+            raise ModelError(f"{path.name} line {number} is garbled: {' '.join(words)}")
         rows.append([float(word) for word in words])
     if len(rows) < least:
-        raise FitError(f"{path.name} has {len(rows)} points, fewer than {least}")
+        raise ModelError(f"{path.name} has {len(rows)} points, fewer than {least}")
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) <= 0):
-        raise FitError(f"{path.name}: the drive does not rise")
+        raise ModelError(f"{path.name}: the drive does not rise")
     return table
 
 
@@ -258,12 +258,12 @@ def at_powers(output, values, targets):
     """Each column of values, interpolated linearly in output amplitude at each target power in dBm."""
     output = np.asarray(output, dtype=float)
     if len(output) < 2 or not np.all(np.isfinite(output)) or np.any(np.diff(output) <= 0):
-        raise FitError("the staircase's output amplitudes do not rise step by step")
+        raise ModelError("the staircase's output amplitudes do not rise step by step")
     points = []
     for target in targets:
         wanted = float(amplitude(target))
         if not output[0] <= wanted <= output[-1]:
-            raise FitError(f"the staircase ({float(dbm(output[0])):.2f} to {float(dbm(output[-1])):.2f} dBm) "
+            raise ModelError(f"the staircase ({float(dbm(output[0])):.2f} to {float(dbm(output[-1])):.2f} dBm) "
                            f"does not bracket {target:g} dBm")
         points.append([wanted] + [float(np.interp(wanted, output, column)) for column in values])
     return points
@@ -273,9 +273,9 @@ def worst_error(model, transistors):
     """Largest |model - transistors| / transistors in percent, and its index."""
     model, transistors = np.asarray(model, dtype=float), np.asarray(transistors, dtype=float)
     if model.shape != transistors.shape or model.size == 0:
-        raise FitError("model and transistor currents differ in count")
+        raise ModelError("model and transistor currents differ in count")
     if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))) or np.any(transistors <= 0):
-        raise FitError("a current is not a positive finite number")
+        raise ModelError("a current is not a positive finite number")
     errors = 100 * np.abs(model - transistors) / transistors
     index = int(np.argmax(errors))
     return float(errors[index]), index

@@ -2,9 +2,10 @@
 * The pair with the interstage, emitter coils, base loops, output match and transformer into 50 ohm,
 * driven at the driver collectors by a Norton stand-in for the driver's output. Included after the
 * corner's header and netlist. The generated deck sets drive1 to drive6, the current amplitude a side
-* of each step, and tstep.
+* of each step, tstep and the stand-in's conductances and capacitances.
 .include ../circuits/diabec.sp
 .param code=6 trimming=0 tstep=3n
+.param differential_conductance=0.25m differential_capacitance=26f common_conductance=0.25m common_capacitance=26f
 .param drive1=0 drive2=0 drive3=0 drive4=0 drive5=0 drive6=0
 .csparam trim_nominal = 5.92m
 .csparam step_length = {tstep}
@@ -28,8 +29,13 @@ vshunt shunt 0 0
 vreference idrv 0 0.4 ; where the driver's follower mirror holds the reference drain
 
 * DRIVER STAND-IN
-* A Norton current with 3.9 kohm and 26 fF a side. The handed-over current is worked out with the
-* same admittance, so the stand-in's values cancel as long as the driver saw this block's input.
+* Norton currents with the driver's own output admittance at the corner, as the driver block measures
+* it: differential at 24.125 GHz and common mode at 48.25 GHz. The handed-over current is worked out
+* with the same admittance. The driver's common mode is far lossier than its differential mode, which
+* resistors and capacitors a side cannot give, so each mode's voltage (the common mode against vdd)
+* drives its own resistor and capacitor, whose current is drawn from both sides. With the differential
+* admittance on both modes the pair rang near 110 GHz in common mode at ff_cold, which the real
+* driver damps. A B-source ddt() would be dropped by AC analysis, hence the real capacitors.
 .param f0=24.125e9
 iacp 0 d_p dc 0 ac 1
 iacn 0 d_n dc 0 ac 1 180
@@ -37,10 +43,18 @@ bdp 0 d_p i=(time < tstep ? drive1 : time < 2*tstep ? drive2 : time < 3*tstep ? 
 + time < 4*tstep ? drive4 : time < 5*tstep ? drive5 : drive6) * sin(2*pi*f0*time)
 bdn 0 d_n i=-(time < tstep ? drive1 : time < 2*tstep ? drive2 : time < 3*tstep ? drive3 :
 + time < 4*tstep ? drive4 : time < 5*tstep ? drive5 : drive6) * sin(2*pi*f0*time)
-rop d_p vdd 3.9k
-ron d_n vdd 3.9k
-cop d_p 0 26f
-con d_n 0 26f
+bdifferential differential 0 v=(v(d_p) - v(d_n))/2
+vdifferential differential differential_load 0
+rdifferential differential_load 0 {1/differential_conductance}
+cdifferential differential_load 0 {differential_capacitance}
+bcommon common 0 v=(v(d_p) + v(d_n))/2 - v(vdd)
+vcommon common common_load 0
+rcommon common_load 0 {1/common_conductance}
+ccommon common_load 0 {common_capacitance}
+fdp d_p 0 vdifferential 1
+fdn d_n 0 vdifferential -1
+fcp d_p 0 vcommon 1
+fcn d_n 0 vcommon 1
 
 * OUTPUT STAGE
 xldp d_p ctd coil l={l_load}

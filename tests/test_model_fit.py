@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import characterise  # noqa: E402
 import fit  # noqa: E402
-from fit import FitError  # noqa: E402
+from fit import ModelError  # noqa: E402
 
 GAIN, SATURATION, COMPRESSION = 17.0, 1.2, 1.5
 QUIESCENT, SLOPE, ORDER = 5.9e-3, 25e-3, 1.8
@@ -33,7 +33,7 @@ def test_power_and_amplitude():
 def test_rapp_drive_inverts_rapp():
     outputs = fit.rapp(DRIVES, GAIN, SATURATION, COMPRESSION)
     assert fit.rapp_drive(outputs, GAIN, SATURATION, COMPRESSION) == pytest.approx(DRIVES, rel=1e-10)
-    with pytest.raises(FitError, match="beyond the saturation"):
+    with pytest.raises(ModelError, match="beyond the saturation"):
         fit.rapp_drive([1.3], GAIN, SATURATION, COMPRESSION)
 
 
@@ -79,13 +79,13 @@ def test_current_fit_in_either_order_of_points():
 @pytest.mark.parametrize("function", [fit.fit_gain, fit.fit_current])
 def test_fits_refuse_bad_points(function):
     x, y = OUTPUTS, fit.current_law(OUTPUTS, QUIESCENT, SLOPE, ORDER)
-    with pytest.raises(FitError, match="at least 4"):
+    with pytest.raises(ModelError, match="at least 4"):
         function(x[:3], y[:3])
-    with pytest.raises(FitError, match="finite"):
+    with pytest.raises(ModelError, match="finite"):
         function(x, np.where(np.arange(len(y)) == 2, np.nan, y))
-    with pytest.raises(FitError, match="positive"):
+    with pytest.raises(ModelError, match="positive"):
         function(x, -y)
-    with pytest.raises(FitError, match="differ in length"):
+    with pytest.raises(ModelError, match="differ in length"):
         function(x, y[:-1])
 
 
@@ -120,13 +120,13 @@ def test_worst_error_in_both_orders():
 
 
 def test_worst_error_refuses_bad_currents():
-    with pytest.raises(FitError):
+    with pytest.raises(ModelError):
         fit.worst_error([1.0, 2.0], [1.0])
-    with pytest.raises(FitError):
+    with pytest.raises(ModelError):
         fit.worst_error([1.0, np.nan], [1.0, 1.0])
-    with pytest.raises(FitError):
+    with pytest.raises(ModelError):
         fit.worst_error([1.0, 1.0], [1.0, 0.0])
-    with pytest.raises(FitError):
+    with pytest.raises(ModelError):
         fit.worst_error([], [])
 
 
@@ -142,11 +142,11 @@ def test_points_at_output_powers():
 
 
 def test_points_need_a_rising_bracketing_staircase():
-    with pytest.raises(FitError, match="does not bracket 6 dBm"):
+    with pytest.raises(ModelError, match="does not bracket 6 dBm"):
         fit.at_powers(fit.amplitude([-1.5, 1.5, 4.5, 5.5]), [[1, 2, 3, 4]], [0, 3, 6])
-    with pytest.raises(FitError, match="does not bracket 0 dBm"):
+    with pytest.raises(ModelError, match="does not bracket 0 dBm"):
         fit.at_powers(fit.amplitude([0.5, 1.5, 4.5, 7.5]), [[1, 2, 3, 4]], [0, 3, 6])
-    with pytest.raises(FitError, match="do not rise"):
+    with pytest.raises(ModelError, match="do not rise"):
         fit.at_powers(fit.amplitude([-1.5, 4.5, 1.5, 7.5]), [[1, 2, 3, 4]], [0, 3, 6])
 
 
@@ -175,18 +175,18 @@ def test_table_known():
     ("model_missing.txt", "missing"),
 ])
 def test_table_faults(name, message):
-    with pytest.raises(FitError, match=message):
+    with pytest.raises(ModelError, match=message):
         read_stage(name)
 
 
 def test_model_points():
     rows = fit.read_points(CASES / "model_points_known.txt", 2)
     assert rows.tolist() == [[0.0185, 0.3162, 0.0088], [0.0262, 0.4467, 0.0121]]
-    with pytest.raises(FitError, match="not 3"):
+    with pytest.raises(ModelError, match="not 3"):
         fit.read_points(CASES / "model_points_known.txt", 3)
-    with pytest.raises(FitError, match="garbled"):
+    with pytest.raises(ModelError, match="garbled"):
         fit.read_points(CASES / "model_points_garbled.txt", 2)
-    with pytest.raises(FitError, match="missing"):
+    with pytest.raises(ModelError, match="missing"):
         fit.read_points(CASES / "model_points_missing.txt", 2)
 
 
@@ -194,9 +194,9 @@ def test_model_sweep():
     table = fit.read_sweep(CASES / "model_sweep_known.txt")
     assert table.shape == (60, 3)
     assert table[10].tolist() == pytest.approx([0.01, 0.17, 0.0099])
-    with pytest.raises(FitError, match="garbled"):
+    with pytest.raises(ModelError, match="garbled"):
         fit.read_sweep(CASES / "model_sweep_garbled.txt")
-    with pytest.raises(FitError, match="fewer than 100"):
+    with pytest.raises(ModelError, match="fewer than 100"):
         fit.read_sweep(CASES / "model_sweep_known.txt", least=100)
 
 
@@ -231,3 +231,18 @@ def test_compiled_model_operating_point(tmp_path):
     expected = fit.rapp(drive, GAIN, SATURATION, COMPRESSION)
     assert response == pytest.approx(expected, rel=1e-6)
     assert supply == pytest.approx(fit.current_law(expected, QUIESCENT, SLOPE, ORDER), rel=1e-6)
+
+
+def test_stand_in_known_answer():
+    values = {"conductance": 2e-3, "susceptance": 2 * math.pi * 24.125e9 * 40e-15,
+              "common_conductance": 0.05, "common_susceptance": 2 * math.pi * 48.25e9 * 90e-15}
+    card, = characterise.stand_in(values)
+    numbers = dict(word.split("=") for word in card.split()[1:])
+    assert float(numbers["differential_conductance"]) == pytest.approx(2e-3, rel=1e-9)
+    assert float(numbers["differential_capacitance"]) == pytest.approx(40e-15, rel=1e-9)
+    assert float(numbers["common_conductance"]) == pytest.approx(0.05, rel=1e-9)
+    assert float(numbers["common_capacitance"]) == pytest.approx(90e-15, rel=1e-9)
+    with pytest.raises(ModelError, match="common output admittance"):
+        characterise.stand_in(values | {"common_susceptance": -0.01})
+    with pytest.raises(ModelError, match="differential output admittance"):
+        characterise.stand_in(values | {"conductance": -1e-3})
