@@ -81,7 +81,7 @@ def stand_in(values):
     for mode, (conductance, susceptance, frequency) in parts.items():
         if conductance <= 0 or susceptance <= 0:
             raise ModelError(f"the driver's {mode} output admittance ({conductance:.4g} + j{susceptance:.4g} S) "
-                           "is not a conductance and a capacitance")
+                             "is not a conductance and a capacitance")
         cards.append(f"{mode}_conductance={conductance:.10g} {mode}_capacitance={susceptance / (2 * np.pi * frequency):.10g}")
     return [".param " + " ".join(cards)]
 
@@ -209,7 +209,6 @@ def compare(header, netlist, folder, osdi, gain, current, log):
     return shown
 
 
-
 # COMMAND
 
 def main(argv=None):
@@ -247,6 +246,9 @@ def main(argv=None):
                 print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
     except ModelError as error:
         print(f"Error: {error}", file=sys.stderr, flush=True)
+        return 1
+    except Exception as error:
+        print(f"Error: {type(error).__name__}: {error}", file=sys.stderr, flush=True)
         return 1
     return 0
 
