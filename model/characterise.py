@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
 from fit import ModelError  # noqa: E402

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent / "model"))
 import fit  # noqa: E402
 
