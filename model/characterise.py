@@ -33,6 +33,7 @@ WHOLE_STEP = "3n"
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                         r"no such command|Undefined parameter|Unable to open|circuit not parsed|Could not find|"
                         r"measure .*failed|failed!|is not available|no such vector", re.I)
+WINDOW = re.compile(r"^\s*(\w+)\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)")
 
 
 # SIMULATION
@@ -47,6 +48,12 @@ def spice(folder, name, title, lines):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line) and "OSDI(debug)" not in line]
+
+    # A measure whose window runs past the end of the transient is cut short without an error.
+    for line in text.splitlines():
+        window = WINDOW.match(line)
+        if window and not float(window[2]) < float(window[3]):
+            errors.append(f"measure {window[1]} has an empty window: {line.strip()}")
     if done.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit status {done.returncode}"
         raise ModelError(f"the {name} run failed ({reason}); see {folder / name}.log")

@@ -246,3 +246,31 @@ def test_stand_in_known_answer():
         characterise.stand_in(values | {"common_susceptance": -0.01})
     with pytest.raises(ModelError, match="differential output admittance"):
         characterise.stand_in(values | {"conductance": -1e-3})
+
+
+# SIMULATOR LOGS
+
+def test_trim_code_from_the_log(tmp_path):
+    for name, expected in (("model_trim_one.log", 5), ("model_trim_none.log", None), ("model_trim_two.log", None)):
+        folder = tmp_path / name
+        folder.mkdir()
+        shutil.copy(CASES / name, folder / "block.log")
+        if expected is None:
+            with pytest.raises(ModelError, match="no trim code"):
+                characterise.trim_code(folder, "block")
+        else:
+            assert characterise.trim_code(folder, "block") == expected
+
+
+def test_spice_run_and_its_failures(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    good = characterise.spice(tmp_path, "good", "divider", ["v1 a 0 1", "r1 a b 1k", "r2 b 0 3k", ".control", "op",
+                                                             "let half = v(b)", "echo \"half $&half\" > good.txt", ".endc"])
+    assert (good / "good.txt").read_text().split() == ["half", "0.75"]
+    with pytest.raises(ModelError, match="the broken run failed"):
+        characterise.spice(tmp_path, "broken", "missing vector", ["v1 a 0 1", "r1 a 0 1k", ".control", "op",
+                                                                  "let x = v(nowhere)", ".endc"])
+    with pytest.raises(ModelError, match="the failed_measure run failed"):
+        characterise.spice(tmp_path, "failed_measure", "measure out of range",
+                           ["v1 a 0 sin(0 1 1e9)", "r1 a 0 1k", ".control", "tran 10p 1n",
+                            "meas tran late avg v(a) from=2n to=3n", ".endc"])
