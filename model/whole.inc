@@ -1,6 +1,6 @@
 * WHOLE AMPLIFIER
-* The drive bench's circuit and source with a shorter staircase of four steps, whose output targets
-* bracket 0, 3 and 6 dBm by 1.5 dB so that 1.5 dB of compression or expansion still brackets them.
+* The drive bench's circuit and source with a shorter staircase of four steps. Their output targets
+* lie 1.5 to 2 dB beyond 0, 3 and 6 dBm, so that much compression or expansion still brackets them.
 * Included after the corner's header and netlist, with tstep from the generated deck.
 .include ../benches/dut.inc
 .param tstep=4n
@@ -29,7 +29,7 @@ set gain_ac = "$&ac_gain_db"
 echo "ac_gain_db $gain_ac" > whole.txt
 
 * STAIRCASE
-set targets = ( -1.5 1.5 4.5 7.5 )
+set targets = ( -1.5 1.5 4.5 8 )
 set index = 1
 foreach target $targets
   let emf = 0.5 * sqrt(10^((($target) - ($gain_ac)) / 10) * 1e-3 * 400)

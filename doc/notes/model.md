@@ -89,7 +89,7 @@ results, so a fault reruns only the fit bench.
 
 The model bench runs the whole amplifier as the drive bench does (benches/dut.inc with its trim
 search, the drive bench's source and load): AC gain, then one transient of four 3 ns steps aimed at
--1.5, 1.5, 4.5 and 7.5 dBm. Its source amplitude, output amplitude and vcc_pa current at 0, 3 and
+-1.5, 1.5, 4.5 and 8 dBm. Its source amplitude, output amplitude and vcc_pa current at 0, 3 and
 6 dBm are interpolated linearly in output amplitude between the bracketing steps. The 3 ns steps
 read the current within 0.4% of 6 ns steps at tt and 0.6% at ff_cold, and the row allows 10%.
 
