@@ -111,7 +111,8 @@ def _rapp_residual(parameters, drive, output):
 def fit_gain(drive, output):
     """G, A_sat and p of the Rapp curve from the composed output amplitude against drive amplitude.
 
-    A stage that does not compress drives A_sat to its upper bound, where the curve is linear."""
+    Where the points do not compress, A_sat and p are not determined, and the fit ends on a curve that
+    is straight over the points."""
     drive, output = _points(drive, output, "gain fit")
     order_of = np.argsort(drive)
     drive, output = drive[order_of], output[order_of]

@@ -47,7 +47,7 @@ def test_gain_fit_known_answer():
     assert result["rms_db"] < 1e-6
 
 
-def test_gain_fit_sees_half_the_gain_and_any_order():
+def test_gain_fit_sees_half_the_gain_in_reverse_order():
     half = fit.fit_gain(DRIVES[::-1], fit.rapp(DRIVES[::-1], GAIN / 2, SATURATION, COMPRESSION))
     assert half["gain"] == pytest.approx(GAIN / 2, rel=1e-5)
     assert half["saturation"] == pytest.approx(SATURATION, rel=1e-4)

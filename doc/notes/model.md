@@ -107,25 +107,25 @@ parameters are the model's.
 
 | Corner | G (dB) | A_sat (V) | p | Iq (mA) | k (mA/V) | n | Clamp ratio (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 24.69 | 1.80 | 1.60 | 5.870 | 25.57 | 2.23 | 57.3 | 93 |
-| ss_hot | 19.23 | 1.29 | 1.05 | 5.906 | 25.87 | 2.16 | 57.5 | 90 |
-| ss_cold | 23.72 | 3.10 | 0.71 | 5.843 | 26.44 | 2.38 | 56.3 | 95 |
-| ff_cold | 29.00 | 3.62 | 12 | 6.074 | 27.09 | 2.43 | 56.3 | 107 |
-| ff_hot | 24.46 | 3.74 | 12 | 5.986 | 25.84 | 2.13 | 57.8 | 101 |
+| tt | 24.69 | 1.80 | 1.60 | 5.870 | 25.57 | 2.23 | 57.3 | 95 |
+| ss_hot | 19.23 | 1.29 | 1.05 | 5.906 | 25.87 | 2.16 | 57.5 | 89 |
+| ss_cold | 23.72 | 3.10 | 0.71 | 5.843 | 26.44 | 2.38 | 56.3 | 90 |
+| ff_cold | 29.00 | 3.62 | 12 | 6.074 | 27.09 | 2.43 | 56.3 | 102 |
+| ff_hot | 24.46 | 3.74 | 12 | 5.986 | 25.84 | 2.13 | 57.8 | 102 |
 
 Model bench at every corner (`make curves`), 2026-12-20. The transistor currents are from the
 whole amplifier with the core extracted, and the model currents from the compiled model.
 
 | Corner | I at 0 dBm, model / transistors (mA) | I at 3 dBm (mA) | I at 6 dBm (mA) | dc_error_pct | At the transistors' drive (%) | Gain error (dB) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 9.670 / 9.698 | 12.519 / 12.551 | 16.873 / 16.868 | 0.30 | 0.27 | -0.01 | 176 |
-| ss_hot | 9.861 / 9.883 | 12.748 / 12.769 | 17.148 / 17.119 | 0.22 | 0.18 | 0.01 | 155 |
-| ss_cold | 9.709 / 9.734 | 12.696 / 12.714 | 17.248 / 17.204 | 0.26 | 0.18 | 0.02 | 170 |
-| ff_cold | 9.938 / 9.968 | 12.989 / 12.960 | 17.650 / 17.497 | 0.88 | 0.57 | -0.14 | 202 |
-| ff_hot | 9.931 / 9.970 | 12.801 / 12.854 | 17.181 / 17.228 | 0.41 | 2.67 | -0.24 | 180 |
+| tt | 9.670 / 9.698 | 12.519 / 12.551 | 16.873 / 16.873 | 0.30 | 0.27 | 0.01 | 174 |
+| ss_hot | 9.861 / 9.883 | 12.748 / 12.769 | 17.148 / 17.127 | 0.22 | 0.54 | 0.04 | 162 |
+| ss_cold | 9.709 / 9.734 | 12.696 / 12.714 | 17.248 / 17.207 | 0.25 | 0.28 | 0.02 | 181 |
+| ff_cold | 9.938 / 9.968 | 12.989 / 12.960 | 17.650 / 17.500 | 0.86 | 0.57 | -0.13 | 217 |
+| ff_hot | 9.931 / 9.970 | 12.801 / 12.854 | 17.181 / 17.231 | 0.41 | 2.64 | -0.23 | 133 |
 
 At ff_hot the amplifier expands, which the Rapp curve cannot follow, so the model's gain reads low
-there and its current at the transistors' drive is 2.7% off. At equal output power the current law
+there and its current at the transistors' drive is 2.6% off. At equal output power the current law
 holds within 0.5%.
 
 ![Gain and output-stage current](../plots/gain_current.png)
@@ -151,7 +151,7 @@ amplifier's. The pair's base-loop mode rang because the stand-in left the common
 undamped, while the real driver loads it with some 20 to 50 ohm (0.020 S at 24 GHz and 0.053 S at
 110 GHz, from AC probes of the driver block at ff_cold). Attempt 3 ran with B-source ddt()
 capacitors, which AC analysis drops, so only the aim of its staircase was off. The committed stand-in
-uses real capacitors, and its figures are the tables above (0.88% at ff_cold).
+uses real capacitors, and its figures are the tables above (0.86% at ff_cold).
 
 ## Driver block at the cold corners
 
