@@ -186,7 +186,7 @@ def compare(header, netlist, folder, osdi, gain, current, log):
     # a second set of instances that get the transistors' drive.
     model_emf = fit.rapp_drive(target, gain["gain"], gain["saturation"], gain["order"])
     drives = list(model_emf) + list(transistor_emf)
-    sweep_top = 1.3 * max(drives)
+    sweep_top = 1.2 * max(drives + list(emf))
     lines = [model_card(gain, current)]
     for index, drive in enumerate(drives, 1):
         lines += [f"vdrive{index} drive{index} 0 {drive:.12g}", f"n{index} drive{index} response{index} supply{index} 0 pa",
