@@ -114,15 +114,17 @@ parameters are the model's.
 | ff_hot | 24.46 | 3.74 | 12 | 5.986 | 25.84 | 2.13 | 57.8 | 102 |
 
 Model bench at every corner (`make curves`), 2026-12-20. The transistor currents are from the
-whole amplifier with the core extracted, and the model currents from the compiled model.
+whole amplifier with the core extracted, and the model currents from the compiled model. The CPU
+time of one bench at one corner varied by up to a quarter between runs on the shared machine, and
+an earlier run of the same bench took 133 to 217 s a corner.
 
 | Corner | I at 0 dBm, model / transistors (mA) | I at 3 dBm (mA) | I at 6 dBm (mA) | dc_error_pct | At the transistors' drive (%) | Gain error (dB) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 9.670 / 9.698 | 12.519 / 12.551 | 16.873 / 16.873 | 0.30 | 0.27 | 0.01 | 174 |
-| ss_hot | 9.861 / 9.883 | 12.748 / 12.769 | 17.148 / 17.127 | 0.22 | 0.54 | 0.04 | 162 |
-| ss_cold | 9.709 / 9.734 | 12.696 / 12.714 | 17.248 / 17.207 | 0.25 | 0.28 | 0.02 | 181 |
-| ff_cold | 9.938 / 9.968 | 12.989 / 12.960 | 17.650 / 17.500 | 0.86 | 0.57 | -0.13 | 217 |
-| ff_hot | 9.931 / 9.970 | 12.801 / 12.854 | 17.181 / 17.231 | 0.41 | 2.64 | -0.23 | 133 |
+| tt | 9.670 / 9.698 | 12.519 / 12.551 | 16.873 / 16.873 | 0.30 | 0.27 | 0.01 | 150 |
+| ss_hot | 9.861 / 9.883 | 12.748 / 12.769 | 17.148 / 17.127 | 0.22 | 0.54 | 0.04 | 136 |
+| ss_cold | 9.709 / 9.734 | 12.696 / 12.714 | 17.248 / 17.207 | 0.25 | 0.28 | 0.02 | 142 |
+| ff_cold | 9.938 / 9.968 | 12.989 / 12.960 | 17.650 / 17.500 | 0.86 | 0.57 | -0.13 | 181 |
+| ff_hot | 9.931 / 9.970 | 12.801 / 12.854 | 17.181 / 17.231 | 0.41 | 2.64 | -0.23 | 173 |
 
 At ff_hot the amplifier expands, which the Rapp curve cannot follow, so the model's gain reads low
 there and its current at the transistors' drive is 2.6% off. At equal output power the current law
