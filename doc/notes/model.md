@@ -85,13 +85,14 @@ Both fits refuse fewer than four points and any point that is missing, not finit
 | model | its own block runs and fit, the whole amplifier, the compiled model | the fit bench's figures, dc_error_pct, dc_error_at_drive_pct, gain_error_db, whole_ac_gain_db, model and transistor current at 0, 3 and 6 dBm |
 
 clamp_ratio_pct is the fitted current law at 0 dBm over its value at 6 dBm. The two benches share no
-results, so a fault reruns only the fit bench.
+results. The planted fault aims at a row of the fit bench, so a fault reruns only that bench.
 
 The model bench runs the whole amplifier as the drive bench does (benches/dut.inc with its trim
 search, the drive bench's source and load): AC gain, then one transient of four 3 ns steps aimed at
 -1.5, 1.5, 4.5 and 8 dBm. Its source amplitude, output amplitude and vcc_pa current at 0, 3 and
-6 dBm are interpolated linearly in output amplitude between the bracketing steps. The 3 ns steps
-read the current within 0.4% of 6 ns steps at tt and 0.6% at ff_cold, and the row allows 10%.
+6 dBm are interpolated linearly in output amplitude between the bracketing steps. With an earlier
+top step at 7.5 dBm, 3 ns steps read the current within 0.4% of 6 ns steps at tt and 0.6% at
+ff_cold, and the row allows 10%.
 
 The compiled model then runs in ngspice (pre_osdi in the deck). Three instances get the drive at
 which the model's own output equals the transistors' output amplitude, found by inverting the Rapp
