@@ -3,12 +3,12 @@ CONFIG := signoff/diabec.toml
 CORE := signoff/core.toml
 DECKS := tests/cases/coil_q.sp tests/cases/bias_ctrl_truth.sp
 
-.PHONY: typical test unit signoff steplength layout gds corners rtl flow datasheet
+.PHONY: typical test unit signoff steplength layout gds corners rtl flow datasheet model curves
 
 typical: layout
 	$(SIGNOFF) sim $(CONFIG) top sparam drive startup --corner tt
 
-test: unit layout
+test: unit layout model
 	@status=0; \
 	$(SIGNOFF) run $(CORE) || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
@@ -19,11 +19,18 @@ unit:
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider trim/test_trim.py
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_merge.py
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_datasheet_plots.py
+	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_model_fit.py
 	tclsh tests/test_drive_post.tcl
 	tests/run_decks.sh $(DECKS)
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_flow_reports.py tests/test_equiv.py
 
-signoff: layout
+model: build/model/diabec_pa.osdi
+
+build/model/diabec_pa.osdi: model/diabec_pa.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+signoff: layout model
 	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 
@@ -69,3 +76,16 @@ datasheet:
 	$(SIGNOFF) sim $(CONFIG) sparam --corner $(CORNERS) -j 2 --out build/datasheet/sparam
 	$(SIGNOFF) sim $(CORE) dac --corner $(CORNERS) --samples 0 -j 2 --out build/datasheet/dac
 	python3 doc/plots/datasheet_plots.py --runs build/datasheet --out doc/plots
+
+# Gain and output-stage current against output power at every corner, from the model bench's runs,
+# outside the sign-off run. The curves are the compiled model's, the dots the whole amplifier's steps.
+MODEL_RUNS := build/signoff/diabec.sim.model/spec/model
+curves: model
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2
+	for corner in tt ss_hot ss_cold ff_cold ff_hot; do \
+	  mkdir -p build/curves/$$corner && \
+	  cp $(MODEL_RUNS)/$$corner/whole/whole.txt $(MODEL_RUNS)/$$corner/model/model_sweep.txt \
+	    $(MODEL_RUNS)/$$corner/model/model.txt $(MODEL_RUNS)/$$corner/characterise.log build/curves/$$corner/ || exit 1; \
+	done
+	python3 doc/plots/curves.py build/curves doc/plots/gain_current.png
