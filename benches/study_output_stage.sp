@@ -20,7 +20,8 @@ vsh shunt 0 0
 rdrv idrv 0 1k
 
 * DRIVER STAND-IN
-* An ideal Norton current with the driver's 3.9 kohm and 26 fF, stepping every tstep.
+* An ideal Norton current behind 3.9 kohm and 26 fF a side, stepping every tstep. The driver's own
+* output is near 500 ohm and 45 fF, so this stand-in leaves the common mode lightly damped.
 .param f0=24.125e9
 bip 0 d_p i=(time < tstep ? amp1 : time < 2*tstep ? amp2 : time < 3*tstep ? amp3 : time < 4*tstep ? amp4 :
 + time < 5*tstep ? amp5 : amp6) * sin(2*pi*f0*time)

@@ -60,3 +60,12 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - **Load-coil centre-tap resistor over the contact current rule.** The single 6.2 um by 0.5 um rsil carried 16 to 19 mA against 5.4 mA for its 18 contacts an end. One 24 um wide device of the same typical resistance read higher at ss_hot and put compression at 1.013 dB. Four strings of four of the original device keep the resistance at every corner and allow 21.6 mA.
 - **Study deck could not read resistor currents.** `@n.xdut.$name.nr1[ibody]` took `.nr1[ibody]` into the variable's name. The deck writes `{$name}`.
 - **Plot colours merged in the legends.** A 64-colour palette turned red into orange and green into grey. The plots use a 256-colour palette.
+
+## Model
+
+- **Model missed 10% at ff_cold (11.0%).** The output-stage block's driver stand-in (3.9 kohm and 26 fF a side) left the common mode almost undamped, and the pair's base-loop mode rang near 110 GHz, 33 dB above the whole amplifier's. The stand-in now takes the driver's own output admittance from the driver block, differential at 24.125 GHz and common mode at 48.25 GHz, and the worst error is 0.86%.
+- **Stand-in capacitance lost in AC.** A B-source written with ddt() is dropped by ngspice's AC analysis, so the output stage's small-signal transimpedance missed the stand-in's capacitance. The stand-in drives real capacitors on auxiliary nodes.
+- **Hand-over check failed on a fault copy.** ngspice echoes six digits, and a relative tolerance of 1e-6 with NumPy's default absolute tolerance both refused good values and hid small errors. The check uses 1e-5 relative and no absolute tolerance.
+- **OpenVAF refused the port names output and ground,** which are keywords. The ports are response and common.
+- **A measure window past the end of the transient read 0 without an error.** The bench now fails on an empty window.
+- **Block decks could not resolve l_load.** The coil and loop values are parameters of circuits/diabec.sp, which every block deck now includes.

@@ -7,7 +7,10 @@ schematic, in the runs of 2026-12-20 named with each table.
 ## Output stage with the real interstage (study_output_stage, tt)
 
 The pair, the tapped-capacitor L-match, the 1 nH emitter coils and the output match are driven by a
-Norton current at the driver collectors (3.9 kohm and 26 fF, the driver's own output). Code 6 sets
+Norton current at the driver collectors behind 3.9 kohm and 26 fF a side. The driver's own output is
+far lower than that (445 to 564 ohm with 39 to 57 fF differential over the corners, and much lossier
+in common mode, from the driver block run of the model bench), so this study's drive is lightly
+damped, and the model's output-stage block takes the driver's measured admittance instead. Code 6 sets
 6.06 mA of quiescent current in the pair.
 
 | Drive a side (mA) | Output (dBm) | Gain against 1 mA (dB) | Output-stage current (mA) |
