@@ -37,7 +37,7 @@ not given here.
 The rating is the function drive of the sign-off, 8 to 10 dB past the drive for 6 dBm output. The
 stress rows at this drive hold against the process specification's limits for npn13G2 (BVcbo 3.8 V
 least, ICMAX 3.5 mA an emitter, 17.5 mA for a driver device of five emitters), except peak VCE. Peak
-VCE at this drive exceeds 1.8 V at three corners (2.49 V at ff_cold), and the process specification gives
+VCE at this drive exceeds 1.8 V at three corners (2.48 V at ff_cold), and the process specification gives
 BVceo as 1.6 V typical. The 1.8 V bound on VCE applies to output up to 6 dBm, where it holds, so
 continuous operation at this drive is not covered.
 
@@ -72,45 +72,43 @@ column names the run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Basis | Run |
 |---|---|---|---|---|---|---|---|---|
-| Small-signal gain | 24.125 GHz | 19.3 | 24.7 | 28.9 | dB | at least 9 | extraction | S, D1 |
-| Stability factor mu | 1 to 60 GHz, differential and common mode, least | 1.008 | 1.010 | 1.013 | | at least 1 | extraction | S, D1 |
+| Small-signal gain | 24.125 GHz | 19.3 | 24.7 | 28.9 | dB | at least 9 | extraction | S |
+| Stability factor mu | 1 to 60 GHz, differential and common mode, least | 1.0077 | 1.0098 | 1.0129 | | at least 1 | extraction | S |
 | Input reflection, differential | 24.0 to 24.25 GHz, largest | -18.1 | -18.1 | -9.7 | dB | at most -10 (stretch, missed) | extraction | S |
 | Output power | -2 dBm available | 11.2 | 13.7 | 15.0 | dBm | at least 6 | extraction | S |
-| Compression | 6 dBm output, against small-signal gain | -0.55 | 0.08 | 1.00 | dB | at most 1.0 | extraction | S, D2 |
-| Gain against small-signal gain | 0 and 3 dBm output, larger | 0.03 | 0.03 | 0.44 | dB | at most 0.5 | extraction | S, D2 |
+| Compression | 6 dBm output, against small-signal gain | -0.55 | 0.08 | 1.00 | dB | at most 1.0 | extraction | S |
+| Gain against small-signal gain | 0 and 3 dBm output, larger | 0.03 | 0.03 | 0.44 | dB | at most 0.5 | extraction | S |
 | PAE | 6 dBm output | | 9.10 | | % | at least 8, typical | extraction | S |
 | PAE | 0 dBm output | | 2.94 | | % | at least 4 (stretch, missed) | extraction | S |
-| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.5 | 57.4 | 57.9 | % | at most 65 | extraction | S, D2 |
-| Peak VCE of the output pair | up to 6 dBm output | 1.27 | 1.45 | 1.63 | V | at most 1.8 | extraction | S, D2 |
-| Peak VCB of the output pair | up to 6 dBm output | 0.60 | 0.79 | 1.01 | V | at most 3.8 | extraction | S, D2 |
-| Peak emitter current of an output instance | up to 6 dBm output | 2.32 | 2.55 | 2.81 | mA | at most 3.5 | extraction | S, D2 |
-| Peak VCE of the output pair | function drive, -2 dBm available | 1.49 | 1.87 | 2.49 | V | 1.8 (printed only) | extraction | S, D2 |
-| Peak VCB of the output pair | function drive | 1.01 | 1.41 | 1.83 | V | at most 3.8 | extraction | S, D2 |
-| Collector current of an output instance, average | function drive | 1.59 | 2.30 | 2.72 | mA | at most 3.5 | extraction | S, D2 |
-| Emitter current of a driver instance (five emitters), average | function drive | 6.1 | 8.8 | 10.7 | mA | at most 17.5 | extraction | S, D2 |
+| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.5 | 57.4 | 57.9 | % | at most 65 | extraction | S |
+| Peak VCE of the output pair | up to 6 dBm output | 1.27 | 1.45 | 1.63 | V | at most 1.8 | extraction | S |
+| Peak VCB of the output pair | up to 6 dBm output | 0.60 | 0.79 | 1.01 | V | at most 3.8 | extraction | S |
+| Peak emitter current of an output instance | up to 6 dBm output | 2.32 | 2.55 | 2.81 | mA | at most 3.5 | extraction | S |
+| Peak VCE of the output pair | function drive, -2 dBm available | 1.49 | 1.87 | 2.48 | V | 1.8 (printed only) | extraction | S |
+| Peak VCB of the output pair | function drive | 1.01 | 1.41 | 1.83 | V | at most 3.8 | extraction | S |
+| Collector current of an output instance, average | function drive | 1.59 | 2.30 | 2.73 | mA | at most 3.5 | extraction | S |
+| Emitter current of a driver instance (five emitters), average | function drive | 6.1 | 8.8 | 11.1 | mA | at most 17.5 | extraction | S |
 | Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 24.06 | | mA | at most 26, typical | extraction | S |
-| Disabled supply current, vdd and vcc_pa | en low | 2.30 | 2.33 | 2.35 | mA | | extraction | S, D2 |
-| Start-up, output-stage current within 5% | from en rising | 17.6 | 23.4 | 28.9 | ns | at most 200 | extraction | S, D2 |
+| Disabled supply current, vdd and vcc_pa | en low | 2.30 | 2.33 | 2.35 | mA | | extraction | S |
+| Start-up, output-stage current within 5% | from en rising | 17.6 | 23.4 | 28.9 | ns | at most 200 | extraction | S |
 | Quiescent output-stage current, vcc_pa | trimmed, nominal sample, drawn core alone | 5.82 | 5.86 | 6.03 | mA | nominal 5.92 | extraction | D3 |
-| Quiescent output-stage current error after trim | 20 samples a corner | 0.01 | | 4.51 | % | at most 10 | extraction | S |
-| Quiescent output-stage current before trim | code 6, 20 samples a corner | -8.7 | | 12.2 | % | printed | extraction | S |
-| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 9.6 | | 23.3 | % | at least 0 | extraction | S |
-| Largest trim step, whole amplifier | 27 C and 1.2 V | 3.03 | | 3.69 | % of nominal | at most 4 | extraction | S |
+| Quiescent output-stage current error after trim | 20 samples a corner | 0.03 | | 4.53 | % | at most 10 | extraction | S |
+| Quiescent output-stage current before trim | code 6, 20 samples a corner | -15.8 | | 10.0 | % | printed | extraction | S |
+| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 9.3 | | 23.3 | % | at least 0 | extraction | S |
+| Largest trim step, whole amplifier | 27 C and 1.2 V | 2.80 | | 3.58 | % of nominal | at most 4 | extraction | S |
 | Largest trim step, drawn core alone | 27 C and 1.2 V | 3.02 | | 3.50 | % of nominal | at most 4 | extraction | S |
 
-Runs, all on 2026-12-20 on circuits equal to those of commit e41cac9:
+Runs, all on 2026-12-20:
 
-- S: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit e41cac9).
+- S: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit aff557c).
 - D1: the sparam bench at every corner, from `make datasheet`.
-- D2: the drive, startup and top benches at tt
-  (`signoff sim signoff/diabec.toml drive startup top --corner tt`), which give typ where the sign-off
-  table gives only the range.
 - D3: the dac bench of signoff/core.toml at every corner, nominal sample, from `make datasheet`. It
   reads the trimmed code at each corner's own temperature and supplies. The operating point of the
   sparam bench (D1) gives the same currents on the whole amplifier within 1 uA.
 
-Where both S and D are named, min and max are from S and typ from D. Typ is left empty where
-neither gives a tt figure.
+Typ is the tt value of run S. D1 and D3 ran before the load-coil centre-tap resistor became an array of
+sixteen, and D1's printed figures at ss_hot and ff_cold were the same to the printed digits after it.
+Typ is left empty for the mismatch rows, whose tt values are twenty samples.
 
 Compression at ss_hot reads 0.9998 dB against the 1.0 dB limit. That margin lies far inside the drive
 bench's own 0.05 dB agreement between its first step and AC gain, so the row is met in name only.
@@ -129,7 +127,7 @@ testbench.
 
 A reading that is missing, not a number, or outside 50% to 170% of nominal stops the procedure with an
 error, and so do codes 0 and 15 that do not bracket nominal. After trim the current holds within
-4.51% of nominal over every corner and mismatch sample (row above).
+4.53% of nominal over every corner and mismatch sample (row above).
 
 The procedure writes one log a part. Its lines, in order:
 
@@ -182,9 +180,9 @@ Lines are the Verilog-A envelope model (model/diabec_pa.va) swept in ngspice wit
 fitted at each corner from the driver and output-stage block runs, and dots are the whole amplifier's
 transient steps at the same corner (`make curves`, model bench at every corner, 2026-12-20, block runs
 and whole amplifier with the core extracted). The model's current at 0, 3 and 6 dBm lies within 0.86% of
-the transistors' at every corner (doc/notes/model.md). At ff_cold and ff_hot the amplifier does not
-compress up to 8 dBm, so the model's gain is flat there and misses the slight expansion of the
-transistors by up to 0.3 dB.
+the transistors' at every corner in that run, and within 0.84% in run S (model_agreement row). At
+ff_cold and ff_hot the amplifier does not compress up to 8 dBm, so the model's gain is flat there and
+misses the slight expansion of the transistors by up to 0.23 dB.
 
 ![Gain and output-stage current against output power](plots/gain_current.png)
 
