@@ -95,7 +95,7 @@ in tables of their own, with results from the second cut.
      - Faults on trim rows would rerun 100 samples.
      - The planted fault aims at the sparam bench. One drive run was timed before the step length was fixed.
      - CI wall time
-     - CI took 12 min 22 s on a clean clone. The drive run was timed at about 5 CPU minutes a corner with 6 ns steps.
+     - CI took 12 min 22 s on a clean clone. The drive run was timed at about 5 CPU minutes a corner with 6 ns steps. With the drawn core, the model, the logic and its flow, CI took 25 min 36 s on a clean clone of commit aff557c. The model fault aims at the fit bench (500 CPU seconds over five corners) and the logic fault at the logic bench, and the three faults of the whole amplifier took 257 s.
    * - DR14
      - minor
      - The class-A driver takes about half the DC power at 0 dBm, so PAE there is 3.5% to 4.2%.
@@ -219,7 +219,7 @@ Review of the plan change
      - The core's PMOS array extracts as hundreds of separate devices, which would make one extracted drive run last more than 30 minutes.
      - layout/merge.py merges parallel MOS units of Magic's extraction into one instance with m, and signoff simulates that netlist through its extracted key. The npn13G2 devices stay separate for their mismatch.
      - one drive run at tt, extracted against schematic, one thread
-     - 291 s extracted against 273 s schematic (1.07 times). The unmerged netlist had 908 PMOS instances and took 13 minutes for 20 dac samples on two cores, against 150 to 190 s for 100 merged.
+     - 291 s extracted against 273 s schematic (1.07 times). The unmerged netlist had 908 PMOS instances and took 13 minutes for 20 dac samples on two cores, against 150 to 190 s for 100 merged. The fitted parameters are printed by the fit bench, whose model gain row catches the interstage fault, and the model bench took 1033 CPU seconds over five corners.
    * - P2
      - serious
      - A DC current that rises with drive cannot close compression alone.

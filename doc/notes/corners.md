@@ -96,4 +96,5 @@ The kick bench read at most 1.4e-4 for common-mode and differential growth (ss_c
   both supply damping resistors, and rsil devices of the extracted core. The same warnings appear in the
   sign-off run at the locked corners. They come from intermediate Newton iterates and not from the
   solution, and the resistor current density note checks every resistor against the kit's own rule at
-  tt and ff_cold.
+  tt and ff_cold. The centre-tap resistor was over that rule, and it is now an array of sixteen that
+  meets it up to 6 dBm. The crossed corners were not run again after that change.
