@@ -99,7 +99,7 @@ it: drive 2029 s over five corners, top 1169 s, kick 1058 s over twenty runs, st
 the trim command 2140 s over 100 samples, the model command 1033 s and the fit command 500 s over five
 corners, and the flow 104 s. The three faults of diabec.toml took 257 s of wall time.
 
-signoff/pending is empty. `make test` prints it.
+signoff/pending holds no row of signoff run. It names the three stretch rows printed as missed (input reflection, PAE at 0 dBm and peak VCE at the function drive), which gate nothing, and `make test` prints it.
 
 ## Pins
 
