@@ -36,8 +36,8 @@ corners, the trim procedure and the main curves.
 
 All figures are from `.ci/run` on a clean clone of commit aff557c on 2026-12-20, which ran
 `signoff run` on both configurations in 25 min 36 s of wall time on 8 cores. Both signoff/core.toml
-and signoff/diabec.toml ended in SIGNOFF PASS. Every whole-circuit row simulates the drawn core as
-extracted (capacitance only, parallel MOS units merged) and the other blocks as schematics, which is
+and signoff/diabec.toml ended in SIGNOFF PASS, and `signoff run --release` on the same clone did too.
+Every whole-circuit row simulates the drawn core as extracted (capacitance only, parallel MOS units merged) and the other blocks as schematics, which is
 marked "extraction" below. Each row gives its worst value over the five corners (trim and dac rows over
 20 mismatch samples at each corner, kick rows over 0.3 and 1 nH of supply inductance and 15 and 30 pH
 of base-loop inductance). The model rows compare the Verilog-A model, fitted from block runs with the
