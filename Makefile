@@ -21,6 +21,7 @@ unit:
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_datasheet_plots.py
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_model_fit.py
 	tclsh tests/test_drive_post.tcl
+	tclsh tests/test_settle_post.tcl
 	tests/run_decks.sh $(DECKS)
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_flow_reports.py tests/test_equiv.py
 

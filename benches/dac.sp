@@ -2,7 +2,7 @@
 .param code=0 trimming=1
 .csparam dac_nominal = 5.92m
 
-xcore c_p c_n e_p e_n bret_p bret_n idrv iref sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
+xcore c_p c_n e_p e_n bret_p bret_n idrv iref pbias sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
 + shunt vdd 0 core
 
 * SUPPLIES AND LOADS

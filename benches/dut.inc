@@ -1,8 +1,17 @@
 * DEVICE UNDER TEST
 * Shared by the whole-circuit benches. The last .param wins, so a deck overrides these defaults
 * after including this file. code and trimming are driven by the trim search.
-.param code=6 trimming=0 supply_from=1 supply_ramp=1n en_from=1 en_at=1n en_edge=100p
+.param code=6 trimming=0 supply_from=1 supply_ramp=1n en_from=1 en_at=2n en_edge=100p
 .param supply_inductance=0.3n
+
+* EVENTS
+* Defaults leave every source as a plain level. The settle bench moves them: vdd from vdd_start to
+* vdd_end at step_at, en low from low_at for low_for, trim[3] to its other level from flip_at
+* (flip_ramp to get there, held for flip_for), and iref from a transistor sink in place of the ideal one.
+.param vdd_start={vdd} vdd_end={vdd} step_at=1 step_edge=1n
+.param low_at=1 low_for=5n
+.param flip_at=1 flip_ramp=100p flip_for=2n
+.param iref_sink=0
 .csparam trim_nominal = 5.92m
 
 .include ../circuits/diabec.sp
@@ -13,7 +22,8 @@ xdut in_p in_n out vdd vcc_pa 0 iref en trim[3] trim[2] trim[1] trim[0] diabec
 * SUPPLIES
 * A trim reading switches both supplies to 1.2 V. Tran starts from the PWL value at time zero, so
 * supply_from = 0 powers the part up from nothing.
-vvdd vdd_s 0 dc {trimming ? 1.2 : vdd} pwl(0 {supply_from*vdd} {supply_ramp} {vdd})
+vvdd vdd_s 0 dc {trimming ? 1.2 : vdd_end} pwl(0 {supply_from*vdd_start} {supply_ramp} {vdd_start}
++ {step_at} {vdd_start} {step_at+step_edge} {vdd_end})
 rvdd vdd_s vdd_w 20m
 lvdd vdd_w vdd {supply_inductance}
 vccpa vcc_pa_s 0 dc {trimming ? 1.2 : vcc_pa} pwl(0 {supply_from*vcc_pa} {supply_ramp} {vcc_pa})
@@ -21,14 +31,17 @@ rvcc vcc_pa_s vcc_pa_w 20m
 lvcc vcc_pa_w vcc_pa {supply_inductance}
 
 * REFERENCE
-iref iref 0 dc 50u
+iref iref 0 dc {50u*(1-iref_sink)}
 ciref iref 0 2p
 
 * LOGIC PINS
 .param level={trimming ? 1.2 : vdd}
-ven en_s 0 dc {level} pwl(0 {en_from*vdd} {en_at} {en_from*vdd} {en_at+en_edge} {vdd})
+ven en_s 0 dc {level} pwl(0 {en_from*supply_from*vdd} {supply_ramp} {en_from*vdd} {en_at} {en_from*vdd}
++ {en_at+en_edge} {vdd} {low_at} {vdd} {low_at+en_edge} 0 {low_at+low_for} 0 {low_at+low_for+en_edge} {vdd})
 ren en_s en 100
-vt3 t3_s 0 {level*(floor(code/8) - 2*floor(code/16))}
+.param bit3={floor(code/8) - 2*floor(code/16)}
+vt3 t3_s 0 dc {level*bit3} pwl(0 {level*bit3} {flip_at} {level*bit3} {flip_at+flip_ramp} {level*(1-bit3)}
++ {flip_at+flip_ramp+flip_for} {level*(1-bit3)} {flip_at+2*flip_ramp+flip_for} {level*bit3})
 vt2 t2_s 0 {level*(floor(code/4) - 2*floor(code/8))}
 vt1 t1_s 0 {level*(floor(code/2) - 2*floor(code/4))}
 vt0 t0_s 0 {level*(code - 2*floor(code/2))}

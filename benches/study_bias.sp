@@ -37,7 +37,7 @@ rtrim3 trim3_source trim3 1k
 
 * BLOCKS
 xctrl en trim3 trim2 trim1 trim0 sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 shunt drv_off vdd 0 bias_ctrl
-xcore c_p c_n e_p e_n 0 0 idrv iref sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 shunt vdd 0 core
+xcore c_p c_n e_p e_n 0 0 idrv iref pbias sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 shunt vdd 0 core
 
 * OUTPUT STAGE LOADS
 * Emitter coils by their DC resistance only, with the coil's temperature coefficient.

@@ -43,11 +43,11 @@ rsn sn in_n 25
 xin in_p in_n b_p b_n ctin 0 input_match
 xlinp b_p ctin coil l={l_input}
 xlinn ctin b_n coil l={l_input}
-xdrv b_p b_n d_p d_n idrv iref drv_off vdd 0 driver
+xdrv b_p b_n d_p d_n idrv pbias drv_off vdd 0 driver
 xldp d_p ctd coil l={l_load}
 xldn d_n ctd coil l={l_load}
 xis d_p d_n ctd e_p e_n vload 0 interstage
-xcore c_p c_n e_p e_n bret_p bret_n coreref iref sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
+xcore c_p c_n e_p e_n bret_p bret_n coreref iref pbias sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
 + shunt vdd 0 core
 xlep e_p 0 coil l={l_emitter}
 xlen e_n 0 coil l={l_emitter}

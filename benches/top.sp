@@ -3,10 +3,13 @@
 .include trim_search.inc
 .param supply_from=0 supply_ramp=2n en_from=0 en_at=3n
 .param pin_dbm=-2 f0=24.125e9
+.param stop=75n
+.csparam stop_time = {stop}
 .param emf={0.5*sqrt(10^(pin_dbm/10)*1e-3*400)}
 
 * SOURCE AND LOAD
-* 25 ohm a side, the tone on from the start.
+* 25 ohm a side, the tone on from the start. The window ends at 75 ns, because the iref pin's 2 pF is
+* charged through the pilot at power-up and the bias still moves 0.5% in 5 ns at 75 ns at ff_hot.
 vsp sp 0 dc 0 sin(0 {emf} {f0})
 vsn sn 0 dc 0 sin(0 {-emf} {f0})
 rsp sp in_p 25
@@ -17,21 +20,44 @@ rload out 0 50
 set num_threads=1
 save v(out) i(vccpa) i(vvdd) v(xdut.c_p) v(xdut.c_n) v(xdut.e_p) v(xdut.e_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n)
 + @q.xdut.xdrv.xqp0.qnpn13g2[ie]
-tran 2p 20n 0 2p
+tran 2p $&stop_time 0 2p
 
 * FUNDAMENTAL
 * Over the last 24 whole periods.
 let omega = 2 * pi * 24.125e9
 let vcos = v(out) * cos(omega * time)
 let vsin = v(out) * sin(omega * time)
-let start = 20n - 24 / 24.125e9
-meas tran out_cos integ vcos from=$&start to=20n
-meas tran out_sin integ vsin from=$&start to=20n
-let amplitude = 2 * sqrt(out_cos^2 + out_sin^2) / (20n - start)
+let start = stop_time - 24 / 24.125e9
+meas tran out_cos integ vcos from=$&start to=$&stop_time
+meas tran out_sin integ vsin from=$&start to=$&stop_time
+let amplitude = 2 * sqrt(out_cos^2 + out_sin^2) / (stop_time - start)
 let pout_dbm = 10 * log10(amplitude^2 / 100 * 1e3)
 let ios = -i(vccpa)
-meas tran ios_avg avg ios from=$&start to=20n
+meas tran ios_avg avg ios from=$&start to=$&stop_time
 let ios_ma = 1e3 * ios_avg
+
+* BIAS SETTLED
+* Both supply currents over the 24 periods that end 5 ns before the window, and over the window.
+* benches/settle_post.tcl turns them into the drift figures.
+let ivdd = -i(vvdd)
+let before_stop = start - 5n
+let before_start = before_stop - 24 / 24.125e9
+meas tran vdd_window avg ivdd from=$&start to=$&stop_time
+meas tran vdd_before avg ivdd from=$&before_start to=$&before_stop
+meas tran vcc_before avg ios from=$&before_start to=$&before_stop
+echo "vdd_before $&vdd_before" > top_drift.txt
+echo "vdd_window $&vdd_window" >> top_drift.txt
+echo "vcc_before $&vcc_before" >> top_drift.txt
+echo "vcc_window $&ios_avg" >> top_drift.txt
+foreach at 10 20 30 40 50 60 65 70 75
+  let average_stop = ($at) * 1e-9
+  let average_start = average_stop - 24 / 24.125e9
+  if (average_stop <= stop_time)
+    meas tran vdd_then avg ivdd from=$&average_start to=$&average_stop
+    meas tran vcc_then avg ios from=$&average_start to=$&average_stop
+    echo "supply currents over 24 periods to $at ns: vdd $&vdd_then vcc_pa $&vcc_then"
+  end
+end
 
 * STRESS AT THE FUNCTION DRIVE
 * Twenty output instances share the vcc_pa current. The driver is read on one instance (Nx=5),
@@ -39,9 +65,9 @@ let ios_ma = 1e3 * ios_avg
 let vce = max(v(xdut.c_p) - v(xdut.e_p), v(xdut.c_n) - v(xdut.e_n))
 let vcb = max(v(xdut.c_p) - v(xdut.xcore.b_p), v(xdut.c_n) - v(xdut.xcore.b_n))
 let driver_ie = -@q.xdut.xdrv.xqp0.qnpn13g2[ie]
-meas tran vce_peak_v max vce from=$&start to=20n
-meas tran vcb_peak_v max vcb from=$&start to=20n
-meas tran driver_avg avg driver_ie from=$&start to=20n
+meas tran vce_peak_v max vce from=$&start to=$&stop_time
+meas tran vcb_peak_v max vcb from=$&start to=$&stop_time
+meas tran driver_avg avg driver_ie from=$&start to=$&stop_time
 let output_instance_ma = ios_ma / 20
 let driver_instance_ma = 1e3 * driver_avg
 print pout_dbm ios_ma output_instance_ma driver_instance_ma

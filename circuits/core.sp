@@ -1,8 +1,8 @@
-.subckt core c_p c_n e_p e_n bret_p bret_n idrv iref sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0] shunt vdd vss
+.subckt core c_p c_n e_p e_n bret_p bret_n idrv iref pbias sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0] shunt vdd vss
 
-* Every mirror current below, the driver reference included, scales with 1/master_fingers.
-* 13 sets the nominal 2.96 mA a side, 14 would give 2.75 and 15 2.57.
-.param master_fingers=13
+* Every mirror current below, the driver reference included, scales with 1/master_units. The master
+* takes ten times the pin's 50 uA, and 130 units set the nominal 2.96 mA a side.
+.param master_units=130
 
 * OUTPUT PAIR
 xqp0 c_p b_p e_p vss npn13G2 Nx=1 ; 296 uA each, same density as the replica
@@ -64,44 +64,82 @@ xre3 re3 vss vss rsil w=2u l=1.59u
 xmcl rep rep clamp vss sg13_lv_nmos w=200u l=0.13u ng=40 as=38.75p ad=38.75p ps=220.5u pd=220.5u ; 1.4 mA in weak inversion
 xmsh clamp shunt vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=7.7p ad=7.7p ps=49.5u pd=49.5u ; 26 mV at 1.43 mA, ss_cold
 
+* PILOT
+* The pin's 50 uA sets a small pilot line on the pin, which is copied once into the NMOS reference,
+* and the master then sinks ten times that. Every device here is a self-cascode, a lower half in
+* series with an upper half on one gate, twice its W/L in the pilot and eight times in the
+* NMOS reference. The master's drain moves with vdd and the reference diode's does not, and with
+* upper halves of 0.5 um the master current rose 3.3% from 1.08 to 1.32 V. At 1 um it rises 1.5%.
+* The pilot runs denser than the mirror units, because only its own copy has to match it.
+xmp0a iref_m iref vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=7.7p ad=7.7p ps=45.3u pd=45.3u ; 50 uA from the pin
+xmp0b iref iref iref_m vdd sg13_lv_pmos w=80u l=1u ng=4 as=15.3p ad=15.3p ps=85.3u pd=85.3u
+xmp1a nref_m iref vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=7.7p ad=7.7p ps=45.3u pd=45.3u ; copy of the pin current
+xmp1b nref iref nref_m vdd sg13_lv_pmos w=80u l=1u ng=4 as=15.3p ad=15.3p ps=85.3u pd=85.3u
+
+* NMOS REFERENCE
+xmn0a nref_s nref vss vss sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 50 uA
+xmn0b nref nref nref_s vss sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmn1a pbias_s nref vss vss sg13_lv_nmos w=25u l=1u ng=10 as=5.13p ad=5.13p ps=31.6u pd=31.6u ; 500 uA into the master
+xmn1b pbias nref pbias_s vss sg13_lv_nmos w=200u l=1u ng=10 as=41p ad=41p ps=224.1u pd=224.1u
+
 * MASTER DIODE
-xmm iref iref vdd vdd sg13_lv_pmos w={master_fingers*10u} l=2u ng={master_fingers} ; 50 uA
-+ as={10u*(0.34u+(master_fingers-1)/2*0.38u)} ad={10u*(0.34u+(master_fingers-1)/2*0.38u)}
-+ ps={2*(10u*((master_fingers-1)/2+1)+0.34u+(master_fingers-1)/2*0.38u)} pd={2*(10u*((master_fingers-1)/2+1)+0.34u+(master_fingers-1)/2*0.38u)}
-* At enable the DAC and driver reference drains rise and kick the gate line up through their overlap
-* capacitance, and only the 50 uA reference pulls it back down, which took up to 187 ns with the 2 um
-* unit. The falling shunt line takes the same charge back through this capacitor. The drain steps
-* change with corner (the driver reference drain sits at 0.15 V while disabled at tt and 0.38 V at
-* ss_hot), so the value splits what is left between ss_hot, left high, and ff_cold, left low.
-xcgk iref shunt cap_cmim w=23u l=23u ; 0.8 pF, set on the extracted core
+* Ten times the pin current at the unit's own density, so every mirror ratio stays, and the gate
+* line of about 95 pF recovers some ten times faster than from the pin's 50 uA alone. The same sink
+* brings the line down from vdd at power-up, with several times its 500 uA while the pilot comes up.
+xmm pbias pbias vdd vdd sg13_lv_pmos w={master_units*10u} l=2u ng={master_units} ; 500 uA
++ as={10u*(0.34u+(master_units-1)/2*0.38u)} ad={10u*(0.34u+(master_units-1)/2*0.38u)}
++ ps={2*(10u*((master_units-1)/2+1)+0.34u+(master_units-1)/2*0.38u)} pd={2*(10u*((master_units-1)/2+1)+0.34u+(master_units-1)/2*0.38u)}
 
 * TRIM DAC
-* Unit finger 10u/2u at about 3.6 uA and 0.11 V overdrive. The bits are switched at the gate because ss_cold leaves
-* only about 0.19 V across the DAC. The 2 um length holds the output conductance down there, where a 1 um unit
-* lost 5% of its current between 27 C, 1.2 V and the corner.
-xmf rep iref vdd vdd sg13_lv_pmos w=2500u l=2u ng=250 as=476.5p ad=476.5p ps=2605.3u pd=2605.3u ; 250 fingers, 81% of nominal
-xmb0 rep g0 vdd vdd sg13_lv_pmos w=100u l=2u ng=10 as=20.5p ad=20.5p ps=114.1u pd=114.1u ; 10 fingers, LSB 3.25% of nominal
-xmb1 rep g1 vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=39.5p ad=39.5p ps=217.9u pd=217.9u
-xmb2 rep g2 vdd vdd sg13_lv_pmos w=400u l=2u ng=40 as=77.5p ad=77.5p ps=425.5u pd=425.5u
-xmb3 rep g3 vdd vdd sg13_lv_pmos w=800u l=2u ng=80 as=153.5p ad=153.5p ps=840.7u pd=840.7u
+* Unit finger 10u/2u at about 3.6 uA and 0.11 V overdrive. Every gate stays on the gate line and each
+* bit's current is steered at the drain, to the replica or to a parked diode at the replica's
+* voltage. A trim edge, glitch or mid-level then moves no gate charge and no drain, and a half-on pair
+* only splits the bit. The 2 um length holds the output conductance down at ss_cold, where about
+* 0.19 V is left across the DAC.
+xmf rep pbias vdd vdd sg13_lv_pmos w=2500u l=2u ng=250 as=476.5p ad=476.5p ps=2605.3u pd=2605.3u ; 250 fingers, 81% of nominal
+xmb0 d0 pbias vdd vdd sg13_lv_pmos w=100u l=2u ng=10 as=20.5p ad=20.5p ps=114.1u pd=114.1u ; 10 fingers, LSB 3.25% of nominal
+xmb1 d1 pbias vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=39.5p ad=39.5p ps=217.9u pd=217.9u
+xmb2 d2 pbias vdd vdd sg13_lv_pmos w=400u l=2u ng=40 as=77.5p ad=77.5p ps=425.5u pd=425.5u
+xmb3 d3 pbias vdd vdd sg13_lv_pmos w=800u l=2u ng=80 as=153.5p ad=153.5p ps=840.7u pd=840.7u
 
 * BIT SWITCHES
-* Each switch PMOS has its own well on the bit gate. With the body at vdd it sits near threshold at ss_cold
-* (gate line near 0.55 V) and the bit gates lag the gate line by some 100 ns after enable.
-xmtn0 iref sel[0] g0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtp0 iref selb[0] g0 g0 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpu0 g0 sel[0] vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtn1 iref sel[1] g1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmtp1 iref selb[1] g1 g1 sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpu1 g1 sel[1] vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtn2 iref sel[2] g2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtp2 iref selb[2] g2 g2 sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpu2 g2 sel[2] vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmtn3 iref sel[3] g3 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtp3 iref selb[3] g3 g3 sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; switches scale with bit gate area
-xmpu3 g3 sel[3] vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; pulls a 13 pF gate to vdd
+* Each pair is sized for about 10 mV at ss_cold, in proportion to its bit's current. The gate
+* resistors spread a switch-over across some 15 ns for the MSB: a step in the replica's current lifts
+* its VBE before its self-heating pulls it back down, and over 2 ns that lifted Iq 1.1% above the
+* higher code's value. They also keep a 2 ns glitch from moving a switch. While both switches of a
+* pair conduct, the replica would feed the parked devices, which sit up to 60 mV lower, so each
+* parked path drops 0.1 V at its bit's current in a resistor and stays above the replica.
+xms0 rep gs0 d0 vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=4.3p ad=3.8p ps=24.6u pd=20.4u
+xmk0 pk0 gk0 d0 vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=4.3p ad=3.8p ps=24.6u pd=20.4u
+xrgs0 selb[0] gs0 vss rppd w=0.5u l=96u ; 50 kohm
+xrgk0 sel[0] gk0 vss rppd w=0.5u l=96u
+xrpk0 pk0 park vss rppd w=0.5u l=4.8u
+xms1 rep gs1 d1 vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.7p ad=7.7p ps=45.3u pd=45.3u
+xmk1 pk1 gk1 d1 vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.7p ad=7.7p ps=45.3u pd=45.3u
+xrgs1 selb[1] gs1 vss rppd w=0.5u l=96u
+xrgk1 sel[1] gk1 vss rppd w=0.5u l=96u
+xrpk1 pk1 park vss rppd w=0.5u l=2.3u
+xms2 rep gs2 d2 vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=15.3p ad=15.3p ps=88.7u pd=88.7u
+xmk2 pk2 gk2 d2 vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=15.3p ad=15.3p ps=88.7u pd=88.7u
+xrgs2 selb[2] gs2 vss rppd w=0.5u l=96u
+xrgk2 sel[2] gk2 vss rppd w=0.5u l=96u
+xrpk2 pk2 park vss rppd w=1u l=2.2u
+xms3 rep gs3 d3 vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=30.7p ad=30.7p ps=176u pd=176u ; 308 uA
+xmk3 pk3 gk3 d3 vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=30.7p ad=30.7p ps=176u pd=176u
+xrgs3 selb[3] gs3 vss rppd w=0.5u l=96u
+xrgk3 sel[3] gk3 vss rppd w=0.5u l=96u
+xrpk3 pk3 park vss rppd w=2u l=2.1u ; 330 ohm, 0.1 V at 308 uA
+
+* PARKED CURRENT
+* Two replica devices take what the bits steer away, at the replica's own voltage.
+xqk0 park rk0 rek0 vss npn13G2 Nx=1
+xqk1 park rk1 rek1 vss npn13G2 Nx=1
+xrk0 park rk0 vss rppd w=1u l=1.67u ; 500 ohm, as the replica
+xrk1 park rk1 vss rppd w=1u l=1.67u
+xrek0 rek0 vss vss rsil w=2u l=1.59u ; 10 ohm, as the replica
+xrek1 rek1 vss vss rsil w=2u l=1.59u
 
 * DRIVER REFERENCE
-xmd idrv iref vdd vdd sg13_lv_pmos w=1840u l=2u ng=184 as=351.1p ad=351.1p ps=1920.2u pd=1920.2u ; 0.73 mA, 184 unit fingers, about 8.1 mA a side at tt
+xmd idrv pbias vdd vdd sg13_lv_pmos w=1840u l=2u ng=184 as=351.1p ad=351.1p ps=1920.2u pd=1920.2u ; 0.73 mA, 184 unit fingers, about 8.1 mA a side at tt
 
 .ends core

@@ -14,13 +14,13 @@ xlinp b_p ctin coil l={l_input} ; with its twin resonates the driver input
 xlinn ctin b_n coil l={l_input}
 
 * DRIVER
-xdrv b_p b_n d_p d_n idrv iref drv_off vdd vss driver
+xdrv b_p b_n d_p d_n idrv pbias drv_off vdd vss driver
 xldp d_p ctd coil l={l_load} ; driver load, shunt arm of the L-match
 xldn d_n ctd coil l={l_load}
 xis d_p d_n ctd e_p e_n vdd vss interstage
 
 * OUTPUT STAGE
-xcore c_p c_n e_p e_n bret_p bret_n idrv iref sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
+xcore c_p c_n e_p e_n bret_p bret_n idrv iref pbias sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
 + shunt vdd vss core
 xlep e_p vss coil l={l_emitter} ; emitter return, DC resistance copied by the replica
 xlen e_n vss coil l={l_emitter}

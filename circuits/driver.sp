@@ -1,4 +1,4 @@
-.subckt driver b_p b_n c_p c_n idrv iref drv_off vdd vss
+.subckt driver b_p b_n c_p c_n idrv pbias drv_off vdd vss
 
 * CE PAIR
 xqp0 c_p b_p vss vss npn13G2 Nx=5 ; about 4 mA, 0.8 mA an emitter, which eases the collector knee at ss_hot
@@ -25,7 +25,7 @@ xmf vss idrv bd bd sg13_lv_pmos w=40u l=0.13u ng=4 as=9.1p ad=9.1p ps=51.8u pd=5
 * The operating point failed to converge for one of 20 mismatch samples at tt (trim reading at code 15)
 * with the follower as the only path between the lines. This 100 kohm leak gives it one, for 0.6% more driver current.
 xrl bd idrv vss rppd w=0.5u l=196u ; 100 kohm
-xmpu pu iref vdd vdd sg13_lv_pmos w=220u l=1u ng=44 as=41.2p ad=41.2p ps=251.4u pd=251.4u ; 157 uA at tt, 137 uA at ss_cold, short unit keeps the gate line light
+xmpu pu pbias vdd vdd sg13_lv_pmos w=220u l=1u ng=44 as=41.2p ad=41.2p ps=251.4u pd=251.4u ; 157 uA at tt, 137 uA at ss_cold, short unit keeps the gate line light
 xmsw bd drv_off pu vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=28.82u pd=28.82u ; opens the pull-up while disabled
 xrfp bd b_p vss rppd w=0.5u l=0.77u ; 500 ohm, low enough that the DC current rises with drive
 xrfn bd b_n vss rppd w=0.5u l=0.77u

@@ -1,19 +1,35 @@
 # SIZES AND COUNTS
 set unit_w 10.0                ;# unit PMOS width, um
 set unit_l 2.0                 ;# unit PMOS length, um
-set master_units 13
+set master_units 130
 set fixed_units 250
 set bit_units {10 20 40 80}
 set driver_units 184
-set array_columns 88           ;# unit columns inside the dummy ring
+set array_columns 92           ;# unit columns inside the dummy ring
 set pair_count 10              ;# npn13G2 a half
 set replica_count 4
+set park_count 2
 set bypass_count 4             ;# cap_cmim a half
 set clamp_fingers 40           ;# 5 um NMOS fingers
 set shunt_fingers 8
-set kick_cap_side 23.0         ;# gate-line cap_cmim, 0.8 pF
+set switch_fingers {2 4 8 16}  ;# 10 um PMOS fingers of each steering switch, bits 0 to 3
+set gate_resistor_l 96.0       ;# rppd, 0.5 um wide
+set park_resistors {{0.5 4.8} {0.5 2.3} {1 2.2} {2 2.1}}  ;# rppd w and l in each bit's parked path
 set npn_pitch 6.7
 set output build/gds/core.gds
+
+# Pilot and NMOS reference, one device a line:
+# kind, finger width, length, fingers, drain, gate, source, body
+set pilot_devices {
+    {pmos 10 1 4 iref_m iref vdd vdd}
+    {pmos 20 1 4 iref iref iref_m vdd}
+    {pmos 10 1 4 nref_m iref vdd vdd}
+    {pmos 20 1 4 nref iref nref_m vdd}
+    {nmos 2.5 1 1 nref_s nref vss vss}
+    {nmos 20 1 1 nref nref nref_s vss}
+    {nmos 2.5 1 10 pbias_s nref vss vss}
+    {nmos 20 1 10 pbias nref pbias_s vss}
+}
 
 # DRAWING HELPERS
 proc draw {layer x1 y1 x2 y2} {
@@ -77,6 +93,7 @@ set rppd_feed [generate sg13g2::rppd rfeed w 4 l 0.5 bar 0 guard 0 vias 0]
 set rppd_base [generate sg13g2::rppd rbase w 1 l 1.67 bar 0 guard 0 vias 0]
 set rsil_emitter [generate sg13g2::rsil remit w 2 l 1.59 bar 0 guard 0 vias 0]
 set bypass [generate sg13g2::cap_cmim cbyp w 18.2 l 18.2]
+set rppd_gate [generate sg13g2::rppd rgate w 0.5 l $gate_resistor_l bar 0 guard 0 vias 0]
 
 # Magic's own npn generator gives GDS that the kit's deck refuses, so the kit's cell is read as it is.
 gds readonly true
@@ -161,16 +178,22 @@ set row_n -39.5
 half p $row_p 1
 half n $row_n -1
 
-# REPLICA
-# Each replica device has its base resistor to its left and its emitter resistor to its right,
-# both below the device. rep runs above the row and below the resistors.
+# REPLICA AND PARKED DEVICES
+# Each device has its base resistor to its left and its emitter resistor to its right, both below
+# the device. Collector and base lines run above the row and below the resistors, rep's for the
+# replica and park's for the parked devices at its right, which reach the park trunk beside the
+# lower bypass capacitors.
 set replica_first [expr {$stack_mid - ($replica_count - 1) / 2.0 * $npn_pitch}]
 set replica_last [expr {$replica_first + ($replica_count - 1) * $npn_pitch}]
-for {set n 0} {$n < $replica_count} {incr n} {
+set park_first [expr {$replica_last + $npn_pitch}]
+set park_last [expr {$park_first + ($park_count - 1) * $npn_pitch}]
+set park_trunk [expr {$stack_mid + ($bypass_count - 1) / 2.0 * $cap_pitch + 12.2}]
+set device_count [expr {$replica_count + $park_count}]
+for {set n 0} {$n < $device_count} {incr n} {
     set x [expr {$replica_first + $n * $npn_pitch}]
     put npn13G2 $x 0
 
-    # collector to rep, through a Metal1 tab as in the pair
+    # collector to its line, through a Metal1 tab as in the pair
     draw metal1 [expr {$x - 0.8}] 1.1 [expr {$x + 0.8}] 2.1
     draw via1 [expr {$x - 0.8}] 1.7 [expr {$x + 0.8}] 2.1
     draw metal2 [expr {$x - 0.8}] 1.7 [expr {$x + 0.8}] 5.0
@@ -202,13 +225,15 @@ for {set n 0} {$n < $replica_count} {incr n} {
     draw metal2 [expr {$x + 1.4}] -7.1 [expr {$x + 2.0}] -8.6
     draw via2 [expr {$x + 1.4}] -8.6 [expr {$x + 2.0}] -8.2
 }
-draw metal3 -6.0 4.4 [expr {$replica_last + 3.0}] 5.0
-draw metal3 -6.0 -7.9 [expr {$replica_last + 3.0}] -7.5
-draw metal3 -8.0 -8.6 [expr {$replica_last + 3.8}] -8.2
+draw metal3 -6.0 4.4 [expr {$replica_last + 2.5}] 5.0
+draw metal3 -6.0 -7.9 [expr {$replica_last + 2.5}] -7.5
+draw metal3 [expr {$park_first - 2.5}] 4.4 [expr {$park_trunk + 0.3}] 5.0
+draw metal3 [expr {$park_first - 2.5}] -7.9 [expr {$park_trunk + 0.3}] -7.5
+draw metal3 -8.0 -8.6 [expr {$park_last + 3.8}] -8.2
 
 # substrate tap under the vss line
-tap psc [expr {$replica_first - 4.4}] -9.5 [expr {$replica_last + 4.4}] -9.3
-for {set n 0} {$n <= $replica_count} {incr n} {
+tap psc [expr {$replica_first - 4.4}] -9.5 [expr {$park_last + 4.4}] -9.3
+for {set n 0} {$n <= $device_count} {incr n} {
     set x [expr {$replica_first + ($n - 0.5) * $npn_pitch}]
     draw via1 [expr {$x - 0.3}] -9.6 [expr {$x + 0.3}] -8.2
     draw via2 [expr {$x - 0.3}] -8.6 [expr {$x + 0.3}] -8.2
@@ -239,11 +264,11 @@ foreach {side row dir} [list p $row_p 1 n $row_n -1] {
 # Units are paired through the array's centre, the pairs are taken from the centre outwards, and
 # each pair goes to the group that is furthest behind its share, so every group spans the whole
 # radius. Two odd groups share the central pair.
-# The gate line's tracks lie between vdd tracks, and its trunk at the array's edge beside vdd,
-# because the drain and bit-gate lines step at enable and would kick it.
-set channel_nets {iref vdd rep idrv}
-set gate_nets {vdd iref vdd g0 g1 g2 g3}
-set trunk_nets {iref vdd rep idrv g0 g1 g2 g3}
+# Every active gate is on pbias. The gate line's tracks lie between vdd tracks, and its trunk at the
+# array's edge beside vdd, because the drain lines step at enable and would kick it.
+set channel_nets {pbias vdd rep idrv d0 d1 d2 d3}
+set gate_nets {vdd pbias vdd}
+set trunk_nets {pbias vdd rep idrv d0 d1 d2 d3}
 set unit_pitch_x [expr {$unit_l + 1.3}]
 set tap_offset [expr {0.7 + [llength $gate_nets] * 0.6}]
 set unit_pitch_y [expr {$unit_w + $tap_offset + 1.01}]
@@ -295,8 +320,8 @@ for {set k 0} {$k < $pairs_total} {incr k} {
 }
 
 # drain and gate of each group
-array set drain_net {master iref fixed rep bit0 rep bit1 rep bit2 rep bit3 rep driver idrv dummy vdd}
-array set gate_net {master iref fixed iref bit0 g0 bit1 g1 bit2 g2 bit3 g3 driver iref dummy vdd}
+array set drain_net {master pbias fixed rep bit0 d0 bit1 d1 bit2 d2 bit3 d3 driver idrv dummy vdd}
+array set gate_net {master pbias fixed pbias bit0 pbias bit1 pbias bit2 pbias bit3 pbias driver pbias dummy vdd}
 
 set columns [expr {$array_columns + 2}]
 set rows [expr {$array_rows + 2}]
@@ -308,13 +333,14 @@ foreach net $trunk_nets {
     set trunk($net) [expr {$array_right + 1.2 + [lsearch -exact $trunk_nets $net] * 1.2}]
 }
 set array_top [expr {$array_bottom + ($rows - 1) * $unit_pitch_y + $unit_w + $tap_offset + 0.4}]
+set channel_step [expr {($unit_w - 0.8) / ([llength $channel_nets] - 1)}]
 
 for {set row 0} {$row < $rows} {incr row} {
     set bottom [expr {$array_bottom + $row * $unit_pitch_y}]
     set top [expr {$bottom + $unit_w}]
     foreach net $channel_nets {
         set k [lsearch -exact $channel_nets $net]
-        set channel_y($net) [expr {$bottom + 0.4 + $k * ($unit_w - 0.8) / 3.0}]
+        set channel_y($net) [expr {$bottom + 0.4 + $k * $channel_step}]
     }
     array unset gate_y
     array unset gate_track
@@ -375,146 +401,291 @@ foreach y $tap_rows {
 }
 draw nwell $array_left [expr {$array_bottom - 1.4}] $array_right [expr {$array_top + 0.4}]
 
-# BIT SWITCHES, CLAMP AND SHUNT
-# One row below the core. Sources and drains run down to tracks under the row, gates up to tracks
-# above it, and each PMOS has its own well with a tap beside it.
-set switch_bottom -68.0
-set below_nets {iref g0 g1 g2 g3 vdd vss rep clamp}
-set above_nets {sel[0] sel[1] sel[2] sel[3] selb[0] selb[1] selb[2] selb[3] shunt rep}
-set tallest 8.0
-foreach net $below_nets {
-    set below_y($net) [expr {$switch_bottom - 1.0 - [lsearch -exact $below_nets $net] * 0.6}]
-}
-foreach net $above_nets {
-    set above_y($net) [expr {$switch_bottom + $tallest + 0.75 + [lsearch -exact $above_nets $net] * 0.6}]
-}
-
-# kind width fingers drain gate source body, one line a device
-set switches {}
-for {set bit 0} {$bit < 4} {incr bit} {
-    set scale [expr {1 << $bit}]
-    lappend switches [list nmos [expr {0.5 * $scale}] 1 iref sel\[$bit\] g$bit vss]
-    lappend switches [list pmos [expr {1.0 * $scale}] 1 iref selb\[$bit\] g$bit g$bit]
-    lappend switches [list pmos [expr {max(0.5, 0.25 * $scale)}] 1 g$bit sel\[$bit\] vdd vdd]
-}
-lappend switches [list nmos 5 $shunt_fingers clamp shunt vss vss]
-lappend switches [list nmos 5 $clamp_fingers rep rep clamp vss]
-
-set switch_left -12.0
-set x $switch_left
-foreach switch $switches {
-    lassign $switch kind width fingers drain gate source body
-    set cell [generate sg13g2::sg13_lv_$kind switch w $width l 0.13 nf $fingers topc 1 botc 0 guard 0 conn_gates 1 viagate 0]
-    set half_width [expr {$fingers * 0.51 / 2.0}]
+# SMALL DEVICE ROWS
+# The devices of a row stand on one bottom line. Sources and drains run down to tracks under the
+# row, gates up to tracks above it, and each PMOS has its own well with a tap column at its left.
+# The caller draws the tracks, as far as each net must reach.
+proc advance {x kind length fingers} {
+    set half_width [expr {$fingers * ($length + 0.38) / 2.0}]
     if {$kind eq "pmos"} {
-        set x [expr {$x + 2.0}]
+        return [expr {$x + 2.0 + 2.0 * $half_width + 1.5 + 1.0}]
     }
-    set x [expr {$x + $half_width + 0.5}]
-    put $cell $x [expr {$switch_bottom + $width / 2.0 + 0.095}]
-    set top [expr {$switch_bottom + $width}]
-
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set strip_x [expr {$x - $half_width + $k * 0.51}]
-        set net [expr {$k % 2 ? $source : $drain}]
-        set y $below_y($net)
-        draw metal2 [expr {$strip_x - 0.1}] [expr {$switch_bottom + $width / 2.0}] [expr {$strip_x + 0.1}] [expr {$y - 0.15}]
-        draw via2 [expr {$strip_x - 0.1}] [expr {$y - 0.15}] [expr {$strip_x + 0.1}] [expr {$y + 0.15}]
-    }
-    # gate contact bar up to the gate's track, through Via1 above the bar
-    set pad_x [expr {$x - $half_width + 0.255}]
-    set y $above_y($gate)
-    draw metal1 [expr {$pad_x - 0.15}] [expr {$top + 0.12}] [expr {$pad_x + 0.15}] [expr {$top + 0.95}]
-    draw via1 [expr {$pad_x - 0.15}] [expr {$top + 0.65}] [expr {$pad_x + 0.15}] [expr {$top + 0.95}]
-    draw metal2 [expr {$pad_x - 0.15}] [expr {$top + 0.65}] [expr {$pad_x + 0.15}] [expr {$y + 0.15}]
-    draw via2 [expr {$pad_x - 0.15}] [expr {$y - 0.15}] [expr {$pad_x + 0.15}] [expr {$y + 0.15}]
-
-    if {$kind eq "pmos"} {
-        # well and tap to the body net
-        set tap_x [expr {$x - $half_width - 1.2}]
-        draw nwell [expr {$tap_x - 0.6}] [expr {$switch_bottom - 0.31}] [expr {$x + $half_width + 0.46}] [expr {max($top + 0.31, $switch_bottom + 0.9)}]
-        tap nsc [expr {$tap_x - 0.1}] [expr {$switch_bottom + 0.1}] [expr {$tap_x + 0.1}] [expr {$switch_bottom + 0.3}]
-        draw via1 [expr {$tap_x - 0.15}] [expr {$switch_bottom}] [expr {$tap_x + 0.15}] [expr {$switch_bottom + 0.4}]
-        set y $below_y($body)
-        draw metal2 [expr {$tap_x - 0.15}] [expr {$switch_bottom + 0.4}] [expr {$tap_x + 0.15}] [expr {$y - 0.15}]
-        draw via2 [expr {$tap_x - 0.15}] [expr {$y - 0.15}] [expr {$tap_x + 0.15}] [expr {$y + 0.15}]
-        set x [expr {$x + 1.0}]
-    }
-    set x [expr {$x + $half_width + 1.0}]
+    return [expr {$x + 2.0 * $half_width + 1.5}]
 }
-set switch_right [expr {$x + 1.0}]
 
-# substrate tap under the tracks
-set tap_y [expr {$switch_bottom - 1.0 - [llength $below_nets] * 0.6 - 0.6}]
-tap psc [expr {$switch_left + 0.1}] [expr {$tap_y - 0.3}] [expr {$switch_right - 0.1}] [expr {$tap_y - 0.1}]
-draw via1 [expr {$switch_right - 0.8}] [expr {$tap_y - 0.4}] [expr {$switch_right - 0.2}] $tap_y
-draw metal2 [expr {$switch_right - 0.8}] $tap_y [expr {$switch_right - 0.2}] [expr {$below_y(vss) + 0.15}]
-draw via2 [expr {$switch_right - 0.8}] [expr {$below_y(vss) - 0.15}] [expr {$switch_right - 0.2}] [expr {$below_y(vss) + 0.15}]
-
-# tracks and trunks
-set replica_trunk -5.0
-set vss_trunk -7.1
-set track_left [expr {$array_right + 0.6}]
-foreach net $below_nets {
-    set y $below_y($net)
-    draw metal3 [expr {$net eq "clamp" ? $switch_left : $track_left}] [expr {$y - 0.15}] $switch_right [expr {$y + 0.15}]
-}
-foreach net $above_nets {
-    set y $above_y($net)
-    draw metal3 $track_left [expr {$y - 0.15}] $switch_right [expr {$y + 0.15}]
-    if {$net ne "rep"} {
-        pin $net metal3 [expr {$track_left + 0.2}] $y
+proc row_width {devices} {
+    set x 0.0
+    foreach device $devices {
+        lassign $device kind width length fingers
+        set x [advance $x $kind $length $fingers]
     }
+    return [expr {$x + 1.0}]
 }
-pin vss metal3 [expr {$track_left + 0.2}] $below_y(vss)
+
+proc mos_row {row devices left bottom below_nets above_nets} {
+    global below_y above_y
+    set tallest 0
+    foreach device $devices {
+        set tallest [expr {max($tallest, [lindex $device 1])}]
+    }
+    foreach net $below_nets {
+        set below_y($row,$net) [expr {$bottom - 1.0 - [lsearch -exact $below_nets $net] * 0.6}]
+    }
+    foreach net $above_nets {
+        set above_y($row,$net) [expr {$bottom + $tallest + 0.75 + [lsearch -exact $above_nets $net] * 0.6}]
+    }
+
+    set x $left
+    foreach device $devices {
+        lassign $device kind width length fingers drain gate source body
+        set cell [generate sg13g2::sg13_lv_$kind device w $width l $length nf $fingers topc 1 botc 0 guard 0 conn_gates 1 viagate 0]
+        set pitch [expr {$length + 0.38}]
+        set half_width [expr {$fingers * $pitch / 2.0}]
+        set next [advance $x $kind $length $fingers]
+        if {$kind eq "pmos"} {
+            set x [expr {$x + 2.0}]
+        }
+        set x [expr {$x + $half_width + 0.5}]
+        put $cell $x [expr {$bottom + $width / 2.0 + 0.095}]
+        set top [expr {$bottom + $width}]
+
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set strip_x [expr {$x - $half_width + $k * $pitch}]
+            set y $below_y($row,[expr {$k % 2 ? $source : $drain}])
+            draw metal2 [expr {$strip_x - 0.1}] [expr {$bottom + $width / 2.0}] [expr {$strip_x + 0.1}] [expr {$y - 0.15}]
+            draw via2 [expr {$strip_x - 0.1}] [expr {$y - 0.15}] [expr {$strip_x + 0.1}] [expr {$y + 0.15}]
+        }
+        # gate contact bar up to the gate's track, through Via1 above the bar
+        set pad_x [expr {$x - $half_width + $pitch / 2.0}]
+        set y $above_y($row,$gate)
+        draw metal1 [expr {$pad_x - 0.15}] [expr {$top + 0.12}] [expr {$pad_x + 0.15}] [expr {$top + 0.95}]
+        draw via1 [expr {$pad_x - 0.15}] [expr {$top + 0.65}] [expr {$pad_x + 0.15}] [expr {$top + 0.95}]
+        draw metal2 [expr {$pad_x - 0.15}] [expr {$top + 0.35}] [expr {$pad_x + 0.15}] [expr {$y + 0.15}]
+        draw via2 [expr {$pad_x - 0.15}] [expr {$y - 0.15}] [expr {$pad_x + 0.15}] [expr {$y + 0.15}]
+
+        if {$kind eq "pmos"} {
+            # well and tap column to the body net
+            set tap_x [expr {$x - $half_width - 1.2}]
+            draw nwell [expr {$tap_x - 0.6}] [expr {$bottom - 0.31}] [expr {$x + $half_width + 0.46}] [expr {max($top + 0.31, $bottom + 0.9)}]
+            tap nsc [expr {$tap_x - 0.1}] [expr {$bottom + 0.1}] [expr {$tap_x + 0.1}] [expr {max($top - 0.1, $bottom + 0.3)}]
+            draw via1 [expr {$tap_x - 0.15}] $bottom [expr {$tap_x + 0.15}] [expr {$bottom + 0.4}]
+            set y $below_y($row,$body)
+            draw metal2 [expr {$tap_x - 0.15}] [expr {$bottom + 0.4}] [expr {$tap_x + 0.15}] [expr {$y - 0.15}]
+            draw via2 [expr {$tap_x - 0.15}] [expr {$y - 0.15}] [expr {$tap_x + 0.15}] [expr {$y + 0.15}]
+        }
+        set x $next
+    }
+    set right [expr {$x + 1.0}]
+
+    # substrate tap under the tracks, tied to vss at the right
+    set tap_y [expr {$bottom - 1.0 - [llength $below_nets] * 0.6 - 0.6}]
+    tap psc [expr {$left + 0.1}] [expr {$tap_y - 0.3}] [expr {$right - 0.1}] [expr {$tap_y - 0.1}]
+    draw via1 [expr {$right - 0.8}] [expr {$tap_y - 0.4}] [expr {$right - 0.2}] $tap_y
+    draw metal2 [expr {$right - 0.8}] $tap_y [expr {$right - 0.2}] [expr {$below_y($row,vss) + 0.15}]
+    draw via2 [expr {$right - 0.8}] [expr {$below_y($row,vss) - 0.15}] [expr {$right - 0.2}] [expr {$below_y($row,vss) + 0.15}]
+    return $right
+}
+
+proc track {x1 x2 y} {
+    draw metal3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
 
 proc track_via {x y} {
     draw via3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
 }
-foreach net {vdd iref idrv g0 g1 g2 g3 rep} {
-    set x $trunk($net)
-    if {$net in {idrv rep}} {
-        set low [expr {$array_bottom - 1.5}]
+
+# STEERING SWITCHES, CLAMP AND SHUNT
+# Row A, below the core and right of the array's trunks
+set switch_devices {}
+for {set bit 0} {$bit < 4} {incr bit} {
+    set fingers [lindex $switch_fingers $bit]
+    lappend switch_devices [list pmos 10 0.13 $fingers rep gs$bit d$bit vdd]
+    lappend switch_devices [list pmos 10 0.13 $fingers pk$bit gk$bit d$bit vdd]
+}
+lappend switch_devices [list nmos 5 0.13 $shunt_fingers clamp shunt vss vss]
+lappend switch_devices [list nmos 5 0.13 $clamp_fingers rep rep clamp vss]
+
+set switch_left -12.0
+set switch_bottom -68.0
+set switch_below {d0 d1 d2 d3 vdd vss rep park pk0 pk1 pk2 pk3 clamp}
+set switch_above {gs0 gk0 gs1 gk1 gs2 gk2 gs3 gk3 shunt rep}
+set switch_right [mos_row A $switch_devices $switch_left $switch_bottom $switch_below $switch_above]
+
+# Parked path resistors, standing at the row's right end. Each head reaches Via1 through a Metal1
+# tab, the lower one straight down to its switch's track and the upper one beside the body to park.
+set x $switch_right
+for {set bit 0} {$bit < 4} {incr bit} {
+    lassign [lindex $park_resistors $bit] width length
+    set cell [generate sg13g2::rppd rpark w $width l $length bar 0 guard 0 vias 0]
+    set rx [expr {$x + $width / 2.0 + 0.5}]
+    set ry [expr {$switch_bottom + 5.0}]
+    set end [expr {$length / 2.0 + 0.2}]
+    set riser [expr {$rx + $width / 2.0 + 0.8}]
+    put $cell $rx $ry
+    draw metal1 [expr {$rx - 0.3}] [expr {$ry - $end}] [expr {$rx + 0.3}] [expr {$ry - $end - 1.1}]
+    draw via1 [expr {$rx - 0.3}] [expr {$ry - $end - 0.7}] [expr {$rx + 0.3}] [expr {$ry - $end - 1.1}]
+    draw metal2 [expr {$rx - 0.3}] [expr {$ry - $end - 0.7}] [expr {$rx + 0.3}] [expr {$below_y(A,pk$bit) - 0.15}]
+    draw via2 [expr {$rx - 0.3}] [expr {$below_y(A,pk$bit) - 0.15}] [expr {$rx + 0.3}] [expr {$below_y(A,pk$bit) + 0.15}]
+    draw metal1 [expr {$rx - 0.3}] [expr {$ry + $end}] [expr {$rx + 0.3}] [expr {$ry + $end + 1.1}]
+    draw via1 [expr {$rx - 0.3}] [expr {$ry + $end + 0.7}] [expr {$rx + 0.3}] [expr {$ry + $end + 1.1}]
+    draw metal2 [expr {$rx - 0.3}] [expr {$ry + $end + 0.7}] [expr {$riser + 0.2}] [expr {$ry + $end + 1.1}]
+    draw metal2 [expr {$riser - 0.2}] [expr {$ry + $end + 1.1}] [expr {$riser + 0.2}] [expr {$below_y(A,park) - 0.15}]
+    draw via2 [expr {$riser - 0.2}] [expr {$below_y(A,park) - 0.15}] [expr {$riser + 0.2}] [expr {$below_y(A,park) + 0.15}]
+    set x [expr {$riser + 1.0}]
+}
+set switch_right [expr {$x + 0.5}]
+
+# GATE RESISTORS
+# Under the array, lying one above the other. Each sits 1.5 um right of the one above it, so the
+# Metal2 risers from its heads to the gate and select tracks pass clear of the heads above.
+set gate_resistors {
+    gs0 selb[0]
+    gk0 sel[0]
+    gs1 selb[1]
+    gk1 sel[1]
+    gs2 selb[2]
+    gk2 sel[2]
+    gs3 selb[3]
+    gk3 sel[3]
+}
+set select_nets {selb[0] sel[0] selb[1] sel[1] selb[2] sel[2] selb[3] sel[3]}
+set resistor_end [expr {$gate_resistor_l / 2.0 + 0.2}]
+set resistor_right -40.0
+set resistor_top [expr {$above_y(A,gs0) - 1.3}]
+set select_left [expr {$resistor_right - 2.0 * ($resistor_end + 1.2) - 3.0}]
+foreach net $select_nets {
+    set select_y($net) [expr {$above_y(A,gs0) + [lsearch -exact $select_nets $net] * 0.6}]
+}
+set select_right $select_left
+set k 0
+foreach {gate select} $gate_resistors {
+    set y [expr {$resistor_top - $k * 2.0}]
+    set x [expr {$resistor_right - $resistor_end - 1.2 + $k * 1.5}]
+    getcell $rppd_gate 90 child 0 0 parent $x $y
+    foreach side {1 -1} net [list $gate $select] {
+        set head [expr {$x + $side * $resistor_end}]
+        set outer [expr {$x + $side * ($resistor_end + 1.2)}]
+        set riser [expr {$outer - $side * 0.25}]
+        if {$side > 0} { set track_y $above_y(A,$net) } else { set track_y $select_y($net) }
+        draw metal1 $head [expr {$y - 0.3}] $outer [expr {$y + 0.3}]
+        draw via1 [expr {$outer - $side * 0.5}] [expr {$y - 0.3}] $outer [expr {$y + 0.3}]
+        draw metal2 [expr {$outer - $side * 0.5}] [expr {$y - 0.3}] $outer [expr {$y + 0.3}]
+        draw metal2 [expr {$riser - 0.2}] $y [expr {$riser + 0.2}] [expr {$track_y + 0.15}]
+        draw via2 [expr {$riser - 0.2}] [expr {$track_y - 0.15}] [expr {$riser + 0.2}] [expr {$track_y + 0.15}]
+        if {$side > 0} {
+            set gate_start($net) [expr {$riser - 0.2}]
+        } else {
+            set select_right [expr {max($select_right, $riser + 0.2)}]
+        }
+    }
+    incr k
+}
+foreach net $select_nets {
+    track $select_left $select_right $select_y($net)
+    pin $net metal3 [expr {$select_left + 0.2}] $select_y($net)
+}
+
+# PILOT AND NMOS REFERENCE
+# Row B, under the array left of the gate resistors. Low enough for its tallest device and gate
+# tracks to clear the array's well. Nets that are both a drain and a gate join on Metal4 at its left.
+set pilot_below {vdd pbias iref}
+set pilot_above {}
+foreach device $pilot_devices {
+    lassign $device kind width length fingers drain gate source body
+    foreach net [list $drain $source $body] {
+        if {$net ni $pilot_below && $net ne "vss"} { lappend pilot_below $net }
+    }
+    if {$gate ni $pilot_above} { lappend pilot_above $gate }
+}
+lappend pilot_below vss
+set tallest 0
+foreach device $pilot_devices { set tallest [expr {max($tallest, [lindex $device 1])}] }
+set pilot_bottom [expr {$array_bottom - 2.0 - 0.75 - [llength $pilot_above] * 0.6 - $tallest}]
+set pilot_left [expr {$select_left - 2.0 - [row_width $pilot_devices]}]
+if {$pilot_left < $array_left + 5.0} { error "the pilot row is wider than the room under the array" }
+set pilot_right [mos_row B $pilot_devices $pilot_left $pilot_bottom $pilot_below $pilot_above]
+set jumpers {}
+foreach net $pilot_above {
+    if {$net in $pilot_below} { lappend jumpers $net }
+}
+set pilot_track_left [expr {$pilot_left - 1.5 - [llength $jumpers]}]
+set k 0
+foreach net $jumpers {
+    set x [expr {$pilot_left - 1.0 - $k}]
+    draw metal4 [expr {$x - 0.3}] [expr {$below_y(B,$net) - 0.15}] [expr {$x + 0.3}] [expr {$above_y(B,$net) + 0.15}]
+    track_via $x $below_y(B,$net)
+    track_via $x $above_y(B,$net)
+    incr k
+}
+foreach net $pilot_above {
+    track $pilot_track_left $pilot_right $above_y(B,$net)
+}
+
+# TRACKS AND TRUNKS
+set replica_trunk -5.0
+set vss_trunk -7.1
+set track_left [expr {$array_right + 0.6}]
+# Only the nets that reach the array's trunks or the vss pin run left of the row. The others must
+# leave room for the pilot row's tracks, which pass under this row's left end.
+foreach net $switch_below {
+    set left [expr {$net in {d0 d1 d2 d3 vdd vss} ? $track_left : $switch_left}]
+    set right [expr {$net eq "park" ? max($switch_right, $park_trunk + 0.3) : $switch_right}]
+    track $left $right $below_y(A,$net)
+}
+foreach net $switch_above {
+    set left [expr {[info exists gate_start($net)] ? $gate_start($net) : $track_left}]
+    track $left $switch_right $above_y(A,$net)
+}
+pin shunt metal3 [expr {$track_left + 0.2}] $above_y(A,shunt)
+pin vss metal3 [expr {$track_left + 0.2}] $below_y(A,vss)
+foreach net $pilot_below {
+    if {$net eq "vss"} {
+        set right [expr {$vss_trunk + 0.3}]
+    } elseif {[info exists trunk($net)]} {
+        set right [expr {$trunk($net) + 0.3}]
     } else {
-        set low [expr {$below_y($net) - 0.15}]
-        track_via $x $below_y($net)
+        set right $pilot_right
+    }
+    track $pilot_track_left $right $below_y(B,$net)
+}
+pin iref metal3 [expr {$pilot_track_left + 0.2}] $below_y(B,iref)
+
+# array trunks down to the rows' tracks
+foreach net $trunk_nets {
+    set x $trunk($net)
+    set low [expr {$array_bottom - 1.5}]
+    foreach row {A B} {
+        if {[info exists below_y($row,$net)]} {
+            track_via $x $below_y($row,$net)
+            set low [expr {min($low, $below_y($row,$net) - 0.15)}]
+        }
     }
     draw metal4 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $array_top
 }
-track_via $replica_trunk $below_y(rep)
-track_via $replica_trunk $above_y(rep)
-track_via $vss_trunk $below_y(vss)
+track_via $replica_trunk $below_y(A,rep)
+track_via $replica_trunk $above_y(A,rep)
+track_via $vss_trunk $below_y(A,vss)
+track_via $vss_trunk $below_y(B,vss)
 pin vdd metal4 $trunk(vdd) [expr {$array_top - 1.0}]
-pin iref metal4 $trunk(iref) [expr {$array_top - 1.0}]
+pin pbias metal4 $trunk(pbias) [expr {$array_top - 1.0}]
 pin idrv metal4 $trunk(idrv) [expr {$array_top - 1.0}]
 
-# rep runs down past the lower half to the clamp, vss from the replica's line to the switch row
-draw metal4 -5.6 [expr {$below_y(rep) - 0.15}] -4.4 -7.0
-draw metal4 -7.4 [expr {$below_y(vss) - 0.15}] -6.8 -8.2
+# rep runs down past the lower half to the clamp, vss from the replica's line to both rows
+draw metal4 -5.6 [expr {$below_y(A,rep) - 0.15}] -4.4 -7.0
+draw metal4 -7.4 [expr {$below_y(B,vss) - 0.15}] -6.8 -8.2
 draw via3 -7.4 -8.6 -6.8 -8.2
+
+# park from the parked devices down to the switches, clear of the lower bypass capacitors
+draw metal4 [expr {$park_trunk - 0.3}] [expr {$below_y(A,park) - 0.15}] [expr {$park_trunk + 0.3}] 5.0
+draw via3 [expr {$park_trunk - 0.3}] 4.4 [expr {$park_trunk + 0.3}] 5.0
+draw via3 [expr {$park_trunk - 0.3}] -7.9 [expr {$park_trunk + 0.3}] -7.5
+track_via $park_trunk $below_y(A,park)
 
 # array's rep to the replica
 set y 2.0
 draw metal5 [expr {$trunk(rep) - 0.3}] [expr {$y - 0.5}] -4.4 [expr {$y + 0.5}]
 draw via4 [expr {$trunk(rep) - 0.3}] [expr {$y - 0.5}] [expr {$trunk(rep) + 0.3}] [expr {$y + 0.5}]
 draw via4 -5.6 [expr {$y - 0.5}] -4.4 [expr {$y + 0.5}]
-
-# GATE LINE CAPACITOR
-# Above the upper half, top plate on the gate line (iref trunk) and bottom plate on the shunt track
-set kick_cap [generate sg13g2::cap_cmim ckick w $kick_cap_side l $kick_cap_side]
-set kick_y [expr {$row_p + 7.0 + $kick_cap_side / 2.0}]
-set plate [expr {$kick_cap_side / 2.0 + 0.6}]
-put $kick_cap $stack_mid $kick_y
-
-set y [expr {$kick_y - 8.0}]
-draw metal5 -3.2 [expr {$y - 1.5}] [expr {$stack_mid - $plate + 0.5}] [expr {$y + 1.5}]
-draw metal5 -3.2 [expr {$above_y(shunt) - 0.15}] -2.2 [expr {$y + 1.5}]
-vias 3 5 -3.2 [expr {$above_y(shunt) - 0.15}] -2.2 [expr {$above_y(shunt) + 0.15}]
-
-set y [expr {$kick_y + 8.0}]
-set x $trunk(iref)
-draw metal6 [expr {$x - 1.5}] [expr {$y - 1.5}] $stack_mid [expr {$y + 1.5}]
-draw via5 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-draw via4 [expr {$x - 0.3}] [expr {$y - 1.0}] [expr {$x + 0.3}] [expr {$y + 1.0}]
 
 select top cell
 puts "core box [box values]"

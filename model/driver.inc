@@ -41,7 +41,7 @@ rsn sn in_n 25
 xin in_p in_n b_p b_n ctin 0 input_match
 xlinp b_p ctin coil l={l_input}
 xlinn ctin b_n coil l={l_input}
-xdrv b_p b_n dc_p dc_n idrv iref drv_off vdd 0 driver
+xdrv b_p b_n dc_p dc_n idrv pbias drv_off vdd 0 driver
 vmp dc_p d_p 0
 vmn dc_n d_n 0
 iprobep 0 d_p dc 0 ac {probe_ac}
@@ -53,7 +53,7 @@ iproben 0 d_n dc 0 ac {probe_ac} {probe_phase}
 xldp d_p ctd coil l={l_load}
 xldn d_n ctd coil l={l_load}
 xis d_p d_n ctd e_p e_n vdd 0 interstage
-xcore vcc_pa vcc_pa e_p e_n bret_p bret_n idrv iref sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
+xcore vcc_pa vcc_pa e_p e_n bret_p bret_n idrv iref pbias sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
 + shunt vdd 0 core
 xlep e_p 0 coil l={l_emitter}
 xlen e_n 0 coil l={l_emitter}

@@ -60,7 +60,7 @@ fcn d_n 0 vcommon 1
 xldp d_p ctd coil l={l_load}
 xldn d_n ctd coil l={l_load}
 xis d_p d_n ctd e_p e_n vdd 0 interstage
-xcore c_p c_n e_p e_n bret_p bret_n idrv iref sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
+xcore c_p c_n e_p e_n bret_p bret_n idrv iref pbias sel[3] sel[2] sel[1] sel[0] selb[3] selb[2] selb[1] selb[0]
 + shunt vdd 0 core
 xlep e_p 0 coil l={l_emitter}
 xlen e_n 0 coil l={l_emitter}

@@ -1,4 +1,4 @@
-// Enable and trim select decoder of the bias DAC, with every branch on while disabled.
+// Trim DAC bit selects and enable shunts of the bias block.
 module bias_ctrl (
     input  logic       en,
     input  logic [3:0] trim,
@@ -8,8 +8,10 @@ module bias_ctrl (
     output logic       drv_off
 );
 
-  assign sel     = trim | {4{~en}};
-  assign selb    = ~sel;
+  // The circuit takes selb from a NOR2 and sel from an AND2 with tied inputs, for their switching
+  // thresholds. Synthesis gives inverters and wires, which the equivalence check accepts as the same logic.
+  assign sel     = trim;
+  assign selb    = ~trim;
   assign shunt   = ~en;
   assign drv_off = ~en;
 

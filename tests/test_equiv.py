@@ -41,9 +41,9 @@ def check(spice, gates, tmp_path, capsys):
 
 def test_cells_and_loads_read(kit):
     circuit = equiv.read_subcircuit(CIRCUIT.read_text(), "bias_ctrl", *kit)
-    assert len(circuit.cells) == 11
-    assert len(circuit.loads) == 11
-    assert ("xor2", "sg13g2_or2_1", {"X": "sel[2]", "A": "trim[2]", "B": "en_b", "VDD": "vdd", "VSS": "vss"}) \
+    assert len(circuit.cells) == 10
+    assert len(circuit.loads) == 10
+    assert ("xand2", "sg13g2_and2_1", {"X": "sel[2]", "A": "trim[2]", "B": "trim[2]", "VDD": "vdd", "VSS": "vss"}) \
         in circuit.cells
 
 
@@ -51,13 +51,14 @@ def test_structural_verilog(kit):
     text = equiv.to_verilog(equiv.read_subcircuit(CIRCUIT.read_text(), "bias_ctrl", *kit), kit[1])
     assert "  output [3:0] sel;" in text
     assert "  input [3:0] trim;" in text
-    assert "  sg13g2_nor2_1 xnor3 (.Y(selb[3]), .A(trim[3]), .B(en_b));" in text
+    assert "  sg13g2_nor2_2 xnor3 (.Y(selb[3]), .A(trim[3]), .B(trim[3]));" in text
+    assert "  sg13g2_and2_1 xand0 (.X(sel[0]), .A(trim[0]), .B(trim[0]));" in text
     assert "vdd" not in text
 
 
 @pytest.mark.parametrize("case, message", [
     ("bias_ctrl_garbled.sp", "sg13g2_nor2_1 takes 5 nets"),
-    ("bias_ctrl_unknown_cell.sp", "unknown cell sg13g2_or2_7"),
+    ("bias_ctrl_unknown_cell.sp", "unknown cell sg13g2_and2_7"),
     ("bias_ctrl_transistor.sp", "not a cell instance"),
 ])
 def test_bad_lines_fail(kit, case, message):
@@ -66,13 +67,15 @@ def test_bad_lines_fail(kit, case, message):
 
 
 def test_cell_on_wrong_supply_fails(kit):
-    text = CIRCUIT.read_text().replace("xor1 sel[1] trim[1] en_b vdd vss", "xor1 sel[1] trim[1] en_b vss vdd")
+    text = CIRCUIT.read_text().replace("xand1 sel[1] trim[1] trim[1] vdd vss", "xand1 sel[1] trim[1] trim[1] vss vdd")
+    assert text != CIRCUIT.read_text()
     with pytest.raises(equiv.NetlistError, match="VDD on vss"):
         equiv.read_subcircuit(text, "bias_ctrl", *kit)
 
 
 def test_two_drivers_fail(kit):
     text = CIRCUIT.read_text().replace("xinv_drv drv_off en", "xinv_drv shunt en")
+    assert text != CIRCUIT.read_text()
     with pytest.raises(equiv.NetlistError, match="more than one cell: shunt"):
         equiv.to_verilog(equiv.read_subcircuit(text, "bias_ctrl", *kit), kit[1])
 
@@ -105,11 +108,23 @@ def test_circuit_equals_rtl(gates, tmp_path, capsys):
     assert "interchangeable: shunt and drv_off" in output.out
 
 
+# An or2 with both inputs on trim[2] is the same logic as the and2 it replaces, so the proof finds
+# sel equal. Only its lower switching threshold differs, and that loses the overlap of the bit's two
+# switches at a mid-level trim input. The case stays as a known miss of the gate-level check.
+@pytest.mark.xfail(strict=True, reason="a tied-input or2 for an and2 changes the threshold, not the logic")
 def test_or_made_and_differs(gates, tmp_path, capsys):
     status, output = check(CASES / "bias_ctrl_or_as_and.sp", gates, tmp_path, capsys)
     assert status == 1
     assert "sel: DIFFERS" in output.out
     assert "selb: equal" in output.out
+    assert "equivalence_differences = 1" in output.out
+
+
+def test_tied_input_on_neighbour_differs(gates, tmp_path, capsys):
+    status, output = check(CASES / "bias_ctrl_tied_to_neighbour.sp", gates, tmp_path, capsys)
+    assert status == 1
+    assert "selb: DIFFERS" in output.out
+    assert "sel: equal" in output.out
     assert "equivalence_differences = 1" in output.out
 
 

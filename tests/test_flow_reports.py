@@ -60,6 +60,33 @@ def test_path_cut_before_its_slack_fails():
         reports.worst_slack(text)
 
 
+def wire_path(kind, slack):
+    arrival = 1.0212
+    required = 3.0 if kind == "max" else -1.0
+    return f"""Startpoint: trim[0] (input port clocked by virtual)
+Endpoint: sel[0] (output port clocked by virtual)
+Path Group: virtual
+Path Type: {kind}
+
+    Delay      Time   Description
+-------------------------------------------------------------
+   0.0000    0.0000   clock virtual (rise edge)
+   1.0000    1.0000 v input external delay
+   0.0212    {arrival:.4f} v trim[0] (in)
+   0.0000    {arrival:.4f} v sel[0] (out)
+             {arrival:.4f}   data arrival time
+
+             {required:.4f}   data required time
+             {slack:.4f}   slack (MET)
+"""
+
+
+# A select that synthesis leaves as a wire from its trim pin has a path with no cell on it.
+def test_wire_from_port_to_port_is_a_path():
+    text = wire_path("max", 1.9788) + "\n\n" + wire_path("min", 2.0212)
+    assert reports.worst_slack(text, endpoints=1) == pytest.approx(1.9788, abs=1e-6)
+
+
 def test_report_without_paths_fails():
     with pytest.raises(reports.ReportError):
         reports.worst_slack("No paths found.\n")

@@ -97,10 +97,10 @@ let trim0_x = floor(index/2) - 2*floor(index/4)
 let trim1_x = floor(index/4) - 2*floor(index/8)
 let trim2_x = floor(index/8) - 2*floor(index/16)
 let trim3_x = floor(index/16)
-let sel0_x = 1 - (1 - trim0_x)*en_x
-let sel1_x = 1 - (1 - trim1_x)*en_x
-let sel2_x = 1 - (1 - trim2_x)*en_x
-let sel3_x = 1 - (1 - trim3_x)*en_x
+let sel0_x = trim0_x
+let sel1_x = trim1_x
+let sel2_x = trim2_x
+let sel3_x = trim3_x
 let off_x = 1 - en_x
 
 * CHECKS

@@ -7,6 +7,9 @@ coil, so the base-emitter junction rectifies the drive and the output stage's DC
 the envelope (current clamping). A lumped 1:1 transformer of Q 15 turns the collector swing into a
 single-ended 50 ohm output. The output pair's bases are held by a diode-connected replica fed from
 a 4-bit trim DAC referenced to a bench current, and the whole amplifier is trimmed at 27 C and 1.2 V.
+The mirrors' gate line is driven by a master at ten times the bench current, and the DAC steers each
+bit at its drain, so the bias comes back within 5% some tens of ns after power-up, an enable pulse, a
+supply step or a glitch on a trim pin.
 
 ```
                vdd (centre tap, 2 ohm)                            vcc_pa (centre tap)
@@ -16,15 +19,15 @@ a 4-bit trim DAC referenced to a bench current, and the whole amplifier is trimm
            |   2 x 8.8 mA       L_D          C tap    |  B  (8 ohm + 2 pF bypass,  the collectors
         input coil              1:10 follower mirror  |      15 pH loop to vss)
         (10 ohm + 3 pF at the centre tap)   L_E 1 nH  |
- iref --[master PMOS]--[4-bit DAC, 81% + 3.25% LSB]--[replica, 4 x npn13G2 + 10 ohm]--50 ohm feed
-          |--[driver reference, 184 units]--> driver mirror
- en, trim[3:0] --[bias_ctrl]--> DAC selects, replica shunt, driver shunt
+ iref --[pilot]--[NMOS reference x10]--[master, 500 uA]==gate line==[4-bit steered DAC]--[replica]--50 ohm feed
+                                                        |--[driver reference, 184 units]--> driver mirror
+ en --[bias_ctrl]--> replica shunt, driver shunt;  trim[3:0] --[bias_ctrl]--> DAC steering selects
 ```
 
-The core (output pair, replica, base lines and bypass, master, trim DAC, driver reference and the
-disable shunt) is the drawn block. layout/core.tcl builds it in Magic from the kit's devices, with the
-master, DAC and driver reference as one common-centroid array of 10 um by 2 um PMOS units with
-dummies. Its area is 67,229 um2. The coils, the transformer and the base-loop inductance stay lumped
+The core (output pair, replica, base lines and bypass, pilot and NMOS reference, master, trim DAC with
+its steering switches and parked diodes, driver reference and the disable shunt) is the drawn block.
+layout/core.tcl builds it in Magic from the kit's devices, with the master, DAC and driver reference as
+one common-centroid array of 10 um by 2 um PMOS units with dummies. Its area is 71,659 um2. The coils, the transformer and the base-loop inductance stay lumped
 models, because the kit has no inductor model and the extraction is capacitance only.
 
 ![Core layout](doc/plots/core.png)
@@ -119,7 +122,7 @@ signoff/pending holds no row of signoff run. It names the three stretch rows pri
 | Command | What it does |
 |---|---|
 | `make` | builds the core's layout, then runs the whole amplifier at the typical corner (top, sparam, drive and startup benches) and prints its figures |
-| `make test` | unit tests (trim procedure, drive post-processing, extraction merge, model fit and readers, flow report readers, equivalence converter, datasheet plot readers, deck tests), `make layout`, `make model`, then `signoff run` on signoff/core.toml and signoff/diabec.toml, then prints signoff/pending |
+| `make test` | unit tests (trim procedure, drive and settle post-processing, extraction merge, model fit and readers, flow report readers, equivalence converter, datasheet plot readers, deck tests), `make layout`, `make model`, then `signoff run` on signoff/core.toml and signoff/diabec.toml, then prints signoff/pending |
 | `make layout` | draws the core in Magic (build/gds/core.gds), extracts it, merges its parallel MOS units into build/extracted/core.merged.spice and redraws doc/plots/core.png |
 | `make model` | compiles model/diabec_pa.va with OpenVAF into build/model/diabec_pa.osdi |
 | `make rtl` | runs the Icarus bench of bias_ctrl alone into build/rtl |
@@ -155,7 +158,7 @@ the crossed corners (doc/notes/corners.md).
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf block a file, the top level diabec.sp, and lumped.sp with the coil, transformer and base-loop models |
-| benches/ | the benches top, sparam, drive (with drive_post.tcl), startup, kick, dac and the trim fixture, the shared device-under-test and trim-search includes, and block studies |
+| benches/ | the benches top, sparam, drive (with drive_post.tcl), startup, settle (with settle_post.tcl, which also reads the top bench's settling), kick, dac and the trim fixture, the shared device-under-test and trim-search includes, and block studies |
 | layout/ | core.tcl (the Magic script of the core), finish.py (EXTBlock over rppd), merge.py (parallel units of the extraction), plot.py (the PNG) |
 | studies/ | crossed_corners.toml, a study configuration for `make corners` |
 | trim/ | trim.py, the tester's trim procedure, and its tests |

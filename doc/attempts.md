@@ -324,3 +324,132 @@ targets of 0.8 dB compression and 0.4 dB gain deviation are not reached. The nex
   driver's output capacitance works against.
 - A cascode or class-AB driver, or a transformer interstage with a higher kQ than the L-match, which
   the plan must review first.
+
+# Bias settling
+
+The settle bench (benches/settle.sp) runs the whole amplifier with no drive through one disturbance
+at a time, each from the state the part sits in when it comes, and reads the output-stage current
+(vcc_pa) and the driver pair's collector current against their operating points after the event.
+Settling is the last moment at which either lies outside 5%, counted from power-up, from en's
+return, from the supply step or from the end of the trim pulse. The sweep takes trim[3] to its
+other level over 400 ns and back and prints how far Iq leaves the range between its values at the
+two codes, in percent of nominal.
+
+| Event | Number | Row |
+|---|---|---|
+| Power-up as the top bench does it (supplies from zero in 2 ns, en at 3 ns) | 0 | none, printed |
+| en low for 5 ns | 1 | 50 ns |
+| en low for 50 ns | 2 | 50 ns |
+| Power-up with en tied high and iref drawn by a transistor sink | 3 | 200 ns |
+| vdd from 1.32 to 1.08 V in 1 ns | 4 | 100 ns |
+| vdd from 1.08 to 1.32 V in 1 ns | 5 | 100 ns |
+| trim[3] at its other level for 2 ns | 6 | 100 ns |
+| trim[3] swept through mid-rail | 7 | see below |
+
+## Before any change
+
+The bench on the circuits of commit c1d7e07 with the core extracted (make layout), a 1 us window,
+2026-12-20. Settling in ns, the sweep in percent of nominal.
+
+| Event | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 | 399 | 424 | 428 | 356 | 311 |
+| 1 | 276 | 247 | 222 | 277 | 306 |
+| 2 | 288 | 304 | 262 | 263 | 296 |
+| 3 | 560 | 646 | 585 | 478 | 550 |
+| 4 | 180 | 185 | 187 | 177 | 178 |
+| 5 | 174 | 179 | 171 | 173 | 175 |
+| 6 | 194 | 145 | 145 | 219 | 221 |
+| 7 (%) | 19.3 | 14.6 | 19.9 | 23.3 | 18.1 |
+
+After power-up with no drive (event 0) the vdd current stood at 2 to 16% of its settled value at
+20 ns and 54 to 82% at 100 ns, and the output-stage current at 61 to 82% at 100 ns. In the sweep Iq
+fell to 4.64 to 5.05 mA between codes whose values lie near 5.9 and 7.4 mA. Every event waits for
+the gate line of about 85 pF, which only the pin's 50 uA pulls down, and the gate-switched bits
+dump their gate charge onto it.
+
+## Attempt B1: master at ten times the pin current
+
+A pilot PMOS on the pin copies its 50 uA into an NMOS diode, and an NMOS ten times that sinks
+500 uA from a master of 130 units on the gate line, at the unit's own density. A PMOS pulled the
+line down while a sense unit carried less than 70% of its share. The DAC bits stayed gate-switched
+at first and then went to one PMOS switch in each bit's drain. Figures at tt (schematic):
+
+| Event | 1 | 2 | 3 | 4 | 5 | 6 | 7 (%) |
+|---|---|---|---|---|---|---|---|
+| Settling (ns) | 16.1 | 31.5 | 78.4 | 121.5 | 105.9 | 2.4 | 12.3 |
+
+The reference came out 5.6% high, because the NMOS diode's drain sat at 0.46 V and the sink's at
+0.72 V, and capacitors that held the pilot near its operating point at power-up also held it
+through a vdd step, so Iq stayed 30% low for 100 ns after it. With one drain switch a bit, an off
+bit's drain floats to vdd and its charge lands in the replica when the switch closes, which lifted
+Iq 12% above the higher code in the sweep. Rejected.
+
+## Attempt B2: self-cascodes, pilot without capacitors
+
+Every device of the pilot and the NMOS reference became a self-cascode (upper halves of 0.5 um at
+first), and the pilot capacitors went. At tt events 1 to 6 read 15.9, 30.8, 36.9, 64.8, 57.9 and
+2.4 ns, and the sweep still 12.3%. The trim bench at ss_cold later read 6.31% after trim (20 samples,
+extracted core), against 4.53% before, because the master current rose 3.3% from 1.08 to 1.32 V. The
+upper halves went to 1 um, with eight times the lower half's W/L in the NMOS reference, which brings
+the rise to 1.5% (doc/notes/bias.md). Kept for the gate line.
+
+## Attempt B3: steered bits
+
+Each bit now has two PMOS switches in its drain, to the replica or to two parked npn13G2 diodes
+built like the replica devices, so its drain no longer floats. sel was taken from selb through an
+inverter. The trim pulse settled in 1 ns, but the sweep read 2.2% at tt: around the inverter's
+threshold both switches were off for some ns, the drain floated up and dumped its charge when the
+pair switched. Rejected.
+
+## Attempt B4: overlapping selects and gate resistors
+
+selb comes from a NOR and sel from an AND, both with their inputs on the trim pin, so in the input
+range between their thresholds both switches conduct. Each switch gate has a 50 kohm rppd, which
+spreads a switch-over across about 15 ns. A fast step had lifted Iq 1.1% above the higher code's
+settled value for a few ns, because the replica's VBE follows its current only within its 5 ns
+thermal time constant. The sweep read 0.52% at tt at code 4, then 2.67% at code 5 and 2.4 to
+3.5% at the other corners: while both switches conduct, the replica feeds the parked diodes, which
+carry less current a device and sit up to 60 mV lower. Rejected.
+
+Two side trials: selects from a NAND and an OR (both switches off in between) read 12.0% at tt, and
+6.1% with 200 kohm gate resistors. A common-gate NMOS between the pin and the pilot, meant to keep
+the pin's 2 pF off the pilot, sat in triode at ss_cold and moved no settling time by more than a few
+ns. Neither was kept.
+
+## Attempt B5: a drop in each parked path
+
+Each parked path drops 0.1 V at its bit's current in an rppd (330 ohm for the MSB, in proportion
+for the others), so the parked side stays above the replica while both switches conduct. The sweep
+reads 0.14 to 0.28% over the five corners (0.15 V gave 0.77% at ss_cold, where the parked drain
+then sits close to vdd). Kept.
+
+## Attempt B6: no power-up pull-down
+
+At ff_hot the pull-down took Iq to twice and the driver current to 3.3 times their settled values
+during power-up, because the pilot was still low and the sense's reference high. Without it the
+NMOS reference alone, which sinks several times its 500 uA while the pilot comes up, brings the
+line down as fast: event 0 in 46 to 63 ns against 56 to 81 ns with it, event 3 in 52 to 90 ns
+(schematic, every corner). Kept.
+
+## The design kept
+
+The bench at every corner on the schematic core (2026-12-20), settling in ns:
+
+| Event | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 | 40.8 | 54.4 | 56.7 | 51.4 | 58.6 |
+| 1 | 17.1 | 13.9 | 14.2 | 24.7 | 14.1 |
+| 2 | 33.8 | 35.3 | 43.8 | 30.0 | 18.2 |
+| 3 | 58.8 | 77.8 | 71.2 | 44.3 | 46.9 |
+| 4 | 59.1 | 64.5 | 54.8 | 55.6 | 64.5 |
+| 5 | 51.5 | 56.8 | 46.8 | 48.5 | 57.3 |
+| 6 | 0 | 0 | 0 | 0 | 0 |
+| 7 (%) | 0.21 | 0.14 | 0.17 | 0.28 | 0.19 |
+
+The trim pulse no longer moves either current by 5% (the largest excursion is 1.5% of Iq, at
+ff_cold). While the pilot comes up after power-up its copy runs high, so the driver current
+overshoots its settled value by 37 to 121% for some ns and Iq by up to 16% (both at ff_cold). The
+worst is about 2 mA an emitter in the driver, below ICMAX. The startup bench on the same schematic gives a
+quiescent supply current of 24.97 mA at tt, start-up in 15.9 to 43.6 ns and a disabled current of
+2.73 to 3.00 mA. The figures on the extracted core are in the README.

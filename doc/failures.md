@@ -38,6 +38,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - **M1.b, M2.b, TM1.b and TV1.d.** Gate contacts of the multi-finger NMOS were joined (`conn_gates 1`), the small MOS got their own Via1 (`viagate 0`), and the TopMetal1 pads grew to 3 um.
 - **The dac bench was refused.** `signoff run` requires a deck to take its supply from `{vdd}`. The supplies are written `{trimming ? 1.2 : vdd}` as in the trim search.
 - **Extracted netlist too slow.** The netlist that signoff extracts keeps 908 separate PMOS units, and the dac bench took 13 minutes for 20 samples on two cores. layout/merge.py merges parallel MOS units into one instance with m, and signoff simulates that netlist through `extracted` (100 dac runs in 150 to 190 s on two cores). The npn13G2 devices stay separate, so each keeps its own mismatch draw.
+- **M2.d at the steering switches' gates.** The 10 um switches are the tallest devices of their row, so their gate tracks sit 0.75 um above them and the Metal2 from each gate's Via1 up to its track fell under the minimum area. The Metal2 now starts 0.35 um above the device.
 
 ## Second cut
 
@@ -60,6 +61,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - **Load-coil centre-tap resistor over the contact current rule.** The single 6.2 um by 0.5 um rsil carried 16 to 19 mA against 5.4 mA for its 18 contacts an end. One 24 um wide device of the same typical resistance read higher at ss_hot and put compression at 1.013 dB. Four strings of four of the original device keep the resistance at every corner and allow 21.6 mA.
 - **Study deck could not read resistor currents.** `@n.xdut.$name.nr1[ibody]` took `.nr1[ibody]` into the variable's name. The deck writes `{$name}`.
 - **Plot colours merged in the legends.** A 64-colour palette turned red into orange and green into grey. The plots use a 256-colour palette.
+- **Reset test with the selects on trim alone.** The bench held en low with unknown trim inputs and expected every select known, which cannot hold once the selects follow trim. It now checks only the outputs that the driven pins fix, through power-up and every mix of 0, 1, x and z on the pins.
 
 ## Model
 
@@ -69,3 +71,19 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - **OpenVAF refused the port names output and ground,** which are keywords. The ports are response and common.
 - **A measure window past the end of the transient read 0 without an error.** The bench now fails on an empty window.
 - **Block decks could not resolve l_load.** The coil and loop values are parameters of circuits/diabec.sp, which every block deck now includes.
+
+## Bias settling
+
+Figures are from the settle bench on the schematic core at the corner named.
+
+- **Gate line moved only by the pin's 50 uA.** After en was low for 5 ns Iq took 276 ns to come back within 5% (tt), and after a power-up with en tied high 560 ns. The master now sinks 500 uA from an NMOS reference that copies the pin current, and en recovery takes 17 ns.
+- **NMOS reference 5.6% high (tt).** The reference diode's drain sat at 0.46 V and the master sink's at 0.72 V, and a simple NMOS pair at L = 2 um gave 534 uA for 506 uA. The pilot and the NMOS reference are self-cascodes, which hold the copies within 1%.
+- **Pilot held by capacitors to vss.** They were meant to start the pilot near its operating point, but a vdd step then left it 0.14 V off and Iq 30% low for 100 ns. They were removed.
+- **Bit drain dumped its charge into the replica.** With one drain switch a bit, the drain of an off bit floats to vdd, and a slow sweep of trim[3] lifted Iq 12% above the higher code when the switch closed. Each bit is now steered between the replica and parked diodes.
+- **Both switches off at mid-level.** sel taken from selb through an inverter left both switches of a bit off for a few ns, and the sweep read 2.2% outside the codes. sel and selb come from an AND and a NOR on the trim pin, which overlap.
+- **Replica fed the parked diodes.** While both switches conducted, the parked diodes, up to 60 mV below the replica, drew current out of it, and the sweep read 2.4 to 3.5% below the lower code. Each parked path drops 0.1 V in a resistor, and the sweep reads 0.14 to 0.28%.
+- **Replica self-heating on a fast code step.** A bit switched over in 2 ns lifted Iq 1.1% above the higher code's settled value for some ns. 50 kohm gate resistors spread the switch-over across about 15 ns.
+- **Power-up pull-down overshot.** A PMOS that pulled the gate line down while a sense unit carried less than 70% of its share took Iq to twice and the driver to 3.3 times their settled values at ff_hot, because the pilot was still low and its reference high. Without it the line comes down as fast, on the NMOS reference alone.
+- **Pin behind a common-gate NMOS.** It was meant to keep the pin's 2 pF off the pilot, but it sat in triode at ss_cold and changed no settling time by more than a few ns. It was removed.
+- **Sweep bench indexed a scalar.** `band_low[0]` failed on a scalar in ngspice's control language, and every sweep run stopped. The bench uses the scalars.
+- **signoff refused the window parameter.** A deck must use a parameter set by `--at` as `{name}` itself; the settle bench used `window` only inside an expression. It is copied to `span` first.

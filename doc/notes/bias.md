@@ -1,5 +1,52 @@
 # Output-stage bias
 
+## Gate line and trim DAC
+
+The master, the DAC, the driver reference and the driver's pull-up share one gate line (pbias) of
+about 95 pF. The pin's 50 uA sets a small pilot line on iref, which is copied once into an NMOS
+reference diode, and an NMOS ten times that sinks 500 uA from the master, 130 units of 10 um by 2 um.
+The master runs at the unit's own density, so every mirror ratio is as before, and the driver
+reference gives 721 uA at tt against 718 uA with the master on the pin.
+
+| Block | Devices | Current at tt |
+|---|---|---|
+| Pilot on the pin | self-cascode PMOS, lower half 4 x 10u/1u, upper half 4 x 20u/1u | 50 uA |
+| Copy of the pilot | the same | 50 uA |
+| NMOS reference diode | self-cascode NMOS, 2.5u/1u under 20u/1u | 50 uA |
+| Master sink | ten of the reference's fingers | 500 uA |
+| Master | 130 units of 10u/2u, diode-connected on pbias | 500 uA |
+
+Every pilot and reference device is a self-cascode, a lower half in series with an upper half on one
+gate. A simple NMOS pair at L = 2 um read 5.6% high, because the master sink's drain sits at 0.72 V
+and the reference diode's at 0.46 V at trim, while at ss_cold the two are level. With upper halves of
+0.5 um the master current still rose 3.3% from vdd = 1.08 to 1.32 V (27 C), and the drawn core alone
+drifted by -5.2% at ss_cold and +4.5% at ff_cold after its trim (dac bench, nominal sample), against
+-3.1% and +2.6% with the master on the pin. Upper halves of 1 um with eight times the lower half's
+W/L in the NMOS reference bring the rise to 1.5% and the drift to -4.0% and +3.3%. Longer and wider
+halves gained little more (-3.9% at ss_cold) and slowed the supply step past 75 ns at ff_hot.
+
+The master sink gives the line a time constant of about 16 to 20 ns, some ten times faster than the
+pin's 50 uA alone, and at power-up it pulls the line down from vdd with several times its 500 uA
+while the pilot comes up. The pin's capacitance (2 pF in the benches) is charged through the pilot,
+which runs high for 20 to 40 ns, so the copies overshoot during power-up. The slow tail of the
+settling after power-up is that charge.
+
+Every DAC gate sits on pbias. Each bit's current is steered at its drain by a pair of PMOS switches
+to the replica (selb low) or to two parked npn13G2 diodes built like the replica devices (sel low).
+The switch pairs are sized for about 10 mV at ss_cold. bias_ctrl takes selb from a NOR and sel from
+an AND, each with both inputs on the trim pin. The NOR switches low below the AND's threshold, so at
+any mid-level both switches of a bit conduct and its drain cannot float up. Each switch gate has a
+50 kohm rppd, which spreads a switch-over across about 15 ns, and each parked path drops 0.1 V at its
+bit's current in an rppd, so the parked side stays above the replica while both conduct. The parked
+current (about 385 uA at the nominal code) is the price of steering, and with the master sink and
+the pilot copy it takes the quiescent supply current at tt from 24.06 to 24.97 mA (schematic,
+startup bench). The figures of each step are in doc/attempts.md, Bias settling.
+
+en acts only through the replica shunt and the driver's shunts. While en is low the DAC keeps its
+code and its current flows into the shunt, so the disabled current depends on the code.
+
+## Earlier states
+
 The block study below was run on the first values of the core: a 0.75 ohm emitter return with 7.5 ohm
 replica resistors, 14 master fingers (2.75 mA a side) and a 625 uA driver reference. The committed core
 returns the emitters through a 1 nH coil with 10 ohm replica resistors, uses 13 master fingers (2.96 mA
@@ -141,7 +188,10 @@ The driver's pull-up mirrors the gate line with 44 fingers of 5 um by 1 um, whil
 
 ## Logic test
 
-tests/cases/bias_ctrl_truth.sp steps en and trim through all 32 combinations, reads every output 1 ns before the end of its 10 ns step and prints bias_ctrl_failures = 0 at tt. On copies of bias_ctrl with a fault the count was 16 with sel[0] and sel[1] swapped, 64 with sel[2] and selb[2] swapped, 128 with en not inverted, 32 with shunt not inverted and 16 with drv_off left open. Swapping shunt and drv_off gave 0, because the two outputs have the same function. A missing netlist prints no count.
+The truth-table deck, the logic bench and the equivalence check of bias_ctrl are in doc/notes/logic.md.
+Before the selects followed trim alone, tests/cases/bias_ctrl_truth.sp read 16 with sel[0] and sel[1]
+swapped, 64 with sel[2] and selb[2] swapped, 128 with en not inverted, 32 with shunt not inverted and
+16 with drv_off left open on copies of the old bias_ctrl, and 0 with shunt and drv_off swapped.
 
 ## Open points
 

@@ -1,26 +1,36 @@
 # Bias control logic
 
-bias_ctrl sets the trim DAC's bit switches from the four trim inputs and holds the bias in a known state while en is low. It is combinational and has no clock. The transistor-level circuit (circuits/bias_ctrl.sp) is built from kit standard cells, and rtl/bias_ctrl.sv describes the same logic for the digital flow.
+bias_ctrl sets the trim DAC's bit switches from the four trim inputs and drives the enable shunts from en. Each DAC bit follows its trim input alone, whatever en is. The block is combinational and has no clock. The transistor-level circuit (circuits/bias_ctrl.sp) is built from kit standard cells, and rtl/bias_ctrl.sv describes the same logic for the digital flow.
 
 | Port | Direction | Function |
 |---|---|---|
 | en | input | enable, high for normal operation |
 | trim[3:0] | input | trim code from the tester |
-| sel[3:0] | output | trim[k] OR NOT en, so every DAC branch is on while disabled |
-| selb[3:0] | output | NOT sel[k] |
+| sel[3:0] | output | trim[k] |
+| selb[3:0] | output | NOT trim[k] |
 | shunt | output | NOT en, gate of the shunt NMOS at the replica node |
 | drv_off | output | NOT en, the driver's disable shunt |
 
 | en | trim | sel | selb | shunt | drv_off |
 |---|---|---|---|---|---|
 | 1 | code | code | NOT code | 0 | 0 |
-| 0 | any, unknown included | 1111 | 0000 | 1 | 1 |
+| 0 | code | code | NOT code | 1 | 1 |
+
+In the circuit selb[k] comes from a nor2 and sel[k] from an and2, each with both inputs on trim[k]. The logic is that of an inverter and a buffer, but the nor2 switches at a lower input level and the and2 at a higher one. At a mid-level trim input both outputs are low, so both PMOS switches of the bit conduct while the pair changes over. The RTL writes the plain logic, and synthesis turns it into inverters and wires.
 
 ## Bench
 
-rtl/bias_ctrl_tb.sv runs in Icarus (iverilog -g2012). Its reference model is written per bit from the table above and shares no expression with the RTL. The bench applies all 32 combinations of en and trim and then holds en low while the trim inputs are x, z or a mix of both, one bit at a time and all together. Each output bit that differs from the model or is unknown counts as one failure, and the bench prints `failures = N`. rtl/logic.sh compiles and runs it in the run folder and exits non-zero when the bench does not compile or prints no count.
+rtl/bias_ctrl_tb.sv runs in Icarus (iverilog -g2012). Its reference model is written per bit from the table above and shares no expression with the RTL. It also tells which outputs the driven pins fix. A select pair is fixed by its own trim pin, and shunt and drv_off by en. Each fixed output bit that differs from the model or is unknown counts as one failure, and the bench prints `failures = N`. rtl/logic.sh compiles and runs it in the run folder and exits non-zero when the bench does not compile or prints no count.
 
-The logic bench gave failures = 0 (RTL in Icarus, `signoff sim signoff/diabec.toml logic flow --corner tt -j 2`, 2026-12-20). On a copy of the project with tests/faults/selb_ignores_en.patch applied, where selb follows the trim inputs alone, the same bench gave failures = 75 (2026-12-20). Two more slips tried on copies counted 150 (sel taken from trim alone) and 43 (drv_off left undriven).
+The bench runs three parts.
+
+1. All 32 combinations of en and trim, where every output must be known and right.
+2. Power-up. All pins start at x, or all at z, and then come to one of the 32 combinations, en first or trim first. With only en driven, shunt and drv_off must already be known and right. With only trim driven, every select must be. Once all pins are driven, every output must be known at once.
+3. Every mix of 0, 1, x and z on the five pins (1024 in all). With en low, shunt and drv_off must be known whatever trim is, and each select pair must be known whenever its trim pin is driven, whatever en is.
+
+Outputs whose pins are still undriven are not checked, because the selects now follow trim and cannot be known before it is.
+
+The logic bench gave failures = 0 (`make rtl`, 2026-12-20). On a copy of the RTL with tests/faults/selects_gated_by_en.patch applied, where the selects are forced on while en is low as in the earlier design, the same bench gave failures = 2112. Three more slips tried on copies counted 1056 (sel gated by en the other way), 528 (shunt taken from trim[0]) and 736 (drv_off left undriven).
 
 ## Flow
 
@@ -45,34 +55,37 @@ The budget leaves the cells 2 ns from any input to any output. The outputs move 
 
 ### Results
 
-All figures are from the flow bench (`signoff sim signoff/diabec.toml logic flow --corner tt -j 2`, run twice on 2026-12-20) on the routed layout with OpenRCX parasitics. Both runs and an earlier run of flow/flow.sh by hand gave the same slacks.
+All figures are from one run of flow/flow.sh (`make flow`, 2026-12-20) on the routed layout with OpenRCX parasitics.
 
 | Figure | Value |
 |---|---|
-| Worst slack at the slow corner | 1.1589 ns, setup, en to selb[2] |
-| Worst slack at the fast corner | 1.6485 ns, setup, en to selb[2] |
-| Worst hold slack | 2.3505 ns (slow), 2.1466 ns (fast) |
+| Worst slack at the slow corner | 1.4401 ns, setup, en to shunt |
+| Worst slack at the fast corner | 1.7640 ns, setup, en to shunt |
+| Worst hold slack | 2.3020 ns (slow), 2.1261 ns (fast), trim[0] to sel[0] |
 | Violations after detailed routing | 0 |
-| Cells | 25: 1 inv_1, 4 nand2b_1, 4 nor2b_2 and 16 buf_1 that the flow adds at the ports and in placement |
-| Cell area | 209 um2, 6% of the core |
-| Fill cells | 895 |
-| Run time of the stock flow | 64 s wall and 72 s CPU on the first run, 99 s wall and 100 s CPU on the second |
+| Cells | 20: 5 inv_2, and 15 buf_1 that the flow adds at the 5 inputs and 10 outputs |
+| Cell area | 145 um2, 4% of the core |
+| Fill cells | 909 |
+| Run time of the stock flow | 95 s wall and 99 s CPU |
 
-Synthesis maps sel[k] to a nand2b and selb[k] to a nor2b, each from trim[k] and en, and drives shunt and drv_off from one inverter through separate output buffers. The timing reports, the flow's logs and its DRC report stay in the run folder. flow/reports.py reads them. It fails on a slack line it cannot parse, a slack whose sign disagrees with MET or VIOLATED, fewer than the 10 outputs reached by setup or by hold paths, or a DRC report that is not made of whole violation records.
+Synthesis leaves sel[k] as a wire from trim[k] and maps selb[k] to an inverter. shunt and drv_off share one inverter. The flow buffers every port, so each sel[k] runs from the input buffer of trim[k] through its own output buffer, and every output still has a timed path at both corners. The timing reports, the flow's logs and its DRC report stay in the run folder. flow/reports.py reads them. It fails on a slack line it cannot parse, a slack whose sign disagrees with MET or VIOLATED, fewer than the 10 outputs reached by setup or by hold paths, or a DRC report that is not made of whole violation records.
 
 ## Equivalence with the circuit
 
-flow/equiv.py converts the bias_ctrl subcircuit into structural Verilog. Pin order comes from the kit's SPICE library and pin direction from its Verilog models. Every cell's VDD and VSS must sit on vdd and vss, and the estimated wire loads (cparasitic) are set aside. A line that is not a kit cell or a wire load, a cell with the wrong number of nets, an unknown cell, a net driven twice or a missing .ends fails the check. Yosys then reads the kit's Verilog models of the cells used, with their specify blocks removed because Yosys cannot parse the models' ifnone edge paths. It builds a miter of the two netlists that matches ports by name, and proves each output equal with sat. A difference names the output and an input vector that shows it.
+flow/equiv.py converts the bias_ctrl subcircuit into structural Verilog. Pin order comes from the kit's SPICE library and pin direction from its Verilog models. A cell may have several pins on one net, as the tied nor2 and and2 have. Every cell's VDD and VSS must sit on vdd and vss, and the estimated wire loads (cparasitic) are set aside. A line that is not a kit cell or a wire load, a cell with the wrong number of nets, an unknown cell, a net driven twice or a missing .ends fails the check. Yosys then reads the kit's Verilog models of the cells used, with their specify blocks removed because Yosys cannot parse the models' ifnone edge paths. It builds a miter of the two netlists that matches ports by name, and proves each output equal with sat. A difference names the output and an input vector that shows it.
 
 The flow bench runs the check on the routed netlist (6_final.v). It found every output equal (equivalence_differences = 0, same run as above). `make unit` runs it against a plain Yosys synthesis of the RTL onto the kit's slow Liberty, without place and route, and checks that these copies in tests/cases are refused:
 
 | Copy | Result |
 |---|---|
-| bias_ctrl_or_as_and.sp, sel[2] from an and2 | sel differs (en = 0, trim = 1011) |
+| bias_ctrl_or_as_and.sp, sel[2] from an or2 in place of its and2 | not found, sel equal (a known miss) |
+| bias_ctrl_tied_to_neighbour.sp, second input of the selb[1] nor2 on trim[0] | selb differs (en = 1, trim = 0101) |
 | bias_ctrl_drv_off_buffered.sp, drv_off from a buffer | drv_off differs |
 | bias_ctrl_garbled.sp, one net missing | fails to read |
 | bias_ctrl_unknown_cell.sp | fails to read |
 | bias_ctrl_transistor.sp, a bare MOS beside the cells | fails to read |
+
+An or2 with both inputs on one net is the same logic as the and2, so the proof cannot see the swap in bias_ctrl_or_as_and.sp. The or2 switches at the lower level, like the nor2 beside it, and the two switches of the bit then no longer overlap at a mid-level input. The unit test is kept and marked as an expected failure, and a swap like this needs a transistor-level check at mid-level inputs.
 
 ### shunt and drv_off
 
