@@ -1,21 +1,7 @@
 set columns {step pin_dbm pout_dbm ios_ma pdc_mw vce_peak_v vcb_peak_v ie_peak_ma}
 set step1_limit_db 0.05
 
-proc fail {message} {
-    puts stderr "Error: $message"
-    exit 1
-}
-
-proc number {text where} {
-    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]} {
-        fail "$where: '$text' is not a number"
-    }
-    set value [expr {double($text)}]
-    if {abs($value) > 1e300} {
-        fail "$where: '$text' is not finite"
-    }
-    return $value
-}
+source [file join [file dirname [info script]] post_common.tcl]
 
 # READ THE STEP TABLE
 proc read_steps {path} {

@@ -1,20 +1,6 @@
 set band 0.05
 
-proc fail {message} {
-    puts stderr "Error: $message"
-    exit 1
-}
-
-proc number {text where} {
-    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]} {
-        fail "$where: '$text' is not a number"
-    }
-    set value [expr {double($text)}]
-    if {abs($value) > 1e300} {
-        fail "$where: '$text' is not finite"
-    }
-    return $value
-}
+source [file join [file dirname [info script]] post_common.tcl]
 
 proc lines_of {path} {
     if {![file isfile $path]} {
