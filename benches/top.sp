@@ -3,15 +3,17 @@
 .include trim_search.inc
 .param supply_from=0 supply_ramp=2n en_from=0 en_at=3n
 .param pin_dbm=-2 f0=24.125e9
-.param stop=75n
+.param rf_at=55n stop=80n tmax=50p
 .csparam stop_time = {stop}
+.csparam step_limit = {tmax}
 .param emf={0.5*sqrt(10^(pin_dbm/10)*1e-3*400)}
 
 * SOURCE AND LOAD
-* 25 ohm a side, the tone on from the start. The window ends at 75 ns, because the iref pin's 2 pF is
-* charged through the pilot at power-up and the bias still moves 0.5% in 5 ns at 75 ns at ff_hot.
-vsp sp 0 dc 0 sin(0 {emf} {f0})
-vsn sn 0 dc 0 sin(0 {-emf} {f0})
+* 25 ohm a side. The tone comes on at 55 ns, once the bias has come up, and the solver picks its own
+* steps, which stay under 2 ps while the tone is on. With the tone on from the start the bias came up
+* late at ss_hot and still moved 1.2% in 5 ns at 75 ns, and 75 ns at 2 ps steps took up to 2000 CPU s.
+vsp sp 0 dc 0 sin(0 {emf} {f0} {rf_at})
+vsn sn 0 dc 0 sin(0 {-emf} {f0} {rf_at})
 rsp sp in_p 25
 rsn sn in_n 25
 rload out 0 50
@@ -20,7 +22,7 @@ rload out 0 50
 set num_threads=1
 save v(out) i(vccpa) i(vvdd) v(xdut.c_p) v(xdut.c_n) v(xdut.e_p) v(xdut.e_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n)
 + @q.xdut.xdrv.xqp0.qnpn13g2[ie]
-tran 2p $&stop_time 0 2p
+tran 2p $&stop_time 0 $&step_limit
 
 * FUNDAMENTAL
 * Over the last 24 whole periods.
@@ -49,7 +51,7 @@ echo "vdd_before $&vdd_before" > top_drift.txt
 echo "vdd_window $&vdd_window" >> top_drift.txt
 echo "vcc_before $&vcc_before" >> top_drift.txt
 echo "vcc_window $&ios_avg" >> top_drift.txt
-foreach at 10 20 30 40 50 60 65 70 75
+foreach at 10 20 30 40 50 55 60 65 70 75 80 85 90
   let average_stop = ($at) * 1e-9
   let average_start = average_stop - 24 / 24.125e9
   if (average_stop <= stop_time)

@@ -453,3 +453,23 @@ overshoots its settled value by 37 to 121% for some ns and Iq by up to 16% (both
 worst is about 2 mA an emitter in the driver, below ICMAX. The startup bench on the same schematic gives a
 quiescent supply current of 24.97 mA at tt, start-up in 15.9 to 43.6 ns and a disabled current of
 2.73 to 3.00 mA. The figures on the extracted core are in the README.
+
+## Top bench
+
+The top bench read its figures 17 ns after enable, on a bias still at two to three times its settled
+value. It now fails its own row top_settled when either supply current, averaged over 24 periods,
+moves by more than 1% between the 24 periods that end 5 ns before its window and the window. Three
+attempts on the extracted core (2026-12-20):
+
+| Attempt | Tone | Window ends | top_settled, worst | Where | CPU a corner (s) |
+|---|---|---|---|---|---|
+| 1 | from the start, 2 ps steps | 75 ns | 1.18% | ss_hot | 970 to 2016 |
+| 2 | from 55 ns, the solver's own steps | 80 ns | 1.12% | ss_hot | 394 at ss_hot |
+| 3 | from 60 ns, the solver's own steps | 90 ns | 1.14% | ss_hot | 648 at ss_hot |
+
+Every other corner stays within 0.5%. At ss_hot the bias itself has settled before the tone comes on,
+but under the -2 dBm drive both supply currents keep rising by about 2% in 15 ns after 25 to 30 ns
+of drive, so a longer window would not have met the row at an affordable cost. The row stands in
+signoff/pending with attempt 2, which the bench keeps. With the solver's own steps the tone's
+figures agree with 2 ps steps within 0.01 dB of output power and 0.3% of the stress figures (tt and
+ff_hot).

@@ -8,10 +8,12 @@ output emitter returns to ground through a coil, so the base-emitter junction re
 the output stage's DC current follows the envelope (current clamping). A lumped 1:1 transformer of Q 15
 turns the collector swing into a single-ended 50 ohm output. The output pair's bias comes from a
 diode-connected replica fed by a 4-bit trim DAC, which is referenced to a bench current and trimmed once
-in production at 27 C and 1.2 V.
+in production at 27 C and 1.2 V. The mirrors' gate line is driven by a master at ten times the bench
+current and the DAC steers each bit at its drain, so the bias recovers within tens of ns from power-up,
+enable pulses, supply steps and glitches or mid-levels on the trim pins.
 
-The drawn core (output pair, replica, base lines and bypass, bias master, trim DAC, driver reference and
-disable shunt) occupies 67,229 um2. The coils, the transformer and the base-loop inductance are lumped
+The drawn core (output pair, replica, base lines and bypass, pilot and NMOS reference, bias master, trim
+DAC with its steering switches, driver reference and disable shunt) occupies 71,659 um2. The coils, the transformer and the base-loop inductance are lumped
 models outside the drawn core, because the PDK has no inductor model, so the area of the whole macro is
 not given here.
 
@@ -24,7 +26,7 @@ not given here.
 | vdd | supply | driver, bias, DAC and logic |
 | vcc_pa | supply | output-stage collectors through the transformer centre tap, separate so that the tester can read the output-stage current |
 | vss | ground | common ground and substrate |
-| iref | input | bench reference current, drawn out of the pin |
+| iref | input | bench reference current, drawn out of the pin, which sits 0.45 to 0.83 V above vss |
 | en | input | enable, active high, 1.2 V CMOS |
 | trim[3:0] | input | trim code, binary, trim[3] is the MSB |
 
@@ -42,8 +44,8 @@ BVceo as 1.6 V typical. The 1.8 V bound on VCE applies to output up to 6 dBm, wh
 continuous operation at this drive is not covered.
 
 No rating above the recommended supply and temperature range has been characterised. With en low the
-amplifier draws the disabled supply current of the electrical characteristics, whatever the trim pins
-do.
+amplifier draws the disabled supply current of the electrical characteristics. The DAC keeps its code
+while disabled and its current flows into the replica's shunt, so that current depends on the code.
 
 ## Recommended operating conditions
 
@@ -52,6 +54,7 @@ do.
 | vdd and vcc_pa | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 125 | C |
 | Reference current out of iref | | 50 | | uA |
+| Capacitance on iref, for the settling figures | | 2 | | pF |
 | Frequency | 24.0 | 24.125 | 24.25 | GHz |
 | Source impedance, differential | | 50 | | ohm |
 | Load impedance | | 50 | | ohm |

@@ -83,7 +83,8 @@ Figures are from the settle bench on the schematic core at the corner named.
 - **Both switches off at mid-level.** sel taken from selb through an inverter left both switches of a bit off for a few ns, and the sweep read 2.2% outside the codes. sel and selb come from an AND and a NOR on the trim pin, which overlap.
 - **Replica fed the parked diodes.** While both switches conducted, the parked diodes, up to 60 mV below the replica, drew current out of it, and the sweep read 2.4 to 3.5% below the lower code. Each parked path drops 0.1 V in a resistor, and the sweep reads 0.14 to 0.28%.
 - **Replica self-heating on a fast code step.** A bit switched over in 2 ns lifted Iq 1.1% above the higher code's settled value for some ns. 50 kohm gate resistors spread the switch-over across about 15 ns.
+- **Top bench too long for CI at 80 ns.** Read from power-up with the tone on, the bias needs about 75 ns at ff_hot to move less than 1% in 5 ns, and at 80 ns the runs at ff_cold, ff_hot and ss_cold passed the bench's 20 minutes on a loaded machine. A tone that came on at 50 ns, with the solver's own steps before it, took as long (1014 to 1079 CPU s), because the solver then took steps well under 2 ps. The bench ends at 75 ns with 2 ps steps and a 40-minute limit.
 - **Power-up pull-down overshot.** A PMOS that pulled the gate line down while a sense unit carried less than 70% of its share took Iq to twice and the driver to 3.3 times their settled values at ff_hot, because the pilot was still low and its reference high. Without it the line comes down as fast, on the NMOS reference alone.
 - **Pin behind a common-gate NMOS.** It was meant to keep the pin's 2 pF off the pilot, but it sat in triode at ss_cold and changed no settling time by more than a few ns. It was removed.
 - **Sweep bench indexed a scalar.** `band_low[0]` failed on a scalar in ngspice's control language, and every sweep run stopped. The bench uses the scalars.
-- **signoff refused the window parameter.** A deck must use a parameter set by `--at` as `{name}` itself; the settle bench used `window` only inside an expression. It is copied to `span` first.
+- **signoff refused the window parameter.** A deck must use a parameter set by `--at` as `{name}` itself, and the settle bench used `window` only inside an expression. It is copied to `span` first.
