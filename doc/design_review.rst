@@ -256,8 +256,8 @@ Review of the second cut
 
 The second cut was read as netlists, benches and logs, its sign-off run was repeated, and the
 amplifier was run outside the locked conditions. Its ten findings are S1 to S10. The four on the
-bias (S3 to S6) are closed below, each with the sign-off run on the extracted core named in the
-README. S1, S2 and S7 to S10 (margin at ss_hot and across the band, the driver's stress, one current
+bias (S3 to S6) are answered below, each with the sign-off run on the extracted core named in the
+README (``.ci/run`` on a clean clone of da9504a). S1, S2 and S7 to S10 (margin at ss_hot and across the band, the driver's stress, one current
 rule, the capacitor corner and the driver study's reference) are still open and are listed in
 signoff/pending.
 
@@ -276,22 +276,22 @@ signoff/pending.
      - The gate line of about 85 pF was moved only by the pin's 50 uA, so Iq took 276 and 288 ns to come back within 5% after en was low for 5 and 50 ns (tt), and 560 to 646 ns after a power-up with en tied high and iref drawn by a transistor sink.
      - The pin current sets a small pilot line, which is copied into an NMOS reference, and the master sinks ten times the pin current at the unit's density, so every mirror ratio holds. All pilot and reference devices are self-cascodes. The same 500 uA sink (several times that while the pilot comes up) brings the line down from vdd at power-up. The DAC bits are switched by trim alone, and en acts through the replica and driver shunts only.
      - settle bench, events 1, 2 and 3, every corner, own rows settle_enable_short, settle_enable_long and settle_powerup
-     - See the README's settling table. Before the change the bench read 222 to 306 ns (en, 5 ns), 262 to 304 ns (en, 50 ns) and 478 to 646 ns (power-up) over the corners (doc/attempts.md).
+     - 14.2 to 21.8 ns (en, 5 ns), 18.8 to 42.3 ns (en, 50 ns) and 55.0 to 95.9 ns (power-up) over the corners. Before the change the bench read 222 to 306, 262 to 304 and 478 to 646 ns (doc/attempts.md).
    * - S4
      - serious
      - A 2 ns pulse on trim[3] left Iq 17% low for 197 ns, and trim[3] at 0.60 V took Iq from 6.05 to 1.80 mA, because a bit's pull-up and its transmission gate conducted together and the 13 pF MSB gate dumped onto the line.
      - Every DAC gate stays on the gate line. Each bit's current is steered at the drain, to the replica or to two parked npn13G2 diodes, by a pair of PMOS switches whose selects come from an AND and a NOR on the trim pin, so they overlap at any mid-level. 50 kohm gate resistors spread a switch-over across about 15 ns, and 0.1 V in each parked path keeps the replica from feeding the parked side while both switches conduct.
      - settle bench, events 6 and 7, every corner, own rows settle_trim_pulse and trim_sweep; planted fault sel_from_selb
-     - The trim pulse leaves both currents within 5% throughout. The sweep stays within 0.5% of nominal of the range between the two codes. Before the change the pulse settled in 145 to 221 ns and the sweep fell 14.6 to 23.3% below it.
+     - The trim pulse leaves both currents within 5% throughout (0 ns at every corner). The sweep leaves the range between the two codes by 0.12 to 0.25% of nominal. Before the change the pulse settled in 145 to 221 ns and the sweep fell 14.6 to 23.3% below the range. The planted fault sel_from_selb is caught.
    * - S5
      - medium
      - A vdd step from 1.32 to 1.08 V in 1 ns at ff_cold left Iq 19% low and within 5% only after 200 ns.
      - As S3.
      - settle bench, events 4 and 5, every corner, own rows settle_supply_down and settle_supply_up
-     - Within 5% after 56 to 66 ns (down) and 48 to 59 ns (up), against 177 to 187 and 171 to 179 ns before. Iq still dips about 30% at the step, because the gate line is coupled to nodes other than vdd.
+     - Within 5% after 61.5 to 73.9 ns (down) and 53.4 to 66.5 ns (up), against 177 to 187 and 171 to 179 ns before. Iq still dips about 30% at the step, because the gate line is coupled to nodes other than vdd and the pin's capacitance holds the pilot.
    * - S6
      - serious
      - The top bench took its figures 17 ns after enable, on a bias at two to three times its settled value.
      - The top bench runs long enough for the bias to settle under the drive and reads its figures over the last 24 periods. Its post script compares both supply currents over the 24 periods that end 5 ns earlier with the window, and the own row top_settled holds the change at 1%.
      - top bench, every corner, own row top_settled
-     - See the README. The settle bench's event 0 (power-up as the top bench does it, no drive) reads 41 to 59 ns on the schematic against 311 to 428 ns before.
+     - The tone now comes on at 55 ns and the window ends at 80 ns. The row reads 0.10 to 0.34% at four corners and 1.12% at ss_hot, where both supply currents keep rising under the drive after the bias has settled, so it stands in signoff/pending after three attempts (doc/attempts.md, Top bench). The settle bench's power-up as the top bench does it, with no drive, reads 41 to 59 ns on the schematic against 311 to 428 ns before.

@@ -37,72 +37,108 @@ corners, the trim procedure and the main curves.
 
 ## Results
 
-All figures are from `.ci/run` on a clean clone of commit aff557c on 2026-12-20, which ran
-`signoff run` on both configurations in 25 min 36 s of wall time on 8 cores. Both signoff/core.toml
-and signoff/diabec.toml ended in SIGNOFF PASS, and `signoff run --release` on the same clone did too.
-Every whole-circuit row simulates the drawn core as extracted (capacitance only, parallel MOS units merged) and the other blocks as schematics, which is
-marked "extraction" below. Each row gives its worst value over the five corners (trim and dac rows over
-20 mismatch samples at each corner, kick rows over 0.3 and 1 nH of supply inductance and 15 and 30 pH
-of base-loop inductance). The model rows compare the Verilog-A model, fitted from block runs with the
-core extracted, against the whole amplifier, and the logic rows judge the RTL and its routed gates.
+All figures are from `.ci/run` on a clean clone of commit da9504a on 2026-12-20, which ran `signoff run`
+on both configurations in 37 min 49 s of wall time on 8 cores. signoff/core.toml ended in SIGNOFF PASS and
+signoff/diabec.toml in SIGNOFF OPEN, because the own row top_settled stands in signoff/pending (below).
+Every whole-circuit row simulates the drawn core as extracted (capacitance only, parallel MOS units
+merged) and the other blocks as schematics, which is marked "extraction" below. Each row gives its
+worst value over the five corners (trim and dac rows over 20 mismatch samples at each corner, kick
+rows over 0.3 and 1 nH of supply inductance and 15 and 30 pH of base-loop inductance). The model rows
+compare the Verilog-A model, fitted from block runs with the core extracted, against the whole
+amplifier, and the logic rows judge the RTL and its routed gates.
 
 | Row | Limit | Worst | Where | Range over corners | Source | Status |
 |---|---|---|---|---|---|---|
-| Output power from -2 dBm available, typical | >= 6 dBm | 13.7 dBm | tt | | extraction | met |
-| Output power from -2 dBm available, every corner | >= 6 dBm | 11.2 dBm | ss_hot | 11.2 to 15.0 | extraction | met |
-| Small-signal gain at 24.125 GHz | >= 9 dB | 19.3 dB | ss_hot | 19.3 to 28.9 | extraction | met |
+| Output power from -2 dBm available, typical | >= 6 dBm | 13.6 dBm | tt |  | extraction | met |
+| Output power from -2 dBm available, every corner | >= 6 dBm | 10.0 dBm | ss_hot | 10.0 to 15.2 | extraction | met |
+| Small-signal gain at 24.125 GHz | >= 9 dB | 19.3 dB | ss_hot | 19.3 to 29.0 | extraction | met |
 | Stability factor mu, 1 to 60 GHz, differential and common mode | >= 1 | 1.0077 | ff_cold | 1.0077 to 1.0129 | extraction | met |
-| Input reflection, 24.0 to 24.25 GHz (stretch) | <= -10 dB | -9.7 dB | ff_cold | -18.1 to -9.7 | extraction | missed |
-| Compression at 6 dBm output | <= 1.0 dB | 0.9998 dB | ss_hot | -0.55 to 1.00 | extraction | met, by 0.0002 dB |
-| PAE at 6 dBm output | >= 8% | 9.10% | tt | | extraction | met |
-| PAE at 0 dBm output (stretch) | >= 4% | 2.94% | tt | | extraction | missed |
-| Output-stage current at 0 dBm over 6 dBm | <= 65% | 57.9% | ff_hot | 56.5 to 57.9 | extraction | met |
+| Input reflection, 24.0 to 24.25 GHz (stretch) | <= -10 dB | -9.8 dB | ff_cold | -18.1 to -9.8 | extraction | missed (stretch) |
+| Compression at 6 dBm output | <= 1.0 dB | 0.993 dB | ss_hot | -0.516 to 0.993 | extraction | met |
+| PAE at 6 dBm output | >= 8% | 8.86% | tt |  | extraction | met |
+| PAE at 0 dBm output (stretch) | >= 4% | 2.84% | tt |  | extraction | missed (stretch) |
+| Output-stage current at 0 dBm over 6 dBm | <= 65% | 58.2% | ff_hot | 56.4 to 58.2 | extraction | met |
 | Gain at 0 and 3 dBm against small-signal gain | <= 0.5 dB | 0.44 dB | ss_hot | 0.03 to 0.44 | extraction | met |
 | Peak VCE of the output pair up to 6 dBm | <= 1.8 V | 1.63 V | ff_cold | 1.27 to 1.63 | extraction | met |
 | Peak VCB of the output pair up to 6 dBm | <= 3.8 V | 1.01 V | ff_hot | 0.60 to 1.01 | extraction | met |
-| Quiescent supply current, typical | <= 26 mA | 24.06 mA | tt | | extraction | met |
-| Start-up, output-stage current within 5% after enable | <= 200 ns | 28.9 ns | ss_cold | 17.6 to 28.9 | extraction | met |
-| Quiescent output-stage current after trim | <= 10% | 4.53% | ss_cold | 0.03 to 4.53 | extraction | met |
-| Quiescent output-stage current before trim (stretch, printed) | none | | | -15.8 to 10.0% | extraction | measured |
-| Margin of codes 0 and 15 around nominal | >= 0% | 9.3% | ss_hot | 9.3 to 23.3 | extraction | met |
-| Largest trim step | <= 4% | 3.58% | ff_cold | 2.80 to 3.58 | extraction | met |
-| Largest DAC step, drawn core alone (core.toml) | <= 4% | 3.50% | ff_cold | 3.02 to 3.50 | extraction | met |
-| Model against transistors on output-stage current at 0, 3 and 6 dBm | <= 10% | 0.84% | ff_cold | 0.21 to 0.84 | model against extraction | met |
-| Small-signal gain of the fitted model (own row) | >= 9 dB | 19.2 dB | ss_hot | 19.2 to 29.0 | model from extraction | met |
-| Logic bench failures, reset test included | 0 | 0 | | | RTL in Icarus | met |
-| Worst slack at the slow Liberty corner, 5% derate | >= 0 ns | 1.159 ns | | | routed gates | met |
-| Worst slack at the fast Liberty corner, 5% derate | >= 0 ns | 1.649 ns | | | routed gates | met |
-| Violations after detailed routing | 0 | 0 | | | routed gates | met |
-| Common-mode ringing after a kick, late over early (own row) | <= 1 | 1.1e-4 | ss_cold | 2.4e-6 to 1.1e-4 | extraction | met |
-| Differential ringing after a kick, late over early (own row) | <= 1 | 1.2e-4 | ss_cold | 9.9e-6 to 1.2e-4 | extraction | met |
-| Supply ringing after a kick, late over early (own row) | <= 0.05 | 0.0091 | ff_hot | 2.7e-4 to 0.0091 | extraction | met |
+| Quiescent supply current, typical | <= 26 mA | 25.08 mA | tt |  | extraction | met |
+| Start-up, output-stage current within 5% after enable | <= 200 ns | 42.4 ns | ss_cold | 17.5 to 42.4 | extraction | met |
+| Quiescent output-stage current after trim | <= 10% | 6.32% | ss_cold | 0.07 to 6.32 | extraction | met |
+| Quiescent output-stage current before trim (stretch, printed) | none |  |  | -6.2 to 11.8 | extraction | measured on the schematic (stretch) |
+| Margin of codes 0 and 15 around nominal | >= 0% | 10.0% | ff_cold | 10.0 to 23.1 | extraction | met |
+| Largest trim step | <= 4% | 3.63% | ff_cold | 3.10 to 3.63 | extraction | met |
+| Largest DAC step, drawn core alone (core.toml) | <= 4% | 3.74% | ff_cold | 2.99 to 3.74 | extraction | met |
+| Model against transistors on output-stage current at 0, 3 and 6 dBm | <= 10% | 0.80% | ff_cold | 0.22 to 0.80 | model against extraction | met |
+| Small-signal gain of the fitted model (own row) | >= 9 dB | 19.2 dB | ss_hot | 19.2 to 29.1 | model from extraction | met |
+| Logic bench failures, reset test included | 0 | 0 | tt |  | RTL in Icarus | met |
+| Worst slack at the slow Liberty corner, 5% derate | >= 0 ns | 1.440 ns | tt |  | routed gates | met |
+| Worst slack at the fast Liberty corner, 5% derate | >= 0 ns | 1.764 ns | tt |  | routed gates | met |
+| Violations after detailed routing | 0 | 0 | tt |  | routed gates | met |
+| Common-mode ringing after a kick, late over early (own row) | <= 1 | 5.5e-05 | ff_hot | 2.9e-06 to 5.5e-05 | extraction | met |
+| Differential ringing after a kick, late over early (own row) | <= 1 | 1.6e-04 | ss_cold | 1.0e-05 to 1.6e-04 | extraction | met |
+| Supply ringing after a kick, late over early (own row) | <= 0.05 | 0.0112 | ff_hot | 0.0004 to 0.0112 | extraction | met |
 | Peak emitter current of an output instance up to 6 dBm (own row) | <= 3.5 mA | 2.81 mA | ss_hot | 2.32 to 2.81 | extraction | met |
-| Peak VCE at the function drive (own row, stretch) | <= 1.8 V | 2.48 V | ff_cold | 1.49 to 2.48 | extraction | printed, above 1.8 V at three corners |
-| Peak VCB at the function drive (own row) | <= 3.8 V | 1.83 V | ff_hot | 1.01 to 1.83 | extraction | met |
-| Output instance current at the function drive (own row) | <= 3.5 mA | 2.73 mA | ff_cold | 1.59 to 2.73 | extraction | met |
-| Driver instance (Nx = 5) current at the function drive (own row) | <= 17.5 mA | 11.1 mA | ff_cold | 6.1 to 11.1 | extraction | met |
+| Peak VCE at the function drive (own row, stretch) | <= 1.8 V | 2.17 V | ff_hot | 1.42 to 2.17 | extraction | missed (stretch) |
+| Peak VCB at the function drive (own row) | <= 3.8 V | 1.89 V | ff_hot | 1.01 to 1.89 | extraction | met |
+| Output instance current at the function drive (own row) | <= 3.5 mA | 2.99 mA | ff_cold | 1.28 to 2.99 | extraction | met |
+| Driver instance (Nx = 5) current at the function drive (own row) | <= 17.5 mA | 8.8 mA | ff_cold | 4.4 to 8.8 | extraction | met |
+| Iq and driver current within 5% after en returns from 5 ns low (own row) | <= 50 ns | 21.8 ns | ff_cold | 14.2 to 21.8 | extraction | met |
+| Iq and driver current within 5% after en returns from 50 ns low (own row) | <= 50 ns | 42.3 ns | ss_cold | 18.8 to 42.3 | extraction | met |
+| Iq and driver current within 5% after power-up, en tied high, transistor sink on iref (own row) | <= 200 ns | 95.9 ns | ss_hot | 55.0 to 95.9 | extraction | met |
+| Iq and driver current within 5% after vdd falls 1.32 to 1.08 V in 1 ns (own row) | <= 100 ns | 73.9 ns | ss_hot | 61.5 to 73.9 | extraction | met |
+| Iq and driver current within 5% after vdd rises 1.08 to 1.32 V in 1 ns (own row) | <= 100 ns | 66.5 ns | ff_hot | 53.5 to 66.5 | extraction | met |
+| Iq and driver current within 5% after a 2 ns pulse on trim[3] (own row) | <= 100 ns | 0.0 ns | tt | 0.0 to 0.0 | extraction | met |
+| Iq outside the range of the two codes, trim[3] swept through mid-rail (own row) | <= 0.5% of nominal | 0.25% | ff_cold | 0.12 to 0.25 | extraction | met |
+| Supply currents moving in the 5 ns before the top bench window (own row) | <= 1% | 1.12% | ss_hot | 0.10 to 1.12 | extraction | missed |
 | DRC (kit's KLayout deck) and LVS (netgen) of the core | 0 errors, match | 0, match | | | layout | met |
 
-The compression row is met by 0.0002 dB at ss_hot, far inside the drive bench's own 0.05 dB
-self-check, so it is met in name only (doc/attempts.md, attempts 4 to 10). The disabled supply current
-with en low is 2.30 to 2.35 mA over the corners (startup bench, same run). All four planted faults were
-caught: the neutralization capacitors on the own base (stability row), the MSB units' gates on the
-bit-2 track (LVS of the core), the interstage series capacitors drawn a tenth as wide (fitted model
-gain) and a selb that ignores en (logic bench).
+The compression row is met by 0.007 dB at ss_hot, inside the drive bench's own 0.05 dB self-check, so
+its margin is still nil (doc/attempts.md, attempts 4 to 10). The disabled supply current with en low is
+2.79 to 2.94 mA over the corners (startup bench, same run), above the 2.30 to 2.35 mA before, because the
+DAC now keeps its code while disabled and the master sinks 500 uA. All five planted faults were caught:
+the neutralization capacitors on the own base (stability row), the MSB steering switch's gate on the
+bit-2 select track (LVS of the core), the interstage series capacitors drawn a tenth as wide (fitted
+model gain), the selects gated by en again (logic bench), and sel taken from selb through an inverter
+(trim sweep row).
 
-Against the run before the load-coil centre-tap resistor became an array of sixteen (commit e41cac9),
-the rows without mismatch are unchanged to the printed digits except three at the function drive at
-ff_cold, where the centre tap carries about 35 mA: driver instance current 10.7 to 11.1 mA, output
-instance current 2.72 to 2.73 mA and peak VCE 2.49 to 2.48 V. Their cause was not isolated. The
-mismatch rows moved more, because sixteen more resistors now draw from the same fixed-seed stream, so
-every sample is a different part.
+### Bias settling
 
-CPU time of the benches in that run, as ngspice reports its analysis time, or as the command prints
-it: drive 2029 s over five corners, top 1169 s, kick 1058 s over twenty runs, startup 341 s, sparam 10 s,
-the trim command 2140 s over 100 samples, the model command 1033 s and the fit command 500 s over five
-corners, and the flow 104 s. The three faults of diabec.toml took 257 s of wall time.
+The settle bench disturbs the amplifier once a run with no drive and reads when the output-stage and
+driver currents are back within 5% of their settled values (doc/attempts.md, Bias settling). Same run,
+extraction, in ns:
 
-signoff/pending holds no row of signoff run. It names the three stretch rows printed as missed (input reflection, PAE at 0 dBm and peak VCE at the function drive), which gate nothing, and `make test` prints it.
+| Disturbance | Least | tt | Greatest | Row |
+|---|---|---|---|---|
+| en low for 5 ns, from its return | 14.2 | 16.5 | 21.8 | at most 50 |
+| en low for 50 ns, from its return | 18.8 | 31.6 | 42.3 | at most 50 |
+| power-up with en tied high, transistor sink on iref | 55.0 | 73.6 | 95.9 | at most 200 |
+| vdd from 1.32 to 1.08 V in 1 ns | 61.5 | 66.8 | 73.9 | at most 100 |
+| vdd from 1.08 to 1.32 V in 1 ns | 53.4 | 59.2 | 66.5 | at most 100 |
+| trim[3] at its other level for 2 ns, from the pulse end | 0.0 | 0.0 | 0.0 | at most 100 |
+| start-up from the disabled state, Iq alone (locked row) | 17.5 | 31.5 | 42.4 | at most 200 |
+| trim[3] swept through mid-rail, Iq outside the codes (% of nominal) | 0.12 | 0.19 | 0.25 | at most 0.5 |
+| top bench, supply currents moving in the 5 ns before the window (%) | 0.10 | 0.10 | 1.12 | at most 1, missed at ss_hot |
+
+The trim sweep row holds how far Iq leaves the range between the two codes while trim[3] is swept
+through mid-rail, and the top bench's row holds how far both supply currents move in the 5 ns before
+its window. Before the change the same bench read 222 to 306 ns after a 5 ns enable pulse, 478 to
+646 ns after a power-up with en tied high, and a sweep that fell 15 to 23% of nominal below the lower
+code. top_settled is missed at ss_hot, where the supply currents under the -2 dBm drive still rise by
+about 2% in 15 ns after the bias itself has settled. Three attempts are recorded in doc/attempts.md, Top
+bench, and the row stands in signoff/pending with 1.12%.
+
+CPU time of the benches in that run, as ngspice reports its analysis time, or as the command prints it:
+drive 2280 s over 5 runs, top 2732 s over 5 runs, settle 1577 s over 35 runs, kick 1125 s over 20 runs, startup 306 s over 5 runs, sparam 13 s over 5 runs, the trim command 2319 s over 100 runs, the model command 1298 s over 5 runs, the fit command 652 s over 5 runs. The flow took 92 s of CPU and the four faults of diabec.toml 378 s of
+wall time.
+
+Two targets of the plan are missed while their limits hold. The quiescent supply current at tt reads
+25.08 mA against 25 mA (limit 26 mA), because the master sink, the pilot copy and the parked DAC
+current add about 1 mA, and PAE at 6 dBm fell from 9.10 to 8.86% with it. Iq after trim reads 6.32% at
+ss_cold and 5.55% at ff_cold against 5% (limit 10%), against 4.53% before: the master current now
+follows vdd by 1.5% over the supply range (doc/notes/bias.md).
+
+signoff/pending holds top_settled, the two targets above, the review findings that wait for the margin work (S1, S2 and S7 to S10), and the three
+stretch rows printed as missed, and `make test` prints it.
 
 ## Pins
 

@@ -75,45 +75,53 @@ column names the run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Basis | Run |
 |---|---|---|---|---|---|---|---|---|
-| Small-signal gain | 24.125 GHz | 19.3 | 24.7 | 28.9 | dB | at least 9 | extraction | S |
+| Small-signal gain | 24.125 GHz | 19.3 | 24.8 | 29.0 | dB | at least 9 | extraction | S |
 | Stability factor mu | 1 to 60 GHz, differential and common mode, least | 1.0077 | 1.0098 | 1.0129 | | at least 1 | extraction | S |
-| Input reflection, differential | 24.0 to 24.25 GHz, largest | -18.1 | -18.1 | -9.7 | dB | at most -10 (stretch, missed) | extraction | S |
-| Output power | -2 dBm available | 11.2 | 13.7 | 15.0 | dBm | at least 6 | extraction | S |
-| Compression | 6 dBm output, against small-signal gain | -0.55 | 0.08 | 1.00 | dB | at most 1.0 | extraction | S |
+| Input reflection, differential | 24.0 to 24.25 GHz, largest | -18.1 | -18.1 | -9.8 | dB | at most -10 (stretch, missed) | extraction | S |
+| Output power | -2 dBm available | 10.0 | 13.6 | 15.2 | dBm | at least 6 | extraction | S |
+| Compression | 6 dBm output, against small-signal gain | -0.52 | 0.09 | 0.99 | dB | at most 1.0 | extraction | S |
 | Gain against small-signal gain | 0 and 3 dBm output, larger | 0.03 | 0.03 | 0.44 | dB | at most 0.5 | extraction | S |
-| PAE | 6 dBm output | | 9.10 | | % | at least 8, typical | extraction | S |
-| PAE | 0 dBm output | | 2.94 | | % | at least 4 (stretch, missed) | extraction | S |
-| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.5 | 57.4 | 57.9 | % | at most 65 | extraction | S |
+| PAE | 6 dBm output | | 8.86 | | % | at least 8, typical | extraction | S |
+| PAE | 0 dBm output | | 2.84 | | % | at least 4 (stretch, missed) | extraction | S |
+| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.4 | 57.4 | 58.2 | % | at most 65 | extraction | S |
 | Peak VCE of the output pair | up to 6 dBm output | 1.27 | 1.45 | 1.63 | V | at most 1.8 | extraction | S |
 | Peak VCB of the output pair | up to 6 dBm output | 0.60 | 0.79 | 1.01 | V | at most 3.8 | extraction | S |
-| Peak emitter current of an output instance | up to 6 dBm output | 2.32 | 2.55 | 2.81 | mA | at most 3.5 | extraction | S |
-| Peak VCE of the output pair | function drive, -2 dBm available | 1.49 | 1.87 | 2.48 | V | 1.8 (printed only) | extraction | S |
-| Peak VCB of the output pair | function drive | 1.01 | 1.41 | 1.83 | V | at most 3.8 | extraction | S |
-| Collector current of an output instance, average | function drive | 1.59 | 2.30 | 2.73 | mA | at most 3.5 | extraction | S |
-| Emitter current of a driver instance (five emitters), average | function drive | 6.1 | 8.8 | 11.1 | mA | at most 17.5 | extraction | S |
-| Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 24.06 | | mA | at most 26, typical | extraction | S |
-| Disabled supply current, vdd and vcc_pa | en low | 2.30 | 2.33 | 2.35 | mA | | extraction | S |
-| Start-up, output-stage current within 5% | from en rising | 17.6 | 23.4 | 28.9 | ns | at most 200 | extraction | S |
-| Quiescent output-stage current, vcc_pa | trimmed, nominal sample, drawn core alone | 5.82 | 5.86 | 6.03 | mA | nominal 5.92 | extraction | D3 |
-| Quiescent output-stage current error after trim | 20 samples a corner | 0.03 | | 4.53 | % | at most 10 | extraction | S |
-| Quiescent output-stage current before trim | code 6, 20 samples a corner | -15.8 | | 10.0 | % | printed | extraction | S |
-| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 9.3 | | 23.3 | % | at least 0 | extraction | S |
-| Largest trim step, whole amplifier | 27 C and 1.2 V | 2.80 | | 3.58 | % of nominal | at most 4 | extraction | S |
-| Largest trim step, drawn core alone | 27 C and 1.2 V | 3.02 | | 3.50 | % of nominal | at most 4 | extraction | S |
+| Peak emitter current of an output instance | up to 6 dBm output | 2.32 | 2.54 | 2.81 | mA | at most 3.5 | extraction | S |
+| Peak VCE of the output pair | function drive, -2 dBm available | 1.42 | 1.88 | 2.17 | V | 1.8 (printed only) | extraction | S |
+| Peak VCB of the output pair | function drive | 1.01 | 1.48 | 1.89 | V | at most 3.8 | extraction | S |
+| Collector current of an output instance, average | function drive | 1.28 | 2.08 | 2.99 | mA | at most 3.5 | extraction | S |
+| Emitter current of a driver instance (five emitters), average | function drive | 4.4 | 6.9 | 8.8 | mA | at most 17.5 | extraction | S |
+| Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 25.08 | | mA | at most 26, typical | extraction | S |
+| Disabled supply current, vdd and vcc_pa | en low | 2.79 | 2.88 | 2.94 | mA | | extraction | S |
+| Start-up, output-stage current within 5% | from en rising | 17.5 | 31.5 | 42.4 | ns | at most 200 | extraction | S |
+| Bias within 5%, output stage and driver | after en low for 5 ns | 14.2 | 16.5 | 21.8 | ns | at most 50 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | after en low for 50 ns | 18.8 | 31.6 | 42.3 | ns | at most 50 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | power-up, en tied high, iref drawn by a transistor sink | 55.0 | 73.6 | 95.9 | ns | at most 200 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | vdd 1.32 to 1.08 V in 1 ns | 61.5 | 66.8 | 73.9 | ns | at most 100 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | vdd 1.08 to 1.32 V in 1 ns | 53.4 | 59.2 | 66.5 | ns | at most 100 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | 2 ns pulse on trim[3] | 0 | 0 | 0 | ns | at most 100 (own row) | extraction | S |
+| Output-stage current outside the range of two codes | trim[3] swept through mid-rail | 0.12 | 0.19 | 0.25 | % of nominal | at most 0.5 (own row) | extraction | S |
+| Quiescent output-stage current, vcc_pa | trimmed, nominal sample, drawn core alone | 5.76 | 5.88 | 6.14 | mA | nominal 5.92 | extraction | D3 |
+| Quiescent output-stage current error after trim | 20 samples a corner | 0.07 | | 6.32 | % | at most 10 | extraction | S |
+| Quiescent output-stage current before trim | code 6, 20 samples a corner | -6.2 | | 11.8 | % | printed | extraction | S |
+| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 10.0 | | 23.1 | % | at least 0 | extraction | S |
+| Largest trim step, whole amplifier | 27 C and 1.2 V | 3.10 | | 3.63 | % of nominal | at most 4 | extraction | S |
+| Largest trim step, drawn core alone | 27 C and 1.2 V | 2.99 | | 3.74 | % of nominal | at most 4 | extraction | S |
 
 Runs, all on 2026-12-20:
 
-- S: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit aff557c).
+- S: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit da9504a).
 - D1: the sparam bench at every corner, from `make datasheet`.
 - D3: the dac bench of signoff/core.toml at every corner, nominal sample, from `make datasheet`. It
   reads the trimmed code at each corner's own temperature and supplies. The operating point of the
   sparam bench (D1) gives the same currents on the whole amplifier within 1 uA.
 
-Typ is the tt value of run S. D1 and D3 ran before the load-coil centre-tap resistor became an array of
-sixteen, and D1's printed figures at ss_hot and ff_cold were the same to the printed digits after it.
-Typ is left empty for the mismatch rows, whose tt values are twenty samples.
+Typ is the tt value of run S. D1 and D3 ran on the same circuits as S, and D1's figures agree with S to
+the printed digits. Typ is left empty for the mismatch rows, whose tt values are twenty samples. The
+settling rows hold the bench's iref pin at 2 pF. The top bench's figures at ss_hot are read on supply
+currents that still move by 1.1% in 5 ns, which misses the own row of 1% (README).
 
-Compression at ss_hot reads 0.9998 dB against the 1.0 dB limit. That margin lies far inside the drive
+Compression at ss_hot reads 0.993 dB against the 1.0 dB limit. That margin lies inside the drive
 bench's own 0.05 dB agreement between its first step and AC gain, so the row is met in name only.
 
 ## Trim procedure
@@ -130,22 +138,22 @@ testbench.
 
 A reading that is missing, not a number, or outside 50% to 170% of nominal stops the procedure with an
 error, and so do codes 0 and 15 that do not bracket nominal. After trim the current holds within
-4.53% of nominal over every corner and mismatch sample (row above).
+6.32% of nominal over every corner and mismatch sample (row above).
 
 The procedure writes one log a part. Its lines, in order:
 
 | Line | Example | Meaning |
 |---|---|---|
 | deck | `deck .../trim.sp, nominal 0.00592 A, corner {'temp': 27.0, 'vdd': 1.2, 'vcc_pa': 1.2}` | nominal current and the condition of the final reading |
-| trim | `trim code  5 temp 27 C vdd 1.1996 V vcc_pa 1.1999 V current 5.8550075480e-03 A` | one reading at the trim condition |
-| search | `search code  5 current 0.005855007548028368` | the reading that the search used |
+| trim | `trim code  5 temp 27 C vdd 1.1996 V vcc_pa 1.1999 V current 5.8762956917e-03 A` | one reading at the trim condition |
+| search | `search code  5 current 0.005876295691741973` | the reading that the search used |
 | note | `note: the operating point at code 5 converged only through transient op` | simulation only, not an error |
-| result | `result code 5 residual -1.098 %` | chosen code, and its reading against nominal |
-| corner | `corner code  5 temp 27 C vdd 1.1996 V vcc_pa 1.1999 V current 5.8550075480e-03 A` | the chosen code read at the part's own condition |
-| cpu | `cpu 14.701 s` | processor time |
+| result | `result code 5 residual -0.738 %` | chosen code, and its reading against nominal |
+| corner | `corner code  5 temp 27 C vdd 1.1996 V vcc_pa 1.1999 V current 5.8762956917e-03 A` | the chosen code read at the part's own condition |
+| cpu | `cpu 16.104 s` | processor time |
 
 The examples are from the trim bench at tt, nominal sample (`signoff sim signoff/diabec.toml trim
---corner tt --samples 0`, 2026-12-20, extraction). A failure prints one line starting with `Error:` and
+--corner tt --samples 0`, 2026-12-20, extraction), except the note line, which that run did not print. A failure prints one line starting with `Error:` and
 the procedure exits with 1. The figures range_margin_pct, step_max_pct, spread_pct, trim_code,
 iq_error_pct, iq_ma and cpu_s go to the standard output as `name = value`.
 
