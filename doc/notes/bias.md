@@ -20,9 +20,11 @@ Every pilot and reference device is a self-cascode, a lower half in series with 
 gate. A simple NMOS pair at L = 2 um read 5.6% high, because the master sink's drain sits at 0.72 V
 and the reference diode's at 0.46 V at trim, while at ss_cold the two are level. With upper halves of
 0.5 um the master current still rose 3.3% from vdd = 1.08 to 1.32 V (27 C), and the drawn core alone
-drifted by -5.2% at ss_cold and +4.5% at ff_cold after its trim (dac bench, nominal sample), against
--3.1% and +2.6% with the master on the pin. Upper halves of 1 um with eight times the lower half's
-W/L in the NMOS reference bring the rise to 1.5% and the drift to -4.0% and +3.3%. Longer and wider
+drifted by -5.2% at ss_cold and +4.5% at ff_cold after its trim (dac bench, nominal sample, extracted
+core), against -3.1% and +2.6% with the master on the pin. Upper halves of 1 um with eight times the lower half's
+W/L in the NMOS reference bring the rise to 1.5% and the drift to -4.0% and +3.3% (the same bench on
+the schematic core). The trim bench still reads 6.32% after trim at ss_cold (README), against the
+plan's 5%. Longer and wider
 halves gained little more (-3.9% at ss_cold) and slowed the supply step past 75 ns at ff_hot.
 
 The master sink gives the line a time constant of about 16 to 20 ns, some ten times faster than the
@@ -40,7 +42,7 @@ any mid-level both switches of a bit conduct and its drain cannot float up. Each
 bit's current in an rppd, so the parked side stays above the replica while both conduct. The parked
 current (about 385 uA at the nominal code) is the price of steering, and with the master sink and
 the pilot copy it takes the quiescent supply current at tt from 24.06 to 24.97 mA (schematic,
-startup bench). The figures of each step are in doc/attempts.md, Bias settling.
+startup bench) and to 25.08 mA on the extracted core (README). The figures of each step are in doc/attempts.md, Bias settling.
 
 en acts only through the replica shunt and the driver's shunts. While en is low the DAC keeps its
 code and its current flows into the shunt, so the disabled current depends on the code.
