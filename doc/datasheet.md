@@ -190,10 +190,10 @@ supplies. Drawn core alone, nominal sample (dac bench, D3, extraction).
 Lines are the Verilog-A envelope model (model/diabec_pa.va) swept in ngspice with the parameters
 fitted at each corner from the driver and output-stage block runs, and dots are the whole amplifier's
 transient steps at the same corner (`make curves`, model bench at every corner, 2026-12-20, block runs
-and whole amplifier with the core extracted). The model's current at 0, 3 and 6 dBm lies within 0.86% of
-the transistors' at every corner in that run, and within 0.84% in run S (model_agreement row). At
-ff_cold and ff_hot the amplifier does not compress up to 8 dBm, so the model's gain is flat there and
-misses the slight expansion of the transistors by up to 0.23 dB.
+and whole amplifier with the core extracted). The model's current at 0, 3 and 6 dBm lies within 0.80% of
+the transistors' at every corner in that run, and in run S too (model_agreement row). At ff_cold and
+ff_hot the amplifier does not compress up to 8 dBm, so the model's gain is flat there and misses the
+slight expansion of the transistors by up to 0.22 dB.
 
 ![Gain and output-stage current against output power](plots/gain_current.png)
 
