@@ -6,14 +6,7 @@ source [file join [file dirname [info script]] post_common.tcl]
 # READ THE STEP TABLE
 proc read_steps {path} {
     global columns
-    if {![file isfile $path]} {
-        fail "$path is missing"
-    }
-    if {[catch {open $path r} channel]} {
-        fail "can't read $path: $channel"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [lines_of $path]
 
     set ac {}
     set header {}

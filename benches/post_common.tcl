@@ -13,3 +13,15 @@ proc number {text where} {
     }
     return $value
 }
+
+proc lines_of {path} {
+    if {![file isfile $path]} {
+        fail "$path is missing"
+    }
+    if {[catch {open $path r} channel]} {
+        fail "can't read $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    return [split $text \n]
+}

@@ -2,18 +2,6 @@ set band 0.05
 
 source [file join [file dirname [info script]] post_common.tcl]
 
-proc lines_of {path} {
-    if {![file isfile $path]} {
-        fail "$path is missing"
-    }
-    if {[catch {open $path r} channel]} {
-        fail "can't read $path: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    return [split $text \n]
-}
-
 # NAME VALUE LINES
 proc read_values {path wanted} {
     set values [dict create]
