@@ -15,7 +15,7 @@ xlep e_p 0 coil l=1n
 xlen e_n 0 coil l=1n
 rbp bret_p 0 1m
 rbn bret_n 0 1m
-iref iref 0 dc 50u
+iref 0 iref dc 50u
 vidrv idrv 0 dc 0.4 ; the driver mirror's collector, which its follower holds near 0.4 V
 
 * CODE

@@ -11,7 +11,7 @@
 .param vdd_start={vdd} vdd_end={vdd} step_at=1 step_edge=1n
 .param low_at=1 low_for=5n
 .param flip_at=1 flip_ramp=100p flip_for=2n
-.param iref_sink=0
+.param iref_sink=0 c_iref=2p
 .csparam trim_nominal = 5.92m
 
 .include ../circuits/diabec.sp
@@ -19,7 +19,7 @@
 * OPERATING-POINT GUESSES
 * Near the trim condition. Without them one mismatch sample at tt stopped at trim code 15 with the
 * driver pair at 'timestep too small', through gmin and source stepping.
-.nodeset v(xdut.pbias)=0.73 v(xdut.idrv)=0.4 v(iref)=0.62 v(xdut.xcore.nref)=0.5 v(xdut.xcore.rep)=0.85
+.nodeset v(xdut.pbias)=0.73 v(xdut.idrv)=0.4 v(iref)=0.8 v(xdut.xcore.nref)=0.6 v(xdut.xcore.rep)=0.85
 .param loop_inductance={l_loop}
 xdut in_p in_n out vdd vcc_pa 0 iref en trim[3] trim[2] trim[1] trim[0] diabec
 + loop_inductance={loop_inductance}
@@ -36,8 +36,8 @@ rvcc vcc_pa_s vcc_pa_w 20m
 lvcc vcc_pa_w vcc_pa {supply_inductance}
 
 * REFERENCE
-iref iref 0 dc {50u*(1-iref_sink)}
-ciref iref 0 2p
+iref 0 iref dc {50u*(1-iref_sink)}
+ciref iref 0 {c_iref}
 
 * LOGIC PINS
 .param level={trimming ? 1.2 : vdd}

@@ -12,7 +12,7 @@ vload vload 0 {vdd + headroom}
 vccpa vcc_pa 0 {vcc_pa}
 idrv vdd idrv {own_reference ? 0 : 1.08m}
 vshunt drv_off 0 0
-iref iref 0 50u
+iref 0 iref 50u
 vs3 sel[3] 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vs2 sel[2] 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vs1 sel[1] 0 {vdd*(floor(code/2) - 2*floor(code/4))}

@@ -7,7 +7,7 @@
 * SUPPLIES AND BIAS
 vvdd vdd 0 {vdd}
 vccpa vcc_pa 0 {vcc_pa}
-iref iref 0 50u
+iref 0 iref 50u
 vs3 sel[3] 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vs2 sel[2] 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vs1 sel[1] 0 {vdd*(floor(code/2) - 2*floor(code/4))}

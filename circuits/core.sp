@@ -64,28 +64,44 @@ xre3 re3 vss vss rsil w=2u l=1.59u
 xmcl rep rep clamp vss sg13_lv_nmos w=200u l=0.13u ng=40 as=38.75p ad=38.75p ps=220.5u pd=220.5u ; 1.4 mA in weak inversion
 xmsh clamp shunt vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=7.7p ad=7.7p ps=49.5u pd=49.5u ; 26 mV at 1.43 mA, ss_cold
 
-* PILOT
-* The pin's 50 uA sets a small pilot line on the pin, which is copied once into the NMOS reference,
-* and the master then sinks ten times that. Every device here is a self-cascode, a lower half in
-* series with an upper half on one gate, twice its W/L in the pilot and eight times in the
-* NMOS reference. The master's drain moves with vdd and the reference diode's does not, and with
-* upper halves of 0.5 um the master current rose 3.3% from 1.08 to 1.32 V. At 1 um it rises 1.5%.
-* The pilot runs denser than the mirror units, because only its own copy has to match it.
-xmp0a iref_m iref vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=7.7p ad=7.7p ps=45.3u pd=45.3u ; 50 uA from the pin
-xmp0b iref iref iref_m vdd sg13_lv_pmos w=80u l=1u ng=4 as=15.3p ad=15.3p ps=85.3u pd=85.3u
-xmp1a nref_m iref vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=7.7p ad=7.7p ps=45.3u pd=45.3u ; copy of the pin current
-xmp1b nref iref nref_m vdd sg13_lv_pmos w=80u l=1u ng=4 as=15.3p ad=15.3p ps=85.3u pd=85.3u
+* REFERENCE INPUT
+* The bench current flows through a resistor into an NMOS diode, so the pin sits about 0.2 V above one
+* VGS whatever vdd does, and the capacitance of a tester or a route on it never moves with a supply
+* step or a power-up. The resistor keeps that capacitance off nref, where the sink's gates take their
+* charge at power-up: the diode alone restores nref within a few ns, and only a sixth of the charge
+* reaches the pin. The diode and the x10 sink are self-cascodes, a lower half in series with an upper
+* half at 16 times its W/L on one gate.
+xri iref nref vss rppd w=1u l=15u ; 4 kohm
+xmn0a nref_s nref vss vss sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 50 uA from the pin
+xmn0b nref nref nref_s vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 
-* NMOS REFERENCE
-xmn0a nref_s nref vss vss sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 50 uA
-xmn0b nref nref nref_s vss sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmn1a pbias_s nref vss vss sg13_lv_nmos w=25u l=1u ng=10 as=5.13p ad=5.13p ps=31.6u pd=31.6u ; 500 uA into the master
-xmn1b pbias nref pbias_s vss sg13_lv_nmos w=200u l=1u ng=10 as=41p ad=41p ps=224.1u pd=224.1u
+* MASTER SINK
+* The common-gate device on top holds the self-cascode's drain still when the gate line moves. Without
+* it the line's swing at power-up reached the pin through the upper half's gate, and 100 pF on the pin
+* took some 500 ns to recover.
+xmn1a sink_l nref vss vss sg13_lv_nmos w=25u l=1u ng=10 as=5.13p ad=5.13p ps=31.6u pd=31.6u ; 500 uA into the master
+xmn1b sink_u nref sink_l vss sg13_lv_nmos w=200u l=0.5u ng=10 as=41p ad=41p ps=224.1u pd=224.1u
+xmn1c pbias vcas sink_u vss sg13_lv_nmos w=200u l=1u ng=10 as=41p ad=41p ps=224.1u pd=224.1u
+
+* CASCODE BIAS
+* A copy of the pin current sets vcas about 0.25 V above the common-gate device's VGS. 20 uA charge
+* its gate within some 15 ns of power-up.
+xmc0 cb_p nref vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 20 uA
+xmc1 cb_p cb_p vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=7.7p ad=7.7p ps=45.3u pd=45.3u
+xmc2 vcas cb_p vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=7.7p ad=7.7p ps=45.3u pd=45.3u
+xmc3 vcas vcas vss vss sg13_lv_nmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+
+* POWER-UP PULL-DOWN
+* The gate line follows vdd up at power-up, and the 500 uA sink alone takes some 40 ns to bring it
+* down. While a sense unit of the master carries less than about two thirds of its share, sz stays
+* low and a PMOS from the line to vss pulls it down. Its drive fades as the line falls.
+xms sz pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=3.8p ad=3.8p ps=24.6u pd=20.4u ; two master units
+xmz sz nref vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 5 uA
+xmpd vss sz pbias vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=4.3p ad=3.8p ps=24.6u pd=20.4u
 
 * MASTER DIODE
 * Ten times the pin current at the unit's own density, so every mirror ratio stays, and the gate
-* line of about 95 pF recovers some ten times faster than from the pin's 50 uA alone. The same sink
-* brings the line down from vdd at power-up, with several times its 500 uA while the pilot comes up.
+* line of about 95 pF recovers some ten times faster than from the pin's 50 uA alone.
 xmm pbias pbias vdd vdd sg13_lv_pmos w={master_units*10u} l=2u ng={master_units} ; 500 uA
 + as={10u*(0.34u+(master_units-1)/2*0.38u)} ad={10u*(0.34u+(master_units-1)/2*0.38u)}
 + ps={2*(10u*((master_units-1)/2+1)+0.34u+(master_units-1)/2*0.38u)} pd={2*(10u*((master_units-1)/2+1)+0.34u+(master_units-1)/2*0.38u)}

@@ -13,7 +13,7 @@
 * SUPPLIES AND BIAS
 vvdd vdd 0 dc {trimming ? 1.2 : vdd}
 vccpa vcc_pa 0 dc {trimming ? 1.2 : vcc_pa}
-iref iref 0 dc 50u
+iref 0 iref dc 50u
 .param level={trimming ? 1.2 : vdd}
 vs3 sel[3] 0 {level*(floor(code/8) - 2*floor(code/16))}
 vs2 sel[2] 0 {level*(floor(code/4) - 2*floor(code/8))}
