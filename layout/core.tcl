@@ -18,18 +18,23 @@ set park_resistors {{0.5 4.8} {0.5 2.3} {1 2.2} {2 2.1}}  ;# rppd w and l in eac
 set npn_pitch 6.7
 set output build/gds/core.gds
 
-# Pilot and NMOS reference, one device a line:
+# Reference input and master sink, one device a line:
 # kind, finger width, length, fingers, drain, gate, source, body
-set pilot_devices {
-    {pmos 10 1 4 iref_m iref vdd vdd}
-    {pmos 20 1 4 iref iref iref_m vdd}
-    {pmos 10 1 4 nref_m iref vdd vdd}
-    {pmos 20 1 4 nref iref nref_m vdd}
+set reference_devices {
     {nmos 2.5 1 1 nref_s nref vss vss}
-    {nmos 20 1 1 nref nref nref_s vss}
-    {nmos 2.5 1 10 pbias_s nref vss vss}
-    {nmos 20 1 10 pbias nref pbias_s vss}
+    {nmos 10 0.5 2 nref nref nref_s vss}
+    {nmos 2.5 1 10 sink_l nref vss vss}
+    {nmos 20 0.5 10 sink_u nref sink_l vss}
+    {nmos 20 1 10 pbias vcas sink_u vss}
+    {nmos 4 4 1 cb_p nref vss vss}
+    {pmos 10 2 4 cb_p cb_p vdd vdd}
+    {pmos 10 2 4 vcas cb_p vdd vdd}
+    {nmos 2.5 4 1 vcas vcas vss vss}
+    {pmos 10 2 2 sz pbias vdd vdd}
+    {nmos 1 4 1 sz nref vss vss}
+    {pmos 10 0.13 2 vss sz pbias vdd}
 }
+set reference_resistor {1 15}  ;# rppd w and l from iref to nref
 
 # DRAWING HELPERS
 proc draw {layer x1 y1 x2 y2} {
@@ -585,40 +590,58 @@ foreach net $select_nets {
     pin $net metal3 [expr {$select_left + 0.2}] $select_y($net)
 }
 
-# PILOT AND NMOS REFERENCE
+# REFERENCE INPUT AND MASTER SINK
 # Row B, under the array left of the gate resistors. Low enough for its tallest device and gate
 # tracks to clear the array's well. Nets that are both a drain and a gate join on Metal4 at its left.
-set pilot_below {vdd pbias iref}
-set pilot_above {}
-foreach device $pilot_devices {
+set reference_below {vdd pbias iref}
+set reference_above {}
+foreach device $reference_devices {
     lassign $device kind width length fingers drain gate source body
     foreach net [list $drain $source $body] {
-        if {$net ni $pilot_below && $net ne "vss"} { lappend pilot_below $net }
+        if {$net ni $reference_below && $net ne "vss"} { lappend reference_below $net }
     }
-    if {$gate ni $pilot_above} { lappend pilot_above $gate }
+    if {$gate ni $reference_above} { lappend reference_above $gate }
 }
-lappend pilot_below vss
+lappend reference_below vss
 set tallest 0
-foreach device $pilot_devices { set tallest [expr {max($tallest, [lindex $device 1])}] }
-set pilot_bottom [expr {$array_bottom - 2.0 - 0.75 - [llength $pilot_above] * 0.6 - $tallest}]
-set pilot_left [expr {$select_left - 2.0 - [row_width $pilot_devices]}]
-if {$pilot_left < $array_left + 5.0} { error "the pilot row is wider than the room under the array" }
-set pilot_right [mos_row B $pilot_devices $pilot_left $pilot_bottom $pilot_below $pilot_above]
+foreach device $reference_devices { set tallest [expr {max($tallest, [lindex $device 1])}] }
+set reference_bottom [expr {$array_bottom - 2.0 - 0.75 - [llength $reference_above] * 0.6 - $tallest}]
+set reference_left [expr {$select_left - 2.0 - [row_width $reference_devices]}]
+set reference_right [mos_row B $reference_devices $reference_left $reference_bottom $reference_below $reference_above]
+
+# Input resistor, standing left of the row. Its heads reach Via1 through Metal1 tabs, the lower one
+# down to the iref track and the upper one up to the nref gate track.
+lassign $reference_resistor width length
+set cell [generate sg13g2::rppd rref w $width l $length bar 0 guard 0 vias 0]
+set rx [expr {$reference_left - 2.0}]
+set ry [expr {$reference_bottom + $tallest / 2.0}]
+set end [expr {$length / 2.0 + 0.2}]
+put $cell $rx $ry
+draw metal1 [expr {$rx - 0.3}] [expr {$ry - $end}] [expr {$rx + 0.3}] [expr {$ry - $end - 1.1}]
+draw via1 [expr {$rx - 0.3}] [expr {$ry - $end - 0.7}] [expr {$rx + 0.3}] [expr {$ry - $end - 1.1}]
+draw metal2 [expr {$rx - 0.3}] [expr {$ry - $end - 0.7}] [expr {$rx + 0.3}] [expr {$below_y(B,iref) - 0.15}]
+draw via2 [expr {$rx - 0.3}] [expr {$below_y(B,iref) - 0.15}] [expr {$rx + 0.3}] [expr {$below_y(B,iref) + 0.15}]
+draw metal1 [expr {$rx - 0.3}] [expr {$ry + $end}] [expr {$rx + 0.3}] [expr {$ry + $end + 1.1}]
+draw via1 [expr {$rx - 0.3}] [expr {$ry + $end + 0.7}] [expr {$rx + 0.3}] [expr {$ry + $end + 1.1}]
+draw metal2 [expr {$rx - 0.3}] [expr {$ry + $end + 0.7}] [expr {$rx + 0.3}] [expr {$above_y(B,nref) + 0.15}]
+draw via2 [expr {$rx - 0.3}] [expr {$above_y(B,nref) - 0.15}] [expr {$rx + 0.3}] [expr {$above_y(B,nref) + 0.15}]
+
 set jumpers {}
-foreach net $pilot_above {
-    if {$net in $pilot_below} { lappend jumpers $net }
+foreach net $reference_above {
+    if {$net in $reference_below} { lappend jumpers $net }
 }
-set pilot_track_left [expr {$pilot_left - 1.5 - [llength $jumpers]}]
+set reference_track_left [expr {$rx - 2.5 - [llength $jumpers]}]
+if {$reference_track_left < $array_left + 5.0} { error "the reference row is wider than the room under the array" }
 set k 0
 foreach net $jumpers {
-    set x [expr {$pilot_left - 1.0 - $k}]
+    set x [expr {$rx - 2.0 - $k}]
     draw metal4 [expr {$x - 0.3}] [expr {$below_y(B,$net) - 0.15}] [expr {$x + 0.3}] [expr {$above_y(B,$net) + 0.15}]
     track_via $x $below_y(B,$net)
     track_via $x $above_y(B,$net)
     incr k
 }
-foreach net $pilot_above {
-    track $pilot_track_left $pilot_right $above_y(B,$net)
+foreach net $reference_above {
+    track $reference_track_left $reference_right $above_y(B,$net)
 }
 
 # TRACKS AND TRUNKS
@@ -626,7 +649,7 @@ set replica_trunk -5.0
 set vss_trunk -7.1
 set track_left [expr {$array_right + 0.6}]
 # Only the nets that reach the array's trunks or the vss pin run left of the row. The others must
-# leave room for the pilot row's tracks, which pass under this row's left end.
+# leave room for the reference row's tracks, which pass under this row's left end.
 foreach net $switch_below {
     set left [expr {$net in {d0 d1 d2 d3 vdd vss} ? $track_left : $switch_left}]
     set right [expr {$net eq "park" ? max($switch_right, $park_trunk + 0.3) : $switch_right}]
@@ -638,17 +661,19 @@ foreach net $switch_above {
 }
 pin shunt metal3 [expr {$track_left + 0.2}] $above_y(A,shunt)
 pin vss metal3 [expr {$track_left + 0.2}] $below_y(A,vss)
-foreach net $pilot_below {
+foreach net $reference_below {
     if {$net eq "vss"} {
         set right [expr {$vss_trunk + 0.3}]
     } elseif {[info exists trunk($net)]} {
         set right [expr {$trunk($net) + 0.3}]
+    } elseif {$net eq "iref"} {
+        set right [expr {$rx + 0.3}]
     } else {
-        set right $pilot_right
+        set right $reference_right
     }
-    track $pilot_track_left $right $below_y(B,$net)
+    track $reference_track_left $right $below_y(B,$net)
 }
-pin iref metal3 [expr {$pilot_track_left + 0.2}] $below_y(B,iref)
+pin iref metal3 [expr {$reference_track_left + 0.2}] $below_y(B,iref)
 
 # array trunks down to the rows' tracks
 foreach net $trunk_nets {
