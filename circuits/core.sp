@@ -84,15 +84,11 @@ xmn1b sink_u nref sink_l vss sg13_lv_nmos w=200u l=0.5u ng=10 as=41p ad=41p ps=2
 xmn1c pbias vcas sink_u vss sg13_lv_nmos w=200u l=1u ng=10 as=41p ad=41p ps=224.1u pd=224.1u
 
 * CASCODE BIAS
-* A copy of the pin current sets vcas about 0.25 V above the common-gate device's VGS. The capacitor
-* from vdd lifts vcas with the supply at power-up, so the sink's inner nodes take their charge from
-* nref while the gate line is still high, which took 15 ns off the power-up at tt. A larger one let a
-* vdd step pull vcas down for longer than it saved.
+* A copy of the pin current sets vcas about 0.25 V above the common-gate device's VGS.
 xmc0 cb_p nref vss vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 20 uA
 xmc1 cb_p cb_p vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=7.7p ad=7.7p ps=45.3u pd=45.3u
 xmc2 vcas cb_p vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=7.7p ad=7.7p ps=45.3u pd=45.3u
 xmc3 vcas vcas vss vss sg13_lv_nmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xcv vdd vcas cap_cmim w=26u l=26u ; 1 pF
 
 * POWER-UP PULL-DOWN
 * The gate line follows vdd up at power-up, and the 500 uA sink alone takes some 40 ns to bring it
