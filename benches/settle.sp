@@ -11,6 +11,8 @@
 * 5  vdd from 1.08 to 1.32 V in 1 ns
 * 6  trim[3] at its other level for 2 ns
 * 7  trim[3] swept to its other level over 400 ns and back
+* 8  vdd dips to 0.7 V for 20 ns with 1 ns edges, en held high
+* 9  trim code forced to 7, stepped to 8 (all four pins in 100 ps) and back 150 ns later
 .param event=1 window=300n
 .param span={window}
 .param at_event=20n
@@ -21,15 +23,24 @@
 .param vdd_start={event == 4 ? 1.32 : event == 5 ? 1.08 : vdd}
 .param vdd_end={event == 4 ? 1.08 : event == 5 ? 1.32 : vdd}
 .param step_at={event == 4 || event == 5 ? at_event : 1}
-.param flip_at={event == 6 || event == 7 ? at_event : 1}
-.param flip_ramp={event == 7 ? 400n : 100p} flip_for={event == 7 ? 100n : 2n}
+.param dip_at={event == 8 ? at_event : 1}
+.param flip_at={event == 6 || event == 7 || event == 9 ? at_event : 1}
+.param flip_ramp={event == 7 ? 400n : 100p} flip_for={event == 7 ? 100n : event == 9 ? 150n : 2n}
+.param flip_bits={event == 9 ? 15 : 8}
 .param iref_sink={event == 3}
 
-* Settling is counted from the supply ramp, en returning, the supply step or the end of the trim pulse.
+* Settling is counted from the supply ramp, en returning, the supply step, the end of the dip or the
+* end of the trim pulse. For the code step that is the edge back to 7, and the edge to 8 is counted
+* from step_time up to return_time.
 .param enable_return={low_at + low_for + en_edge} pulse_end={flip_at + 2*flip_ramp + flip_for}
-.param reference={powerup ? 0 : event == 1 || event == 2 ? enable_return : event == 6 ? pulse_end : at_event}
+.param dip_end={dip_at + dip_for + 2*step_edge}
+.param reference={powerup ? 0 : event == 1 || event == 2 ? enable_return : event == 6 || event == 9 ? pulse_end
++ : event == 8 ? dip_end : at_event}
 .csparam event_code = {event}
+.csparam event_start = {powerup ? 0 : at_event}
 .csparam reference_time = {reference}
+.csparam step_time = {flip_at + flip_ramp}
+.csparam return_time = {flip_at + flip_ramp + flip_for}
 .csparam stop_time = {event == 7 ? pulse_end + 100n : reference + span}
 
 * INPUT AND LOAD
@@ -38,19 +49,37 @@ rsn in_n 0 25
 rload out 0 50
 
 * TESTER'S REFERENCE SINK
-* An NMOS mirror of the bench's own, from a supply that is up before the part.
+* A wide-swing cascode mirror from a supply that is up before the part. The pin sits at 0.45 to 0.83 V
+* over the corners while the mirror's diode sits near 0.4 V, so a plain mirror drew 53 to 54 uA. The
+* 2.5 kohm lifts the cascode gates above the diode by 125 mV, which keeps both bottom drains at the
+* same voltage and every device saturated from 0.45 V on the pin. It leaks 0.18 uA when off at
+* ff_hot, so it is left off the pin in the other events.
 vtester tester 0 dc 1.2
-itester tester sink_g dc {50u*iref_sink}
-xmsg sink_g sink_g 0 0 sg13_lv_nmos w=20u l=2u ng=2 as=4.3p ad=4.3p ps=24.6u pd=24.6u
-xmso iref sink_g 0 0 sg13_lv_nmos w=20u l=2u ng=2 as=4.3p ad=4.3p ps=24.6u pd=24.6u
+itester tester sink_c dc {50u*iref_sink}
+rsinkc sink_c sink_g 2.5k
+xmsci sink_g sink_c sink_i 0 sg13_lv_nmos w=80u l=4u ng=4 as=17.2p ad=17.2p ps=98.4u pd=98.4u
+xmsg sink_i sink_g 0 0 sg13_lv_nmos w=10u l=2u ng=2 as=2.15p ad=2.15p ps=12.3u pd=12.3u
+xmsco sink_d sink_c sink_o 0 sg13_lv_nmos w=80u l=4u ng=4 as=17.2p ad=17.2p ps=98.4u pd=98.4u
+xmso sink_o sink_g 0 0 sg13_lv_nmos w=10u l=2u ng=2 as=2.15p ad=2.15p ps=12.3u pd=12.3u
+vsink sink_p sink_d dc 0
+rsinkp iref sink_p {iref_sink ? 1 : 1T}
 
 .control
 set num_threads=1
 set event = "$&event_code"
 
+* CODE STEP
+* Forced to 7 whatever the search found, so that the step switches all four bits.
+set settled_code = "$trim_code"
+if ($event = 9)
+  set settled_code = 7
+  alterparam code=7
+  reset
+end
+
 * SETTLED VALUES
-* The operating point at the final supplies with en high. For the sweep, the same at both codes
-* of trim[3].
+* The operating point at the final supplies with en high. For the sweep and the code step, the same
+* at the other code as well.
 op
 let iq_op = -i(vccpa)
 let driver_op = @q.xdut.xdrv.xqp0.qnpn13g2[ic] + @q.xdut.xdrv.xqp1.qnpn13g2[ic]
@@ -59,17 +88,31 @@ let vdd_op = -i(vvdd)
 set iq_final = "$&iq_op"
 set driver_final = "$&driver_op"
 set vdd_final = "$&vdd_op"
-echo "settled iq $iq_final driver $driver_final vdd $vdd_final at code $trim_code"
+echo "settled iq $iq_final driver $driver_final vdd $vdd_final at code $settled_code"
+if ($event = 3)
+  let sink_op = 1e6 * i(vsink)
+  let pin_op = v(iref)
+  echo "tester sink at the pin's $&pin_op V"
+  echo "sink_ua = $&sink_op"
+end
+set other_code = 8
 if ($event = 7)
-  let flipped = ($trim_code) + 8 - 16 * floor(($trim_code) / 8)
-  set flipped_code = "$&flipped"
-  alterparam code=$flipped_code
+  let flipped = ($settled_code) + 8 - 16 * floor(($settled_code) / 8)
+  set other_code = "$&flipped"
+end
+if ($event = 7) | ($event = 9)
+  alterparam code=$other_code
   reset
   op
-  let iq_flip_op = -i(vccpa)
-  set iq_flipped = "$&iq_flip_op"
-  echo "settled iq $iq_flipped at code $flipped_code"
-  alterparam code=$trim_code
+  let iq_other_op = -i(vccpa)
+  let driver_other_op = @q.xdut.xdrv.xqp0.qnpn13g2[ic] + @q.xdut.xdrv.xqp1.qnpn13g2[ic]
+  let driver_other_op = driver_other_op + @q.xdut.xdrv.xqn0.qnpn13g2[ic] + @q.xdut.xdrv.xqn1.qnpn13g2[ic]
+  let vdd_other_op = -i(vvdd)
+  set iq_other = "$&iq_other_op"
+  set driver_other = "$&driver_other_op"
+  set vdd_other = "$&vdd_other_op"
+  echo "settled iq $iq_other driver $driver_other vdd $vdd_other at code $other_code"
+  alterparam code=$settled_code
   reset
 end
 
@@ -78,32 +121,37 @@ save i(vccpa) i(vvdd) @q.xdut.xdrv.xqp0.qnpn13g2[ic] @q.xdut.xdrv.xqp1.qnpn13g2[
 tran 20p $&stop_time 0 50p
 let iq = -i(vccpa)
 let vdd_current = -i(vvdd)
-let driver = @q.xdut.xdrv.xqp0.qnpn13g2[ic] + @q.xdut.xdrv.xqp1.qnpn13g2[ic]
-+ + @q.xdut.xdrv.xqn0.qnpn13g2[ic] + @q.xdut.xdrv.xqn1.qnpn13g2[ic]
+let driver_p0 = @q.xdut.xdrv.xqp0.qnpn13g2[ic]
+let driver_p1 = @q.xdut.xdrv.xqp1.qnpn13g2[ic]
+let driver_n0 = @q.xdut.xdrv.xqn0.qnpn13g2[ic]
+let driver_n1 = @q.xdut.xdrv.xqn1.qnpn13g2[ic]
+let driver = driver_p0 + driver_p1 + driver_n0 + driver_n1
 
 * FIGURES
 * benches/settle_post.tcl reads the settled values and the waveforms.
 echo "event $event" > settle_values.txt
+echo "event_start $&event_start" >> settle_values.txt
 echo "reference_time $&reference_time" >> settle_values.txt
 echo "nominal $&trim_nominal" >> settle_values.txt
 echo "iq_final $iq_final" >> settle_values.txt
 echo "driver_final $driver_final" >> settle_values.txt
+echo "vdd_final $vdd_final" >> settle_values.txt
 if ($event = 7)
-  echo "iq_flipped $iq_flipped" >> settle_values.txt
+  echo "iq_flipped $iq_other" >> settle_values.txt
+end
+if ($event = 9)
+  echo "step_time $&step_time" >> settle_values.txt
+  echo "return_time $&return_time" >> settle_values.txt
+  echo "iq_stepped $iq_other" >> settle_values.txt
+  echo "driver_stepped $driver_other" >> settle_values.txt
+  echo "vdd_stepped $vdd_other" >> settle_values.txt
 end
 set wr_singlescale
 set wr_vecnames
-wrdata settle_wave.txt iq driver
+wrdata settle_wave.txt iq vdd_current driver_p0 driver_p1 driver_n0 driver_n1
 
 * AGAINST TIME
 * Each current over its settled value, at fixed times from the event, for the log.
-let iq_error = 100 * (iq - $iq_final) / $iq_final
-let driver_error = 100 * (driver - $driver_final) / $driver_final
-let iq_worst_pct = vecmax(iq_error)
-let iq_least_pct = vecmin(iq_error)
-let driver_worst_pct = vecmax(driver_error)
-let driver_least_pct = vecmin(driver_error)
-print iq_worst_pct iq_least_pct driver_worst_pct driver_least_pct
 let vdd_ratio = vdd_current / $vdd_final
 let iq_ratio = iq / $iq_final
 let driver_ratio = driver / $driver_final
@@ -117,5 +165,6 @@ foreach after 20 50 100 200 500 1000
   end
 end
 rusage time
+rusage totalcputime
 .endc
 .end
