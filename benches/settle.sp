@@ -14,9 +14,10 @@
 * 8  vdd dips to 0.7 V for 20 ns with 1 ns edges, en held high
 * 9  trim code forced to 7, stepped to 8 (all four pins in 100 ps) and back 150 ns later
 .param event=1 window=200n
-.param span={window}
 .param at_event=20n
 .param powerup={event == 0 || event == 3}
+* A power-up runs 50 ns past the window, so that one still moving at the row's 200 ns reads above it.
+.param span={powerup ? window + 50n : window}
 .param supply_from={powerup ? 0 : 1} supply_ramp={powerup ? 2n : 1n}
 .param en_from={event == 0 ? 0 : 1} en_at=3n
 .param low_at={event == 1 || event == 2 ? at_event : 1} low_for={event == 2 ? 50n : 5n}

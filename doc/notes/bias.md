@@ -53,7 +53,8 @@ The block study below was run on the first values of the core: a 0.75 ohm emitte
 replica resistors, 14 master fingers (2.75 mA a side) and a 625 uA driver reference. The committed core
 returns the emitters through a 1 nH coil with 10 ohm replica resistors, uses 13 master fingers (2.96 mA
 a side, nominal 5.92 mA), a 1.08 mA driver reference and a 10 um by 2 um PMOS unit (see DAC unit
-length), and benches/study_bias.sp now matches it. Its figures below have not been run again. The
+length). The study deck that made the figures below was removed once the settle bench covered
+start-up, the trim sweep and the supply steps on the whole amplifier, so they have not been run again. The
 whole-amplifier trim figures at every corner are in the trim bench, summarised in the README.
 
 The output pair is twenty npn13G2 (Nx=1), ten a side, each a separate instance so that every device draws its own mismatch. Each half has its own base line, fed from the replica node through a 50 ohm rppd and bypassed by four 0.5 pF cap_cmim to that half's return pin. The feed and the bypass have an RC of 0.1 ns.
@@ -70,7 +71,7 @@ bias_ctrl is built from kit cells at transistor level: sel[k] = trim[k] OR NOT e
 
 ## Results
 
-All figures are schematic, from benches/study_bias.sp. The deck returns each emitter to vss through a 0.75 ohm resistor with tc1 = 3.9e-3 (the DC part of L_E), feeds the collectors from vcc_pa through 0.5 ohm, draws 50 uA from iref with a current source, and loads idrv with an npn13G2 (Nx=1) diode and an NMOS shunt on drv_off. It picks the code nearest 5.5 mA at 27 C and 1.2 V on both supplies with the corner's models, then measures at the corner's own temperature and supplies. Corners other than tt were run on copies with the four library sections, .temp and the supplies edited.
+All figures are schematic, from the removed block study of the bias. The deck returns each emitter to vss through a 0.75 ohm resistor with tc1 = 3.9e-3 (the DC part of L_E), feeds the collectors from vcc_pa through 0.5 ohm, draws 50 uA from iref with a current source, and loads idrv with an npn13G2 (Nx=1) diode and an NMOS shunt on drv_off. It picks the code nearest 5.5 mA at 27 C and 1.2 V on both supplies with the corner's models, then measures at the corner's own temperature and supplies. Corners other than tt were run on copies with the four library sections, .temp and the supplies edited.
 
 ### Trim range at tt, 27 C, 1.2 V
 
