@@ -1,4 +1,4 @@
-* settle bench: the bias after power-up, enable pulses, supply steps and trim pin disturbances, no drive
+* settle bench: the bias after power-up, enable pulses, supply steps and dips, trim pin disturbances and code steps, no drive
 .include dut.inc
 .include trim_search.inc
 
@@ -50,7 +50,7 @@ rload out 0 50
 
 * TESTER'S REFERENCE SINK
 * A wide-swing cascode mirror from a supply that is up before the part. The pin sits at 0.45 to 0.83 V
-* over the corners while the mirror's diode sits near 0.4 V, so a plain mirror drew 53 to 54 uA. The
+* over the corners while the mirror's diode sits near 0.4 V, so a plain mirror drew up to 57 uA. The
 * 2.5 kohm lifts the cascode gates above the diode by 125 mV, which keeps both bottom drains at the
 * same voltage and every device saturated from 0.45 V on the pin. It leaks 0.18 uA when off at
 * ff_hot, so it is left off the pin in the other events.

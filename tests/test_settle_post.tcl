@@ -176,11 +176,15 @@ test peak-2 {the same with n1 the larger device} -body {
     list $code $err [compare [figures $out] $peak_expected 2e-4]
 } -result {0 {} {}}
 
+# In the sweep the event and the reference are both at 20 ns. vdd reaches 2.5 times 5 ns after
+# them and 1.4 times 12 ns after.
 test peak-3 {sweep prints the peaks as well} -body {
-    set folder [run_folder $sweep_up "\$x < 10 ? 5.8e-3 : 5.8e-3 * 1.1" {16.6e-3} 60e-9]
+    set folder [run_folder $sweep_up "\$x < 10 ? 5.8e-3 : 5.8e-3 * 1.1" {16.6e-3} 60e-9 \
+        [dict create vdd_current "18.6e-3 * (1 + [pulse 5 6 1.5] + [pulse 12 13 0.4])"]]
     lassign [post $folder] code out err
     list $code [compare [figures $out] {sweep_outside_pct 0 iq_max_ratio 1.1 iq_min_ratio 1
-        output_instance_peak_ma 0.319 driver_instance_peak_ma 4.15 vdd_late_max_ratio 1} 2e-4]
+        output_instance_peak_ma 0.319 driver_instance_peak_ma 4.15 vdd_max_ratio 2.5
+        vdd_late_max_ratio 1.4} 2e-4]
 } -result {0 {}}
 
 # DIP
@@ -216,16 +220,17 @@ test code-1 {edge to 8 slower} -body {
 
 # The driver after the step to 8 leaves the band at 20 ln 8 = 41.589 ns and iq after the step back
 # at 10 ln 6 = 17.918 ns; iq after the step to 8 at 3 ln 4.2 = 4.305 ns. vdd doubles against code 8
-# 15 ns after the step to 8, which code 7 would read as 2.0215.
+# 15 ns after the step to 8, which code 7 would read as 2.0215, and triples 5 ns after it, which is
+# not late.
 test code-2 {edge back slower for iq, driver slowest on the edge to 8} -body {
     set folder [run_folder $code_step \
         {$t < 20.1 ? 6.0e-3 : $t < 170.1 ? 6.2e-3 * (1 - 0.21 * exp(-($t - 20.1) / 3)) : $x < 0 ? 7.8e-3 : 6.0e-3 * (1 + 0.3 * exp(-$x / 10))} \
         {$t < 20.1 || $t >= 170.1 ? 16.6e-3 : 17.0e-3 * (1 + 0.4 * exp(-($t - 20.1) / 20))} 300e-9 \
-        [dict create vdd_current "\$t < 20.1 || \$t >= 170.1 ? 18.6e-3 : 18.8e-3 * (1 + (\$t >= 35.1 && \$t < 36.1 ? 1 : 0))"]]
+        [dict create vdd_current "\$t < 20.1 || \$t >= 170.1 ? 18.6e-3 : 18.8e-3 * (1 + (\$t >= 35.1 && \$t < 36.1 ? 1 : 0) + (\$t >= 25.1 && \$t < 26.1 ? 2 : 0))"]]
     lassign [post $folder] code out err
     list $code $err [compare [figures $out] {settle_ns 41.589 iq_settle_ns 17.918 driver_settle_ns 41.589
         step_settle_ns 41.589 return_settle_ns 17.918 iq_max_ratio 1.3 driver_max_ratio 1.4
-        vdd_late_max_ratio 2} 0.015]
+        vdd_max_ratio 3 vdd_late_max_ratio 2} 0.015]
 } -result {0 {} {}}
 
 test code-3 {not settled before the step back reads the whole stretch} -body {

@@ -473,3 +473,167 @@ of drive, so a longer window would not have met the row at an affordable cost. T
 signoff/pending with attempt 2, which the bench keeps. With the solver's own steps the tone's
 figures agree with 2 ps steps within 0.01 dB of output power and 0.3% of the stress figures (tt and
 ff_hot).
+
+# Reference pin
+
+The settle bench takes the capacitance on iref as a parameter, c_iref (2 pF by default, so that
+`--at c_iref=100p` reaches it), and has two more events. Both start at 20 ns.
+
+| Event | Number | Settling counted from |
+|---|---|---|
+| vdd dips from its corner value to 0.7 V for 20 ns with 1 ns edges, en held high | 8 | vdd back at its value |
+| trim code forced to 7, stepped to 8 (all four pins, 100 ps edges through the 100 ohm pin resistors) and back 150 ns later | 9 | each edge, against its own code's operating point, the larger of the two |
+
+Every event now prints its peaks as well as settle_ns. The post script reads them from the samples
+after the event's start, which is the supply ramp for a power-up and 20 ns for every other event.
+
+- iq_max_ratio and iq_min_ratio are the largest and least vcc_pa current over its settled value.
+- driver_max_ratio and driver_min_ratio are the same for the four driver devices' collector currents, summed.
+- vdd_max_ratio and vdd_min_ratio are the same for the vdd current.
+- vdd_late_max_ratio is the largest vdd current over its settled value from 10 ns after the event's start.
+- output_instance_peak_ma is the largest vcc_pa current over 20. The extracted core renumbers its
+  devices, so this is the pair's average instance.
+- driver_instance_peak_ma is the largest collector current of one of the four driver devices (Nx = 5).
+
+For the code step each stretch reads against its own code, code 8 from the first edge to the second
+and code 7 after it. The deck also prints step_settle_ns and return_settle_ns for the two edges.
+
+The tester's sink on iref (event 3) was a plain NMOS mirror, whose diode sat near 0.4 V while the
+pin sits at 0.45 to 0.83 V, so it drew more than 50 uA and event 3 trimmed to other codes than the
+other events (review E5). A sweep of that mirror alone on the kit's MOS corners, at the pilot's pin
+voltage of each corner, read 50.5 uA at ss_cold to 57 uA at ff_cold (the sink alone, not kept). It is now a wide-swing
+cascode mirror from the same 1.2 V tester supply, with 2.5 kohm between the cascode gates and the
+mirror's gate line, and it is left off the pin in the other events because it leaks 0.18 uA there
+at ff_hot. The deck prints its current at the
+operating point as sink_ua. Event 3 now trims to the same code as the other events at every corner
+(5 at tt, ff_cold and ff_hot, 6 at ss_hot and ss_cold).
+
+| Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| sink_ua (extraction) | 50.08 | 49.95 | 49.97 | 50.15 | 50.47 |
+
+## Before any change
+
+We ran the circuits of commit 8510d99 with the settle bench of commit 40a92f9, the core extracted by
+signoff from the GDS of make layout and the other blocks as schematics, on 2026-12-21. Each event
+ran at tt, ss_hot, ss_cold, ff_cold and ff_hot, one sample with no mismatch, three runs at a time
+(`signoff sim signoff/diabec.toml settle --corner ... -j 3`).
+
+- Events 3, 4, 5 and 8 with c_iref = 2p, in the default window of 300 ns after the reference time.
+- Event 9 with c_iref = 2p, 300 ns after the step back.
+- Events 3, 4, 5 and 8 with c_iref = 100p and window=1000n. A run that has not settled reads the
+  window end, 1000 ns.
+
+We did not run event 9 at 100 pF, events 0, 1, 2, 6 and 7 at either capacitance, mismatch samples
+or the schematic core.
+
+Settling in ns (extraction):
+
+| Event | C on iref | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 3 | 2 pF | 91.0 | 130.8 | 88.3 | 79.3 | 106.1 |
+| 4 | 2 pF | 66.6 | 73.6 | 61.3 | 62.1 | 74.1 |
+| 5 | 2 pF | 59.1 | 65.9 | 53.3 | 55.2 | 66.8 |
+| 8 | 2 pF | 61.3 | 64.6 | 55.5 | 58.4 | 69.6 |
+| 9 | 2 pF | 8.1 | 9.0 | 10.3 | 7.3 | 7.8 |
+| 3 | 100 pF | 930.8 | not settled | 796.2 | did not finish | not settled |
+| 4 | 100 pF | not settled | not settled | not settled | not settled | not settled |
+| 5 | 100 pF | 803.4 | 919.9 | 718.6 | 727.3 | 910.7 |
+| 8 | 100 pF | 164.7 | 122.9 | 168.6 | 183.3 | 155.0 |
+
+At 100 pF event 3 at ff_cold did not finish within signoff's 30 minutes and gave no figures. The
+runs that read "not settled" were still outside 5% at the window end. Iq stood at 0.90 to 0.95 of
+its settled value 1000 ns after the vdd step down, and 1.06 and 1.07 times it 1000 ns after
+power-up at ss_hot and ff_hot.
+
+Peaks at 2 pF (extraction), as shares of the settled values and in mA an instance:
+
+| Event | Corner | Iq max | Iq min | Driver max | Driver min | vdd max | vdd min | vdd from 10 ns, max | Output instance (mA) | Driver instance (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 3 | tt | 1.52 | -0.06 | 2.80 | 0.00 | 2.64 | -0.10 | 2.64 | 0.45 | 11.3 |
+| 3 | ss_hot | 1.27 | 0.00 | 1.83 | 0.00 | 1.75 | -0.05 | 1.75 | 0.37 | 6.9 |
+| 3 | ss_cold | 1.34 | -0.08 | 2.18 | 0.00 | 2.06 | -0.12 | 2.06 | 0.38 | 8.5 |
+| 3 | ff_cold | 1.78 | -0.16 | 3.32 | 0.00 | 3.19 | -0.13 | 3.19 | 0.55 | 15.0 |
+| 3 | ff_hot | 1.73 | -0.01 | 3.17 | 0.00 | 3.01 | -0.06 | 3.01 | 0.53 | 13.5 |
+| 4 | tt | 1.04 | 0.41 | 1.06 | 0.71 | 1.06 | 0.52 | 1.00 | 0.30 | 4.2 |
+| 4 | ss_hot | 1.03 | 0.46 | 1.05 | 0.76 | 1.04 | 0.56 | 1.00 | 0.30 | 3.9 |
+| 4 | ss_cold | 1.05 | 0.39 | 1.06 | 0.68 | 1.06 | 0.51 | 1.00 | 0.30 | 4.1 |
+| 4 | ff_cold | 1.05 | 0.39 | 1.09 | 0.67 | 1.08 | 0.50 | 1.00 | 0.31 | 4.5 |
+| 4 | ff_hot | 1.03 | 0.46 | 1.06 | 0.71 | 1.06 | 0.54 | 1.00 | 0.30 | 4.2 |
+| 5 | tt | 1.61 | 0.96 | 1.34 | 0.94 | 1.47 | 0.95 | 1.34 | 0.48 | 5.6 |
+| 5 | ss_hot | 1.59 | 0.97 | 1.28 | 0.96 | 1.44 | 0.96 | 1.28 | 0.48 | 5.0 |
+| 5 | ss_cold | 1.63 | 0.95 | 1.40 | 0.94 | 1.48 | 0.94 | 1.40 | 0.49 | 5.8 |
+| 5 | ff_cold | 1.60 | 0.95 | 1.40 | 0.92 | 1.48 | 0.92 | 1.40 | 0.49 | 6.3 |
+| 5 | ff_hot | 1.57 | 0.97 | 1.29 | 0.94 | 1.46 | 0.95 | 1.29 | 0.48 | 5.5 |
+| 8 | tt | 2.06 | 0.00 | 1.96 | 0.00 | 1.87 | -0.18 | 1.87 | 0.61 | 7.9 |
+| 8 | ss_hot | 1.90 | 0.03 | 1.44 | 0.11 | 1.39 | 0.08 | 1.39 | 0.55 | 5.4 |
+| 8 | ss_cold | 1.45 | 0.00 | 2.07 | 0.00 | 1.98 | -0.11 | 1.98 | 0.42 | 8.1 |
+| 8 | ff_cold | 2.07 | 0.00 | 2.32 | 0.00 | 2.23 | -0.37 | 2.23 | 0.64 | 10.4 |
+| 8 | ff_hot | 2.26 | 0.01 | 1.57 | 0.15 | 1.48 | -0.21 | 1.48 | 0.69 | 6.6 |
+| 9 | tt | 1.15 | 0.79 | 1.01 | 0.98 | 1.05 | 0.98 | 1.05 | 0.36 | 4.1 |
+| 9 | ss_hot | 1.06 | 0.80 | 1.01 | 0.96 | 1.04 | 0.97 | 1.04 | 0.32 | 3.8 |
+| 9 | ss_cold | 1.05 | 0.75 | 1.01 | 0.94 | 1.04 | 0.94 | 1.04 | 0.32 | 3.9 |
+| 9 | ff_cold | 1.18 | 0.77 | 1.02 | 0.98 | 1.06 | 0.98 | 1.06 | 0.39 | 4.6 |
+| 9 | ff_hot | 1.17 | 0.79 | 1.02 | 0.98 | 1.06 | 0.98 | 1.06 | 0.38 | 4.3 |
+
+Peaks at 100 pF (extraction):
+
+| Event | Corner | Iq max | Iq min | Driver max | Driver min | vdd max | vdd min | vdd from 10 ns, max | Output instance (mA) | Driver instance (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 3 | tt | 4.08 | -0.06 | 3.98 | 0.00 | 3.93 | -0.06 | 3.93 | 1.20 | 16.1 |
+| 3 | ss_hot | 2.10 | 0.00 | 2.22 | 0.00 | 2.17 | -0.03 | 2.17 | 0.61 | 8.3 |
+| 3 | ss_cold | 3.08 | -0.08 | 3.09 | 0.00 | 3.07 | -0.10 | 3.07 | 0.88 | 12.0 |
+| 3 | ff_cold | did not finish | | | | | | | | |
+| 3 | ff_hot | 4.09 | -0.01 | 4.05 | 0.00 | 4.05 | -0.02 | 4.05 | 1.26 | 17.2 |
+| 4 | tt | 1.04 | 0.10 | 1.06 | 0.10 | 1.06 | 0.10 | 0.93 | 0.30 | 4.2 |
+| 4 | ss_hot | 1.03 | 0.17 | 1.05 | 0.16 | 1.04 | 0.16 | 0.90 | 0.30 | 3.9 |
+| 4 | ss_cold | 1.05 | 0.06 | 1.06 | 0.06 | 1.06 | 0.06 | 0.95 | 0.30 | 4.1 |
+| 4 | ff_cold | 1.05 | 0.06 | 1.09 | 0.06 | 1.08 | 0.06 | 0.95 | 0.31 | 4.5 |
+| 4 | ff_hot | 1.03 | 0.16 | 1.06 | 0.15 | 1.06 | 0.15 | 0.91 | 0.30 | 4.2 |
+| 5 | tt | 3.29 | 0.96 | 3.18 | 0.94 | 3.19 | 0.95 | 3.19 | 0.98 | 13.3 |
+| 5 | ss_hot | 2.63 | 0.97 | 2.53 | 0.96 | 2.55 | 0.96 | 2.55 | 0.79 | 10.0 |
+| 5 | ss_cold | 3.73 | 0.95 | 3.73 | 0.94 | 3.71 | 0.94 | 3.71 | 1.13 | 15.4 |
+| 5 | ff_cold | 3.77 | 0.95 | 3.76 | 0.92 | 3.74 | 0.92 | 3.74 | 1.16 | 16.9 |
+| 5 | ff_hot | 2.85 | 0.97 | 2.84 | 0.94 | 2.84 | 0.95 | 2.84 | 0.87 | 12.0 |
+| 8 | tt | 2.04 | 0.00 | 1.57 | 0.00 | 1.46 | -0.19 | 1.46 | 0.60 | 6.4 |
+| 8 | ss_hot | 1.84 | 0.03 | 1.16 | 0.11 | 1.09 | 0.08 | 1.09 | 0.54 | 4.4 |
+| 8 | ss_cold | 1.38 | 0.00 | 1.51 | 0.00 | 1.42 | -0.11 | 1.42 | 0.40 | 5.9 |
+| 8 | ff_cold | 2.08 | 0.00 | 1.81 | 0.00 | 1.69 | -0.38 | 1.69 | 0.64 | 8.2 |
+| 8 | ff_hot | 2.26 | 0.01 | 1.56 | 0.15 | 1.44 | -0.21 | 1.44 | 0.69 | 6.6 |
+
+What these runs show, all on the extracted core:
+
+- At 2 pF every event settles, the power-up in 79 to 131 ns and the others in 53 to 74 ns. With the
+  plain mirror the README gave 55 to 96 ns for the power-up, so the sink that draws 50 uA makes
+  event 3 slower, and its driver reaches 3.32 times its settled current (15.0 mA an instance) at
+  ff_cold.
+- The code step settles in 7.3 to 10.3 ns, but Iq falls to 0.75 to 0.80 of code 8's value on the
+  step up, as the review found.
+- The dip takes Iq to 1.45 to 2.26 times its settled value and the driver to 2.32 times
+  (10.4 mA an instance, ff_cold), and settles 55 to 70 ns after vdd is back.
+- The vdd current from 10 ns after the event exceeds twice its settled value in the power-up at
+  every corner but ss_hot (2.06 to 3.19) and in the dip at ff_cold (2.23).
+- At 100 pF the vdd step down settles at no corner within 1000 ns, and Iq falls to 0.06 to 0.17 of
+  its settled value. The step up settles in 719 to 920 ns with Iq at 2.63 to 3.77 times and a
+  driver instance at up to 16.9 mA (ff_cold). The power-up reaches 17.2 mA a driver instance at
+  ff_hot, against the rule of 17.5 mA, and vdd at 4.05 times. The dip settles in 123 to 183 ns.
+- The output instance, the pair's average, stays at or below 1.26 mA in every run, far inside the
+  3.5 mA rule. The four driver devices carry equal currents here, since no run draws mismatch.
+
+CPU seconds a run, the whole ngspice run with its trim search as ngspice's `rusage totalcputime`
+prints it (one thread, three runs at a time on a shared machine):
+
+| Event | C on iref | Window (ns) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| 3 | 2 pF | 300 | 47 | 54 | 51 | 57 | 64 |
+| 4 | 2 pF | 300 | 45 | 55 | 54 | 49 | 71 |
+| 5 | 2 pF | 300 | 48 | 48 | 54 | 55 | 52 |
+| 8 | 2 pF | 300 | 46 | 53 | 58 | 60 | 68 |
+| 9 | 2 pF | 300 | 67 | 67 | 71 | 66 | 76 |
+| 3 | 100 pF | 1000 | 168 | 191 | 198 | stopped at 30 minutes | 177 |
+| 4 | 100 pF | 1000 | 150 | 190 | 185 | 179 | 172 |
+| 5 | 100 pF | 1000 | 166 | 187 | 210 | 222 | 180 |
+| 8 | 100 pF | 1000 | 157 | 152 | 183 | 154 | 161 |
+
+The 25 runs at 2 pF took 1440 s together and the 19 finished runs at 100 pF 3383 s, with the
+stopped run another 1800 s of wall time.
