@@ -1,4 +1,4 @@
-* settle bench: the bias after power-up, enable pulses, supply steps and trim pin disturbances, no drive
+* settle bench: the bias after power-up, enable pulses, supply steps and dips, trim pin disturbances and code steps, no drive
 .include dut.inc
 .include trim_search.inc
 
