@@ -23,6 +23,7 @@
 * Near the trim condition. Without them one mismatch sample at tt stopped at trim code 15 with the
 * driver pair at 'timestep too small', through gmin and source stepping.
 .nodeset v(xdut.pbias)=0.73 v(xdut.idrv)=0.4 v(iref)=0.8 v(xdut.xcore.nref)=0.6 v(xdut.xcore.rep)=0.85
++ v(xdut.xcore.vcas)=0.75 v(xdut.xcore.cb_p)=0.6 v(xdut.xcore.sz)=1.1
 .param loop_inductance={l_loop}
 xdut in_p in_n out vdd vcc_pa 0 iref en trim[3] trim[2] trim[1] trim[0] diabec
 + loop_inductance={loop_inductance}

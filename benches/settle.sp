@@ -13,16 +13,17 @@
 * 7  trim[3] swept to its other level over 400 ns and back
 * 8  vdd dips to 0.7 V for 20 ns with 1 ns edges, en held high
 * 9  trim code forced to 7, stepped to 8 (all four pins in 100 ps) and back 150 ns later
-.param event=1 window=200n
+.param event=1 window=150n
 .param at_event=20n
 .param powerup={event == 0 || event == 3}
-* A power-up runs 50 ns past the window, so that one still moving at the row's 200 ns reads above it.
-.param span={powerup ? window + 50n : window}
-.param supply_from={powerup ? 0 : 1} supply_ramp={powerup ? 2n : 1n}
-.param en_from={event == 0 ? 0 : 1} en_at=3n
+* A power-up runs 100 ns past the window, so that one still moving at the row's 200 ns reads above it.
+.param span={powerup ? window + 100n : window}
+.param settling=0
+.param supply_from={powerup && settling == 0 ? 0 : 1} supply_ramp={powerup ? 2n : 1n}
+.param en_from={event == 0 && settling == 0 ? 0 : 1} en_at=3n
 .param low_at={event == 1 || event == 2 ? at_event : 1} low_for={event == 2 ? 50n : 5n}
-.param vdd_start={event == 4 ? 1.32 : event == 5 ? 1.08 : vdd}
 .param vdd_end={event == 4 ? 1.08 : event == 5 ? 1.32 : vdd}
+.param vdd_start={settling ? vdd_end : event == 4 ? 1.32 : event == 5 ? 1.08 : vdd}
 .param step_at={event == 4 || event == 5 ? at_event : 1}
 .param dip_at={event == 8 ? at_event : 1}
 .param flip_at={event == 6 || event == 7 || event == 9 ? at_event : 1}
@@ -38,6 +39,7 @@
 .param reference={powerup ? 0 : event == 1 || event == 2 ? enable_return : event == 6 || event == 9 ? pulse_end
 + : event == 8 ? dip_end : at_event}
 .csparam event_code = {event}
+.csparam supply_final = {vdd_end}
 .csparam event_start = {powerup ? 0 : at_event}
 .csparam reference_time = {reference}
 .csparam step_time = {flip_at + flip_ramp}
@@ -77,8 +79,17 @@ end
 
 * SETTLED VALUES
 * The operating point at the final supplies with en high. For the sweep and the code step, the same
-* at the other code as well.
+* at the other code as well. In the cold ngspice's own operating point often fails, and its fallback
+* starts a transient from the sources' values at time zero, so every source is held at its final
+* value from time zero while the operating points are taken. Each one is checked against vdd.
+alterparam settling=1
+reset
 op
+let supply_error = abs(v(vdd) - supply_final)
+if (supply_error > 0.01)
+  echo "Error: the settled operating point is not at the final vdd of $&supply_final V"
+  quit 1
+end
 let iq_op = -i(vccpa)
 let driver_op = @q.xdut.xdrv.xqp0.qnpn13g2[ic] + @q.xdut.xdrv.xqp1.qnpn13g2[ic]
 + + @q.xdut.xdrv.xqn0.qnpn13g2[ic] + @q.xdut.xdrv.xqn1.qnpn13g2[ic]
@@ -102,6 +113,11 @@ if ($event = 7) | ($event = 9)
   alterparam code=$other_code
   reset
   op
+  let supply_error = abs(v(vdd) - supply_final)
+  if (supply_error > 0.01)
+    echo "Error: the operating point at code $other_code is not at the final vdd of $&supply_final V"
+    quit 1
+  end
   let iq_other_op = -i(vccpa)
   let driver_other_op = @q.xdut.xdrv.xqp0.qnpn13g2[ic] + @q.xdut.xdrv.xqp1.qnpn13g2[ic]
   let driver_other_op = driver_other_op + @q.xdut.xdrv.xqn0.qnpn13g2[ic] + @q.xdut.xdrv.xqn1.qnpn13g2[ic]
@@ -111,8 +127,9 @@ if ($event = 7) | ($event = 9)
   set vdd_other = "$&vdd_other_op"
   echo "settled iq $iq_other driver $driver_other vdd $vdd_other at code $other_code"
   alterparam code=$settled_code
-  reset
 end
+alterparam settling=0
+reset
 
 save i(vccpa) i(vvdd) @q.xdut.xdrv.xqp0.qnpn13g2[ic] @q.xdut.xdrv.xqp1.qnpn13g2[ic]
 + @q.xdut.xdrv.xqn0.qnpn13g2[ic] @q.xdut.xdrv.xqn1.qnpn13g2[ic]

@@ -67,18 +67,18 @@ xmsh clamp shunt vss vss sg13_lv_nmos w=40u l=0.13u ng=8 as=7.7p ad=7.7p ps=49.5
 * REFERENCE INPUT
 * The bench current flows through a resistor into an NMOS diode, so the pin sits about 0.2 V above one
 * VGS whatever vdd does, and the capacitance of a tester or a route on it never moves with a supply
-* step or a power-up. The resistor keeps that capacitance off nref, where the sink's gates take their
-* charge at power-up: the diode alone restores nref within a few ns, and only a sixth of the charge
-* reaches the pin. The diode and the x10 sink are self-cascodes, a lower half in series with an upper
+* step or a power-up. The resistor keeps that capacitance off nref, so the diode alone sets the
+* sink's gates. The diode and the x10 sink are self-cascodes, a lower half in series with an upper
 * half at 16 times its W/L on one gate.
 xri iref nref vss rppd w=1u l=15u ; 4 kohm
 xmn0a nref_s nref vss vss sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; 50 uA from the pin
 xmn0b nref nref nref_s vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 
 * MASTER SINK
-* The common-gate device on top holds the self-cascode's drain still when the gate line moves. Without
-* it the line's swing at power-up reached the pin through the upper half's gate, and 100 pF on the pin
-* took some 500 ns to recover.
+* The common-gate device on top holds the self-cascode's drain still when the gate line moves, so the
+* master current moves 0.1 to 0.4% from vdd = 1.08 to 1.32 V. Without it the line's swing at power-up
+* reached the pin through the upper half's gate, and with 100 pF on the pin Iq was still 2% high
+* 500 ns after a power-up.
 xmn1a sink_l nref vss vss sg13_lv_nmos w=25u l=1u ng=10 as=5.13p ad=5.13p ps=31.6u pd=31.6u ; 500 uA into the master
 xmn1b sink_u nref sink_l vss sg13_lv_nmos w=200u l=0.5u ng=10 as=41p ad=41p ps=224.1u pd=224.1u
 xmn1c pbias vcas sink_u vss sg13_lv_nmos w=200u l=1u ng=10 as=41p ad=41p ps=224.1u pd=224.1u
@@ -92,11 +92,11 @@ xmc3 vcas vcas vss vss sg13_lv_nmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.
 
 * POWER-UP PULL-DOWN
 * The gate line follows vdd up at power-up, and the 500 uA sink alone takes some 40 ns to bring it
-* down. While a sense unit of the master carries less than about two thirds of its share, sz stays
+* down. While a sense of four master units carries less than about a third of its share, sz stays
 * low and a PMOS from the line to vss pulls it down. Its drive fades as the line falls.
-xms sz pbias vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=3.8p ad=3.8p ps=24.6u pd=20.4u ; two master units
+xms sz pbias vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=7.7p ad=7.7p ps=45.3u pd=45.3u ; 15 uA at the share
 xmz sz nref vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 5 uA
-xmpd vss sz pbias vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=4.3p ad=3.8p ps=24.6u pd=20.4u
+xmpd vss sz pbias vdd sg13_lv_pmos w=60u l=0.13u ng=6 as=11.9p ad=11.4p ps=70.2u pd=66u
 
 * MASTER DIODE
 * Ten times the pin current at the unit's own density, so every mirror ratio stays, and the gate

@@ -19,6 +19,10 @@ xcnn c_n b_p cap_cmim w=3.46u l=3.46u
 * mirror. The base current comes from a pull-up mirrored off the master, with enough to spare that the
 * follower stays on and the base line stays stiff under drive.
 xqd idrv bq vss vss npn13G2 Nx=1 ; one emitter against ten a side
+* The clamp holds the mirror collector one VBE up while the base line slews after enable or power-up.
+* Without it the collector wound up to vdd, and the driver overshot to 2.2 times its current while it
+* came back down. At 0.4 V in operation the clamp draws next to nothing.
+xqc idrv idrv vss vss npn13G2 Nx=2
 xrx bd bq vss rppd w=0.5u l=9.61u ; 5 kohm, ten times the feed
 xcx bd bq cap_cmim w=8.2u l=8.2u ; 0.1 pF, bypasses the diode's base resistor inside the mirror loop
 xmf vss idrv bd bd sg13_lv_pmos w=40u l=0.13u ng=4 as=9.1p ad=9.1p ps=51.8u pd=51.8u ; own well, 0.4 to 0.5 V below the base line

@@ -30,9 +30,9 @@ set reference_devices {
     {pmos 10 2 4 cb_p cb_p vdd vdd}
     {pmos 10 2 4 vcas cb_p vdd vdd}
     {nmos 2.5 4 1 vcas vcas vss vss}
-    {pmos 10 2 2 sz pbias vdd vdd}
+    {pmos 10 2 4 sz pbias vdd vdd}
     {nmos 1 4 1 sz nref vss vss}
-    {pmos 10 0.13 2 vss sz pbias vdd}
+    {pmos 10 0.13 6 vss sz pbias vdd}
 }
 set reference_resistor {1 15}  ;# rppd w and l from iref to nref
 
