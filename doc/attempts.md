@@ -637,3 +637,79 @@ prints it (one thread, three runs at a time on a shared machine):
 
 The 25 runs at 2 pF took 1440 s together and the 19 finished runs at 100 pF 3383 s, with the
 stopped run another 1800 s of wall time.
+
+## Attempt R1: the pin on an NMOS diode
+
+The pilot went, and the bench current flows into the pin and a self-cascode NMOS diode to vss, whose
+gate drives the x10 sink directly. Every bench's iref source turned round with it. The pin then sits
+at 0.54 to 0.70 V over the corners whatever vdd does. A DC sweep of the core alone (schematic, vdd
+1.08 to 1.32 V) read the master current 0.55 to 0.72% higher at 1.32 V with the upper halves at
+eight times the lower half's W/L, and 0.29 to 0.41% at sixteen times.
+
+At tt (settle bench, schematic core) the vdd steps settled in 21 ns at 2 and 100 pF. The power-up
+did not: the line's swing reached the pin through the sink's upper half, whose gate is the pin, and
+kicked it from 0.61 to 0.90 V at 2 pF. At 100 pF the kick was small but the pin took hundreds of ns
+to return, so Iq stood 5.6% high 100 ns after power-up and 2.1% high after 500 ns. Rejected.
+
+## Attempt R2: a cascode sink with its own gate bias
+
+The sink became a plain lower device on the pin under a common-gate device, whose gate vcas came
+from a 5 uA copy of the pin current (an NMOS copy into a PMOS diode, a PMOS copy into an NMOS diode).
+The pin then held within 2 mV through a power-up, at 2 and 100 pF alike. The master current moved
+0.35 to 0.87% with vdd, because vcas itself moved 10 to 23 mV with the copies' drains. The 5 uA took
+over 100 ns to charge the 800 um2 gate of the common-gate device, and the sink stayed off meanwhile:
+Iq stood at 82% of its settled value 200 ns after power-up (tt, schematic). Rejected.
+
+## Attempt R3: a self-cascode under a common-gate device, behind 4 kohm
+
+The sink is the self-cascode of R1 at sixteen times (upper half 0.5 um long), under a 200 um by 1 um
+common-gate device whose gate vcas comes from a 20 uA copy of the pin current. The self-cascode sets
+the ratio and the common-gate device holds its drain, so vcas's own drift no longer matters. The pin
+feeds the NMOS diode through 4 kohm of rppd, which keeps the pin's capacitance off nref. A PMOS from
+the line to vss, gated by a current comparator between a sense of master units and a copy of the
+pin current, pulls the line down at power-up. The master current moves 0.14 to 0.41% from vdd =
+1.08 to 1.32 V over the corners (schematic core alone). At tt on the extracted core every settle
+event was met at 2 and 100 pF, the power-up in 73 and 59 ns and the vdd steps in 12 to 14 ns. Kept.
+
+Side trials on the same bench at tt, none kept:
+- 5 pF of MIM on nref, meant to soak up the sink's gate charge, slowed the power-up from 70 to 85 ns.
+- 1 pF from vdd to vcas lifted vcas with the supply and took the power-up from 70 to 55 ns, but a
+  vdd step pulled vcas down with it and the step down took 22 ns against 13. With 3 pF it took 38 ns.
+- The W/L of the 4 kohm swapped, which leaves the pin on nref, and the common-gate device's gate on
+  the pin in place of vcas: both still met every power-up and supply-step row at 100 pF (tt and
+  ss_hot), so neither could serve as the planted fault.
+
+## The driver at enable and power-up
+
+With the reference settled, the vdd current from 10 ns after en returned read 2.05 to 2.27 times its
+settled value at tt, against the row's 2. The driver's mirror collector (idrv) winds up to vdd while
+the base line slews from its disabled level on the 157 uA pull-up, so the mirror diode turns on only
+after the driver has passed its current, and the driver reaches 2.2 to 2.5 times its current before
+idrv comes back down. Trials at tt after en was low for 5 ns (settle bench, event 1), driver peak
+over settled (schematic driver, extracted core of R3):
+
+| Change | Driver peak | Driver current at the operating point |
+|---|---|---|
+| none | 2.19 | 16.19 mA |
+| 0.5 pF in place of 1 pF on idrv | 2.08 | unchanged |
+| 3 pF more on the base line | 2.09 | unchanged |
+| 2 kohm in series with the idrv capacitors | 2.03 | unchanged |
+| pull-up halved | 1.85, and 10 ns later | 16.05 mA |
+| NMOS diode 4u/0.5u from idrv to vss | 1.29, read at 2 ns spacing | 15.65 mA, 2.7% lower |
+| thick-oxide NMOS diode 4u/0.5u or 10u/0.5u | 1.88 and 1.93, read at 2 ns spacing | unchanged |
+| npn13G2 diode, Nx = 2, from idrv to vss | 1.49 | unchanged |
+
+The npn diode holds idrv one VBE up while the base line slews and draws nothing at idrv's 0.4 V, so
+it is kept. With it the event's driver peak reads 1.24 to 1.59 over the corners (extraction). It made
+ngspice's operating point fail at some trim codes at ff_cold and tt, which the sign-off's option
+itl1=500 cured.
+
+## The design kept
+
+R3 with the npn clamp in the driver, the power-up pull-down widened to a sense of four master units
+and a PMOS of 6 x 10u/0.13u (which took the power-up at ss_cold from 70 to 60 ns on the schematic
+core), and the settle bench's operating points taken with every source at its final value. The
+clean-clone run of b11509d (run S of the README) met every settle, peak and top_settled row at every
+corner at 2 and 100 pF. Its figures are in the README, Bias settling, and in doc/design_review.rst,
+E1 to E5. top_settled reads 0.12 to 0.46%, so its three earlier attempts (Top bench, below) are no
+longer needed; the tone still starts at 55 ns.

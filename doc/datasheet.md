@@ -8,12 +8,14 @@ output emitter returns to ground through a coil, so the base-emitter junction re
 the output stage's DC current follows the envelope (current clamping). A lumped 1:1 transformer of Q 15
 turns the collector swing into a single-ended 50 ohm output. The output pair's bias comes from a
 diode-connected replica fed by a 4-bit trim DAC, which is referenced to a bench current and trimmed once
-in production at 27 C and 1.2 V. The mirrors' gate line is driven by a master at ten times the bench
-current and the DAC steers each bit at its drain, so the bias recovers within tens of ns from power-up,
-enable pulses, supply steps and glitches or mid-levels on the trim pins.
+in production at 27 C and 1.2 V. The bench current flows into an NMOS diode, so the reference pin holds
+its voltage whatever vdd does, the mirrors' gate line is driven by a master at ten times the bench
+current, and the DAC steers each bit at its drain. The bias recovers within tens of ns from power-up,
+enable pulses, supply steps and dips, code steps and glitches or mid-levels on the trim pins, with up
+to 100 pF on the reference pin.
 
-The drawn core (output pair, replica, base lines and bypass, pilot and NMOS reference, bias master, trim
-DAC with its steering switches, driver reference and disable shunt) occupies 71,659 um2. The coils, the transformer and the base-loop inductance are lumped
+The drawn core (output pair, replica, base lines and bypass, reference input and master sink, bias
+master, trim DAC with its steering switches, driver reference and disable shunt) occupies 72,952 um2. The coils, the transformer and the base-loop inductance are lumped
 models outside the drawn core, because the PDK has no inductor model, so the area of the whole macro is
 not given here.
 
@@ -26,7 +28,7 @@ not given here.
 | vdd | supply | driver, bias, DAC and logic |
 | vcc_pa | supply | output-stage collectors through the transformer centre tap, separate so that the tester can read the output-stage current |
 | vss | ground | common ground and substrate |
-| iref | input | bench reference current, drawn out of the pin, which sits 0.45 to 0.83 V above vss |
+| iref | input | bench reference current into the pin, which sits 0.72 to 0.92 V above vss whatever vdd does |
 | en | input | enable, active high, 1.2 V CMOS |
 | trim[3:0] | input | trim code, binary, trim[3] is the MSB |
 
@@ -53,8 +55,8 @@ while disabled and its current flows into the replica's shunt, so that current d
 |---|---|---|---|---|
 | vdd and vcc_pa | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 125 | C |
-| Reference current out of iref | | 50 | | uA |
-| Capacitance on iref, for the settling figures | | 2 | | pF |
+| Reference current into iref | | 50 | | uA |
+| Capacitance on iref, for the settling figures | | 2 | 100 | pF |
 | Frequency | 24.0 | 24.125 | 24.25 | GHz |
 | Source impedance, differential | | 50 | | ohm |
 | Load impedance | | 50 | | ohm |
@@ -75,59 +77,68 @@ column names the run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Basis | Run |
 |---|---|---|---|---|---|---|---|---|
-| Small-signal gain | 24.125 GHz | 19.3 | 24.8 | 29.0 | dB | at least 9 | extraction | S |
+| Small-signal gain | 24.125 GHz | 19.3 | 24.8 | 28.9 | dB | at least 9 | extraction | S |
 | Stability factor mu | 1 to 60 GHz, differential and common mode, least | 1.0077 | 1.0098 | 1.0129 | | at least 1 | extraction | S |
 | Input reflection, differential | 24.0 to 24.25 GHz, largest | -18.1 | -18.1 | -9.8 | dB | at most -10 (stretch, missed) | extraction | S |
-| Output power | -2 dBm available | 10.0 | 13.6 | 15.2 | dBm | at least 6 | extraction | S |
-| Compression | 6 dBm output, against small-signal gain | -0.52 | 0.09 | 0.99 | dB | at most 1.0 | extraction | S |
+| Output power | -2 dBm available | 10.2 | 13.6 | 15.2 | dBm | at least 6 | extraction | S |
+| Compression | 6 dBm output, against small-signal gain | -0.54 | 0.09 | 1.00 | dB | at most 1.0 | extraction | S |
 | Gain against small-signal gain | 0 and 3 dBm output, larger | 0.03 | 0.03 | 0.44 | dB | at most 0.5 | extraction | S |
-| PAE | 6 dBm output | | 8.86 | | % | at least 8, typical | extraction | S |
+| PAE | 6 dBm output | | 8.87 | | % | at least 8, typical | extraction | S |
 | PAE | 0 dBm output | | 2.84 | | % | at least 4 (stretch, missed) | extraction | S |
-| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.4 | 57.4 | 58.2 | % | at most 65 | extraction | S |
+| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.6 | 57.4 | 58.0 | % | at most 65 | extraction | S |
 | Peak VCE of the output pair | up to 6 dBm output | 1.27 | 1.45 | 1.63 | V | at most 1.8 | extraction | S |
 | Peak VCB of the output pair | up to 6 dBm output | 0.60 | 0.79 | 1.01 | V | at most 3.8 | extraction | S |
-| Peak emitter current of an output instance | up to 6 dBm output | 2.32 | 2.54 | 2.81 | mA | at most 3.5 | extraction | S |
-| Peak VCE of the output pair | function drive, -2 dBm available | 1.42 | 1.88 | 2.17 | V | 1.8 (printed only) | extraction | S |
-| Peak VCB of the output pair | function drive | 1.01 | 1.48 | 1.89 | V | at most 3.8 | extraction | S |
-| Collector current of an output instance, average | function drive | 1.28 | 2.08 | 2.99 | mA | at most 3.5 | extraction | S |
-| Emitter current of a driver instance (five emitters), average | function drive | 4.4 | 6.9 | 8.8 | mA | at most 17.5 | extraction | S |
-| Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 25.08 | | mA | at most 26, typical | extraction | S |
-| Disabled supply current, vdd and vcc_pa | en low | 2.79 | 2.88 | 2.94 | mA | | extraction | S |
-| Start-up, output-stage current within 5% | from en rising | 17.5 | 31.5 | 42.4 | ns | at most 200 | extraction | S |
-| Bias within 5%, output stage and driver | after en low for 5 ns | 14.2 | 16.5 | 21.8 | ns | at most 50 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | after en low for 50 ns | 18.8 | 31.6 | 42.3 | ns | at most 50 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | power-up, en tied high, iref drawn by a transistor sink | 55.0 | 73.6 | 95.9 | ns | at most 200 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | vdd 1.32 to 1.08 V in 1 ns | 61.5 | 66.8 | 73.9 | ns | at most 100 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | vdd 1.08 to 1.32 V in 1 ns | 53.4 | 59.2 | 66.5 | ns | at most 100 (own row) | extraction | S |
+| Peak emitter current of an output instance | up to 6 dBm output | 2.32 | 2.54 | 2.80 | mA | at most 3.5 | extraction | S |
+| Peak VCE of the output pair | function drive, -2 dBm available | 1.43 | 1.88 | 2.17 | V | 1.8 (printed only) | extraction | S |
+| Peak VCB of the output pair | function drive | 1.02 | 1.48 | 1.89 | V | at most 3.8 | extraction | S |
+| Collector current of an output instance, average | function drive | 1.32 | 2.08 | 2.99 | mA | at most 3.5 | extraction | S |
+| Emitter current of a driver instance (five emitters), average | function drive | 4.6 | 6.9 | 8.8 | mA | at most 17.5 | extraction | S |
+| Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 25.04 | | mA | at most 26, typical | extraction | S |
+| Disabled supply current, vdd and vcc_pa | en low | 2.80 | 2.84 | 2.88 | mA | | extraction | S |
+| Start-up, output-stage current within 5% | from en rising | 10.5 | 20.5 | 25.3 | ns | at most 200 | extraction | S |
+| Bias within 5%, output stage and driver | after en low for 5 ns | 12.2 | 14.2 | 18.8 | ns | at most 50 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | after en low for 50 ns | 19.4 | 21.9 | 28.2 | ns | at most 50 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | power-up, en tied high, tester source on iref, 2 pF | 55.1 | 57.8 | 82.1 | ns | at most 200 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | the same, 100 pF on iref | 36.6 | 36.6 | 71.2 | ns | at most 200 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | vdd 1.32 to 1.08 V in 1 ns, 2 pF | 14.3 | 14.5 | 14.6 | ns | at most 100 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | the same, 100 pF on iref | 13.1 | 13.6 | 13.7 | ns | at most 100 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | vdd 1.08 to 1.32 V in 1 ns, 2 pF | 12.3 | 13.2 | 13.9 | ns | at most 100 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | the same, 100 pF on iref | 11.4 | 12.5 | 13.3 | ns | at most 100 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | vdd dips to 0.7 V for 20 ns, from its end | 32.4 | 36.9 | 37.5 | ns | at most 100 (own row) | extraction | S |
+| Bias within 5%, output stage and driver | trim code 7 to 8 and back, later edge | 7.3 | 8.0 | 10.3 | ns | at most 100 (own row) | extraction | S |
 | Bias within 5%, output stage and driver | 2 ns pulse on trim[3] | 0 | 0 | 0 | ns | at most 100 (own row) | extraction | S |
 | Output-stage current outside the range of two codes | trim[3] swept through mid-rail | 0.12 | 0.19 | 0.25 | % of nominal | at most 0.5 (own row) | extraction | S |
-| Quiescent output-stage current, vcc_pa | trimmed, nominal sample, drawn core alone | 5.76 | 5.88 | 6.14 | mA | nominal 5.92 | extraction | D3 |
-| Quiescent output-stage current error after trim | 20 samples a corner | 0.07 | | 6.32 | % | at most 10 | extraction | S |
-| Quiescent output-stage current before trim | code 6, 20 samples a corner | -6.2 | | 11.8 | % | printed | extraction | S |
-| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 10.0 | | 23.1 | % | at least 0 | extraction | S |
-| Largest trim step, whole amplifier | 27 C and 1.2 V | 3.10 | | 3.63 | % of nominal | at most 4 | extraction | S |
-| Largest trim step, drawn core alone | 27 C and 1.2 V | 2.99 | | 3.74 | % of nominal | at most 4 | extraction | S |
+| Largest current of an output instance | any instant of any settle event, 2 and 100 pF | | | 0.81 | mA | at most 3.5 (own row) | extraction | S |
+| Largest collector current of a driver device | any instant of any settle event, 2 and 100 pF | | | 7.9 | mA | at most 17.5 (own row) | extraction | S |
+| Largest vdd current from 10 ns after a settle event | over settled, 2 and 100 pF | | | 1.73 | | at most 2 (own row) | extraction | S |
+| Quiescent output-stage current, vcc_pa | trimmed, nominal sample, drawn core alone, earlier core | 5.76 | 5.88 | 6.14 | mA | nominal 5.92 | extraction | D3 |
+| Quiescent output-stage current error after trim | 20 samples a corner | 0.14 | | 5.03 | % | at most 10 | extraction | S |
+| Quiescent output-stage current before trim | code 6, 20 samples a corner | -5.4 | | 12.8 | % | printed | extraction | S |
+| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 9.1 | | 23.3 | % | at least 0 | extraction | S |
+| Largest trim step, whole amplifier | 27 C and 1.2 V | 3.11 | | 3.68 | % of nominal | at most 4 | extraction | S |
+| Largest trim step, drawn core alone | 27 C and 1.2 V | 3.19 | | 3.74 | % of nominal | at most 4 | extraction | S |
 
-Runs, all on 2026-12-20:
+Runs:
 
-- S: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit da9504a).
-- D1: the sparam bench at every corner, from `make datasheet`.
-- D3: the dac bench of signoff/core.toml at every corner, nominal sample, from `make datasheet`. It
-  reads the trimmed code at each corner's own temperature and supplies. The operating point of the
-  sparam bench (D1) gives the same currents on the whole amplifier within 1 uA.
+- S: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit b11509d,
+  2026-12-21).
+- D1: the sparam bench at every corner, from `make datasheet` on the earlier core (2026-12-20).
+- D3: the dac bench of signoff/core.toml at every corner, nominal sample, from `make datasheet` on the
+  earlier core (2026-12-20). It reads the trimmed code at each corner's own temperature and supplies.
 
-Typ is the tt value of run S. D1 and D3 ran on the same circuits as S, and D1's figures agree with S to
-the printed digits. Typ is left empty for the mismatch rows, whose tt values are twenty samples. The
-settling rows hold the bench's iref pin at 2 pF. The top bench's figures at ss_hot are read on supply
-currents that still move by 1.1% in 5 ns, which misses the own row of 1% (README).
+Typ is the tt value of run S. `make datasheet` and `make curves` were not run again on the present
+core, so D3 and the plots below are from the earlier core, whose RF path is the same. Typ is left
+empty for the mismatch rows, whose tt values are twenty samples. The settling figures hold with 2 pF
+and with 100 pF on iref, the largest capacitance run, and the pin sits at 0.72 to 0.92 V whatever vdd
+does (study_reference bench of signoff/core.toml, extraction).
 
-Compression at ss_hot reads 0.993 dB against the 1.0 dB limit. That margin lies inside the drive
+Compression at ss_hot reads 0.996 dB against the 1.0 dB limit. That margin lies inside the drive
 bench's own 0.05 dB agreement between its first step and AC gain, so the row is met in name only.
 
 ## Trim procedure
 
-The output-stage current is trimmed once at 27 C with vdd and vcc_pa at 1.2 V, en high, iref drawing
-50 uA and no RF drive. The tester reads the current into vcc_pa at each code that it applies to
+The output-stage current is trimmed once at 27 C with vdd and vcc_pa at 1.2 V, en high, 50 uA into
+iref and no RF drive. The tester reads the current into vcc_pa at each code that it applies to
 trim[3:0]. trim/trim.py is the tester's flow, and the same search runs inside every whole-circuit
 testbench.
 
@@ -138,7 +149,7 @@ testbench.
 
 A reading that is missing, not a number, or outside 50% to 170% of nominal stops the procedure with an
 error, and so do codes 0 and 15 that do not bracket nominal. After trim the current holds within
-6.32% of nominal over every corner and mismatch sample (row above).
+5.03% of nominal over every corner and mismatch sample (row above).
 
 The procedure writes one log a part. Its lines, in order:
 

@@ -88,3 +88,16 @@ Figures are from the settle bench on the schematic core at the corner named.
 - **Pin behind a common-gate NMOS.** It was meant to keep the pin's 2 pF off the pilot, but it sat in triode at ss_cold and changed no settling time by more than a few ns. It was removed.
 - **Sweep bench indexed a scalar.** `band_low[0]` failed on a scalar in ngspice's control language, and every sweep run stopped. The bench uses the scalars.
 - **signoff refused the window parameter.** A deck must use a parameter set by `--at` as `{name}` itself, and the settle bench used `window` only inside an expression. It is copied to `span` first.
+
+## Reference pin
+
+- **Pin kicked by the sink's gate charge.** With the pin on the sink's self-cascode, the gate line's swing at power-up reached the pin through the upper half's gate and lifted it from 0.61 to 0.90 V at 2 pF. At 100 pF the pin took hundreds of ns to return, and Iq stood 2.1% high 500 ns after power-up (tt, schematic). A common-gate device now holds the self-cascode's drain, and the pin feeds nref through 4 kohm.
+- **Cascode gate too slow to charge.** A 5 uA copy of the pin current charged the 800 um2 gate of the first common-gate device, so the sink stayed off and Iq was at 82% 200 ns after power-up. The copy now runs at 20 uA into a 200 um by 1 um device.
+- **Capacitor on nref.** 5 pF meant to soak up the sink's gate charge slowed the power-up from 70 to 85 ns at tt. It was removed.
+- **Capacitor from vdd to vcas.** It sped the power-up by 15 ns but made each vdd step pull vcas with it, and the step down took 22 ns against 13 ns. It was removed before the layout took it.
+- **Settled values from ngspice's fallback.** At ss_cold and ff_cold the settle bench's own operating point failed to converge, and ngspice silently fell back to a transient operating point from the sources' values at time zero. For a supply step that is the starting supply, so the run compared its end with the wrong state and read 200 ns, and for a power-up it is zero supply, so the shares read in the millions. The bench now holds every source at its final value from time zero while it takes its operating points, and stops with an error unless vdd there equals the final supply.
+- **Driver overshoot at enable.** The mirror collector wound up to vdd while the base line slewed, and the driver reached 2.2 to 2.5 times its current, taking the vdd current past twice its settled value. An NMOS clamp cut it but took 2.7% of the driver's current, and an npn13G2 diode from idrv to vss now holds the collector one VBE up.
+- **Operating point lost with the clamp.** The clamp made ngspice's operating point fail at some trim codes at tt and ff_cold, even with node guesses on the base line. The sign-off's ngspice options now allow 500 iterations for an operating point (itl1), and the guesses on the base line were dropped again.
+- **Settle rows ran twice.** Rows that named c_iref and rows that did not asked for the same event under two keys, and the first full run simulated 15 runs twice. Every settle row now names c_iref.
+- **Power-up window at the row's limit.** A power-up read over the 200 ns row in a 200 ns window would have read exactly 200 ns and passed. Power-up runs now go 100 ns past the window.
+- **Planted fault that no row saw.** The 4 kohm with its W and L swapped, and the common-gate device's gate on the pin, both still met every 100 pF row. The planted fault takes the sink's lower gate from the pin in the schematic and the layout, which the trim search cannot trim.

@@ -3,35 +3,38 @@
 ## Gate line and trim DAC
 
 The master, the DAC, the driver reference and the driver's pull-up share one gate line (pbias) of
-about 95 pF. The pin's 50 uA sets a small pilot line on iref, which is copied once into an NMOS
-reference diode, and an NMOS ten times that sinks 500 uA from the master, 130 units of 10 um by 2 um.
-The master runs at the unit's own density, so every mirror ratio is as before, and the driver
-reference gives 721 uA at tt against 718 uA with the master on the pin.
+about 95 pF. The bench current flows into the iref pin, through 4 kohm of rppd into nref, and into a
+self-cascode NMOS diode to vss. An NMOS self-cascode at ten times the diode sinks 500 uA from the
+master, 130 units of 10 um by 2 um, through a common-gate device whose gate vcas comes from a 20 uA
+copy of the pin current. The master runs at the unit's own density, so every mirror ratio is as
+before.
 
 | Block | Devices | Current at tt |
 |---|---|---|
-| Pilot on the pin | self-cascode PMOS, lower half 4 x 10u/1u, upper half 4 x 20u/1u | 50 uA |
-| Copy of the pilot | the same | 50 uA |
-| NMOS reference diode | self-cascode NMOS, 2.5u/1u under 20u/1u | 50 uA |
-| Master sink | ten of the reference's fingers | 500 uA |
+| Input resistor | rppd 1u/15u, iref to nref | 50 uA |
+| Reference diode | self-cascode NMOS, 2.5u/1u under 2 x 10u/0.5u | 50 uA |
+| Master sink | 10 x 2.5u/1u under 10 x 20u/0.5u, under a common-gate NMOS of 10 x 20u/1u | 500 uA |
+| Cascode bias | NMOS copy 4u/4u, PMOS mirror 4 x 10u/2u, NMOS diode 2.5u/4u | 20 uA, twice |
+| Power-up pull-down | sense of 4 master units, NMOS copy 1u/4u, PMOS 6 x 10u/0.13u from pbias to vss | 15 uA sense, off |
 | Master | 130 units of 10u/2u, diode-connected on pbias | 500 uA |
 
-Every pilot and reference device is a self-cascode, a lower half in series with an upper half on one
-gate. A simple NMOS pair at L = 2 um read 5.6% high, because the master sink's drain sits at 0.72 V
-and the reference diode's at 0.46 V at trim, while at ss_cold the two are level. With upper halves of
-0.5 um the master current still rose 3.3% from vdd = 1.08 to 1.32 V (27 C), and the drawn core alone
-drifted by -5.2% at ss_cold and +4.5% at ff_cold after its trim (dac bench, nominal sample, extracted
-core), against -3.1% and +2.6% with the master on the pin. Upper halves of 1 um with eight times the lower half's
-W/L in the NMOS reference bring the rise to 1.5% and the drift to -4.0% and +3.3% (the same bench on
-the schematic core). The trim bench still reads 6.32% after trim at ss_cold (README), against the
-plan's 5%. Longer and wider
-halves gained little more (-3.9% at ss_cold) and slowed the supply step past 75 ns at ff_hot.
+The pin's voltage is the diode's VGS plus 0.2 V in the resistor, 0.72 to 0.92 V over the corners,
+and it does not move with vdd: the core alone (study_reference bench of signoff/core.toml,
+extraction) moves it by less than 0.1 uV from vdd = 1.08 to 1.32 V at every corner. Nothing on the
+pin follows vdd, so a tester's force line or a long route on it is never charged by a supply step or
+a power-up, which is what made the pilot of the earlier state slow (review E1). The diode alone sets
+the sink's gates, and the resistor keeps the pin's capacitance off them.
 
-The master sink gives the line a time constant of about 16 to 20 ns, some ten times faster than the
-pin's 50 uA alone, and at power-up it pulls the line down from vdd with several times its 500 uA
-while the pilot comes up. The pin's capacitance (2 pF in the benches) is charged through the pilot,
-which runs high for 20 to 40 ns, so the copies overshoot during power-up. The slow tail of the
-settling after power-up is that charge.
+The self-cascodes set the ratio, with the upper halves at sixteen times the lower half's W/L, and the
+common-gate device holds the sink's drain still when the line moves with vdd. On the schematic core
+alone the master current moves 0.14 to 0.41% from vdd = 1.08 to 1.32 V (0.55 to 0.72% with upper halves
+at eight times and no common-gate device, doc/attempts.md, Reference pin). The output-stage current of
+the core alone at code 6 still moves 1.6 to 3.6% over the same range (study_reference), because the
+DAC's own drains follow vdd.
+
+At power-up the line follows vdd up. While a sense of four master units carries less than about a
+third of its share, the comparator node sz stays low and a PMOS from pbias to vss pulls the line
+down, with a drive that fades as the line falls. The 500 uA sink brings it the rest of the way.
 
 Every DAC gate sits on pbias. Each bit's current is steered at its drain by a pair of PMOS switches
 to the replica (selb low) or to two parked npn13G2 diodes built like the replica devices (sel low).
@@ -40,9 +43,9 @@ an AND, each with both inputs on the trim pin. The NOR switches low below the AN
 any mid-level both switches of a bit conduct and its drain cannot float up. Each switch gate has a
 50 kohm rppd, which spreads a switch-over across about 15 ns, and each parked path drops 0.1 V at its
 bit's current in an rppd, so the parked side stays above the replica while both conduct. The parked
-current (about 385 uA at the nominal code) is the price of steering, and with the master sink and
-the pilot copy it takes the quiescent supply current at tt from 24.06 to 24.97 mA (schematic,
-startup bench) and to 25.08 mA on the extracted core (README). The figures of each step are in doc/attempts.md, Bias settling.
+current (about 385 uA at the nominal code) is the price of steering, and with the master sink it
+took the quiescent supply current at tt from 24.06 to 24.97 mA (schematic, startup bench, with the
+earlier pilot). The README gives the figure of the present core. The figures of each step are in doc/attempts.md, Bias settling.
 
 en acts only through the replica shunt and the driver's shunts. While en is low the DAC keeps its
 code and its current flows into the shunt, so the disabled current depends on the code.
