@@ -704,12 +704,12 @@ it is kept. With it the event's driver peak reads 1.24 to 1.59 over the corners 
 ngspice's operating point fail at some trim codes at ff_cold and tt, which the sign-off's option
 itl1=500 cured.
 
-## The design kept
+## The reference input kept
 
 R3 with the npn clamp in the driver, the power-up pull-down widened to a sense of four master units
 and a PMOS of 6 x 10u/0.13u (which took the power-up at ss_cold from 70 to 60 ns on the schematic
 core), and the settle bench's operating points taken with every source at its final value. The
 clean-clone run of b11509d (run S of the README) met every settle, peak and top_settled row at every
 corner at 2 and 100 pF. Its figures are in the README, Bias settling, and in doc/design_review.rst,
-E1 to E5. top_settled reads 0.12 to 0.46%, so its three earlier attempts (Top bench, below) are no
+E1 to E5. top_settled reads 0.12 to 0.46%, so its three earlier attempts (Top bench, above) are no
 longer needed; the tone still starts at 55 ns.
