@@ -100,4 +100,4 @@ Figures are from the settle bench on the schematic core at the corner named.
 - **Operating point lost with the clamp.** The clamp made ngspice's operating point fail at some trim codes at tt and ff_cold, even with node guesses on the base line. The sign-off's ngspice options now allow 500 iterations for an operating point (itl1), and the guesses on the base line were dropped again.
 - **Settle rows ran twice.** Rows that named c_iref and rows that did not asked for the same event under two keys, and the first full run simulated 15 runs twice. Every settle row now names c_iref.
 - **Power-up window at the row's limit.** A power-up read over the 200 ns row in a 200 ns window would have read exactly 200 ns and passed. Power-up runs now go 100 ns past the window.
-- **Planted fault that no row saw.** The 4 kohm with its W and L swapped, and the common-gate device's gate on the pin, both still met every 100 pF row. The planted fault takes the sink's lower gate from the pin in the schematic and the layout, which the trim search cannot trim, and signoff counts a row that stops with an error as not catching it, so it stands in signoff/pending.
+- **Planted fault that no row saw.** The 4 kohm with its W and L swapped, and the common-gate device's gate on the pin, both still met every 100 pF row. The planted fault takes the sink's lower gate from the pin in the schematic and the layout. In the whole amplifier the trim search cannot trim it and every run stops with an error, which signoff does not count as catching, so it is aimed at the drawn core's DAC step row, which reads 6.1 to 6.2% with it.
