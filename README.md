@@ -45,7 +45,8 @@ fault on the reference input no longer applied to the core's schematic after a c
 changed, and because a row that stops with an error, as every trim search does with that fault,
 does not count as catching it. The fault was taken again against the present files and now aims at
 the drawn core's DAC step row in signoff/core.toml, which reads it (run C, `signoff run
-signoff/core.toml` on a clean clone of the commit that moved it).
+signoff/core.toml` on a clean clone of 4035245, SIGNOFF PASS with both core faults caught, 5 min 53 s
+of wall time and 1,563 s of CPU).
 Every whole-circuit row simulates the drawn core as extracted (capacitance only, parallel MOS units
 merged) and the other blocks as schematics, which is marked "extraction" below. Each row gives its
 worst value over the five corners (trim and dac rows over 20 mismatch samples at each corner, kick
