@@ -179,7 +179,7 @@ fit command 899 s over 5 runs, the flow 96 s. As ngspice's elapsed time a run, t
 corners. The whole run took
 23,952 s of CPU, more than twice the 9,900 s of the run before and over the plan's 11,000 s; every
 bench ran 1.2 to 2.3 times slower than before, the trim command most (53 s against 23 s a sample),
-and the cause is not yet found (signoff/pending, ci_time).
+and the ngspice option itl1=500 alone takes a trim sample at tt from 29 to 46-50 CPU s (signoff/pending, ci_time).
 
 Two targets of the plan are missed by a little while their limits hold. The quiescent supply current
 at tt reads 25.04 mA against 25 mA (limit 26 mA), and Iq after trim reads 5.03% at ss_cold against
