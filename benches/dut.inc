@@ -20,10 +20,22 @@
 .include ../circuits/diabec.sp
 
 * OPERATING-POINT GUESSES
-* Near the trim condition. Without them one mismatch sample at tt stopped at trim code 15 with the
-* driver pair at 'timestep too small', through gmin and source stepping.
-.nodeset v(xdut.pbias)=0.73 v(xdut.idrv)=0.4 v(iref)=0.8 v(xdut.xcore.nref)=0.6 v(xdut.xcore.rep)=0.85
-+ v(xdut.xcore.vcas)=0.75 v(xdut.xcore.cb_p)=0.6 v(xdut.xcore.sz)=1.1
+* Near the trim condition at tt. Without them ngspice's direct Newton iteration failed at every
+* operating point and each one went through gmin stepping, which took twice the time. The driver's
+* base line and its devices' thermal nodes matter most, and the DAC's nodes follow the code's bits.
+.nodeset v(xdut.b_p)=0.855 v(xdut.b_n)=0.855 v(xdut.xdrv.bd)=0.86 v(xdut.xdrv.bq)=0.855 v(xdut.xdrv.pu)=0.88
++ v(xdut.idrv)=0.43 v(xdut.xdrv.xqd.t)=3.5 v(xdut.xdrv.xqc.t)=0
++ v(xdut.xdrv.xqp0.t)=12.6 v(xdut.xdrv.xqp1.t)=12.6 v(xdut.xdrv.xqn0.t)=12.6 v(xdut.xdrv.xqn1.t)=12.6
+.nodeset v(xdut.pbias)=0.75 v(xdut.xcore.rep)=0.82 v(iref)=0.78 v(xdut.xcore.nref)=0.58 v(xdut.xcore.nref_s)=0.26
++ v(xdut.xcore.sink_l)=0.265 v(xdut.xcore.sink_u)=0.375 v(xdut.xcore.cb_p)=0.69 v(xdut.xcore.vcas)=0.7
++ v(xdut.xcore.sz)=1.15 v(xdut.xcore.clamp)=0.74 v(xdut.xcore.park)=0.81
+.nodeset v(xdut.xcore.d0)={bit0 ? 0.82 : 0.9} v(xdut.xcore.d1)={bit1 ? 0.82 : 0.9}
++ v(xdut.xcore.d2)={bit2 ? 0.82 : 0.9} v(xdut.xcore.d3)={bit3 ? 0.82 : 0.9}
++ v(xdut.xcore.pk0)={bit0 ? 0.81 : 0.9} v(xdut.xcore.pk1)={bit1 ? 0.81 : 0.9}
++ v(xdut.xcore.pk2)={bit2 ? 0.81 : 0.9} v(xdut.xcore.pk3)={bit3 ? 0.81 : 0.9}
++ v(xdut.xcore.gk0)={level*bit0} v(xdut.xcore.gk1)={level*bit1} v(xdut.xcore.gk2)={level*bit2}
++ v(xdut.xcore.gk3)={level*bit3} v(xdut.xcore.gs0)={level*(1-bit0)} v(xdut.xcore.gs1)={level*(1-bit1)}
++ v(xdut.xcore.gs2)={level*(1-bit2)} v(xdut.xcore.gs3)={level*(1-bit3)}
 .param loop_inductance={l_loop}
 xdut in_p in_n out vdd vcc_pa 0 iref en trim[3] trim[2] trim[1] trim[0] diabec
 + loop_inductance={loop_inductance}

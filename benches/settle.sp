@@ -54,15 +54,19 @@ rload out 0 50
 * TESTER'S REFERENCE SOURCE
 * A cascode mirror of thick-oxide PMOS from a 3.3 V supply that is up before the part. Both lower
 * drains sit one VSG below the supply, so the copy holds 50 uA within 0.01% for the pin anywhere from
-* 0.3 to 1.5 V. It is left off the pin in the other events.
+* 0.3 to 1.5 V. In the other events its current flows into a 0.8 V dump in place of the pin, so
+* that the mirror is never left without current: unbiased, its nodes made every operating point
+* of the bench fail ngspice's Newton and gmin iterations.
 vtester tester 0 dc 3.3
-itester source_n 0 dc {50u*iref_tester}
+itester source_n 0 dc 50u
 xmsr1 source_g source_g tester tester sg13_hv_pmos w=20u l=2u ng=2 as=4.3p ad=3.8p ps=24.6u pd=20.4u
 xmsr2 source_n source_n source_g tester sg13_hv_pmos w=20u l=2u ng=2 as=4.3p ad=3.8p ps=24.6u pd=20.4u
 xmso1 source_m source_g tester tester sg13_hv_pmos w=20u l=2u ng=2 as=4.3p ad=3.8p ps=24.6u pd=20.4u
 xmso2 source_d source_n source_m tester sg13_hv_pmos w=20u l=2u ng=2 as=4.3p ad=3.8p ps=24.6u pd=20.4u
 vsource source_d source_p dc 0
 rsourcep source_p iref {iref_tester ? 1 : 1T}
+vdump dump 0 dc 0.8
+rdump source_p dump {iref_tester ? 1T : 1}
 
 .control
 set num_threads=1
