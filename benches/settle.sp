@@ -137,7 +137,9 @@ reset
 
 save i(vccpa) i(vvdd) @q.xdut.xdrv.xqp0.qnpn13g2[ic] @q.xdut.xdrv.xqp1.qnpn13g2[ic]
 + @q.xdut.xdrv.xqn0.qnpn13g2[ic] @q.xdut.xdrv.xqn1.qnpn13g2[ic]
-tran 20p $&stop_time 0 50p
+* Steps of at most 200 ps: against 50 ps at tt and ff_hot (events 3, 4, 8 and 9) the settling times
+* moved by at most 0.2 ns and the peaks by at most 0.2%, in less than half the time.
+tran 20p $&stop_time 0 200p
 let iq = -i(vccpa)
 let vdd_current = -i(vvdd)
 let driver_p0 = @q.xdut.xdrv.xqp0.qnpn13g2[ic]
