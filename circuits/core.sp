@@ -111,14 +111,14 @@ xmm pbias pbias vdd vdd sg13_lv_pmos w={master_units*10u} l=2u ng={master_units}
 * voltage. A trim edge, glitch or mid-level then moves no gate charge and no drain, and a half-on pair
 * only splits the bit. The 2 um length holds the output conductance down at ss_cold, where about
 * 0.19 V is left across the DAC.
-xmf rep pbias vdd vdd sg13_lv_pmos w=2500u l=2u ng=250 as=476.5p ad=476.5p ps=2605.3u pd=2605.3u ; 250 fingers, 81% of nominal
-xmb0 d0 pbias vdd vdd sg13_lv_pmos w=100u l=2u ng=10 as=20.5p ad=20.5p ps=114.1u pd=114.1u ; 10 fingers, LSB 3.25% of nominal
-xmb1 d1 pbias vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=39.5p ad=39.5p ps=217.9u pd=217.9u
-xmb2 d2 pbias vdd vdd sg13_lv_pmos w=400u l=2u ng=40 as=77.5p ad=77.5p ps=425.5u pd=425.5u
-xmb3 d3 pbias vdd vdd sg13_lv_pmos w=800u l=2u ng=80 as=153.5p ad=153.5p ps=840.7u pd=840.7u
+xmf rep pbias vdd vdd sg13_lv_pmos w=2600u l=2u ng=260 as=495.5p ad=495.5p ps=2709.1u pd=2709.1u ; 260 fingers, 85% of nominal
+xmb0 d0 pbias vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u ; 8 fingers, LSB 2.6% of nominal
+xmb1 d1 pbias vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=31.9p ad=31.9p ps=176.38u pd=176.38u
+xmb2 d2 pbias vdd vdd sg13_lv_pmos w=320u l=2u ng=32 as=62.3p ad=62.3p ps=342.46u pd=342.46u
+xmb3 d3 pbias vdd vdd sg13_lv_pmos w=640u l=2u ng=64 as=123.1p ad=123.1p ps=674.62u pd=674.62u
 
 * BIT SWITCHES
-* Each pair is sized for about 10 mV at ss_cold, in proportion to its bit's current. The gate
+* Each pair is sized for about 8 mV at ss_cold, in proportion to its bit's current. The gate
 * resistors spread a switch-over across some 15 ns for the MSB: a step in the replica's current lifts
 * its VBE before its self-heating pulls it back down, and over 2 ns that lifted Iq 1.1% above the
 * higher code's value. They also keep a 2 ns glitch from moving a switch. While both switches of a
@@ -128,22 +128,22 @@ xms0 rep gs0 d0 vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=4.3p ad=3.8p ps=24.6u pd=
 xmk0 pk0 gk0 d0 vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=4.3p ad=3.8p ps=24.6u pd=20.4u
 xrgs0 selb[0] gs0 vss rppd w=0.5u l=96u ; 50 kohm
 xrgk0 sel[0] gk0 vss rppd w=0.5u l=96u
-xrpk0 pk0 park vss rppd w=0.5u l=4.8u
+xrpk0 pk0 park vss rppd w=0.5u l=6u
 xms1 rep gs1 d1 vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.7p ad=7.7p ps=45.3u pd=45.3u
 xmk1 pk1 gk1 d1 vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.7p ad=7.7p ps=45.3u pd=45.3u
 xrgs1 selb[1] gs1 vss rppd w=0.5u l=96u
 xrgk1 sel[1] gk1 vss rppd w=0.5u l=96u
-xrpk1 pk1 park vss rppd w=0.5u l=2.3u
+xrpk1 pk1 park vss rppd w=0.5u l=2.9u
 xms2 rep gs2 d2 vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=15.3p ad=15.3p ps=88.7u pd=88.7u
 xmk2 pk2 gk2 d2 vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=15.3p ad=15.3p ps=88.7u pd=88.7u
 xrgs2 selb[2] gs2 vss rppd w=0.5u l=96u
 xrgk2 sel[2] gk2 vss rppd w=0.5u l=96u
-xrpk2 pk2 park vss rppd w=1u l=2.2u
-xms3 rep gs3 d3 vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=30.7p ad=30.7p ps=176u pd=176u ; 308 uA
+xrpk2 pk2 park vss rppd w=1u l=2.75u
+xms3 rep gs3 d3 vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=30.7p ad=30.7p ps=176u pd=176u ; 246 uA
 xmk3 pk3 gk3 d3 vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=30.7p ad=30.7p ps=176u pd=176u
 xrgs3 selb[3] gs3 vss rppd w=0.5u l=96u
 xrgk3 sel[3] gk3 vss rppd w=0.5u l=96u
-xrpk3 pk3 park vss rppd w=2u l=2.1u ; 330 ohm, 0.1 V at 308 uA
+xrpk3 pk3 park vss rppd w=2u l=2.6u ; about 410 ohm, 0.1 V at 246 uA
 
 * PARKED CURRENT
 * Two replica devices take what the bits steer away, at the replica's own voltage.

@@ -2,8 +2,8 @@
 set unit_w 10.0                ;# unit PMOS width, um
 set unit_l 2.0                 ;# unit PMOS length, um
 set master_units 130
-set fixed_units 250
-set bit_units {10 20 40 80}
+set fixed_units 260
+set bit_units {8 16 32 64}
 set driver_units 184
 set array_columns 92           ;# unit columns inside the dummy ring
 set pair_count 10              ;# npn13G2 a half
@@ -14,7 +14,7 @@ set clamp_fingers 40           ;# 5 um NMOS fingers
 set shunt_fingers 8
 set switch_fingers {2 4 8 16}  ;# 10 um PMOS fingers of each steering switch, bits 0 to 3
 set gate_resistor_l 96.0       ;# rppd, 0.5 um wide
-set park_resistors {{0.5 4.8} {0.5 2.3} {1 2.2} {2 2.1}}  ;# rppd w and l in each bit's parked path
+set park_resistors {{0.5 6} {0.5 2.9} {1 2.75} {2 2.6}}  ;# rppd w and l in each bit's parked path
 set npn_pitch 6.7
 set output build/gds/core.gds
 
