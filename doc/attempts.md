@@ -702,7 +702,8 @@ over settled (schematic driver, extracted core of R3):
 The npn diode holds idrv one VBE up while the base line slews and draws nothing at idrv's 0.4 V, so
 it is kept. With it the event's driver peak reads 1.24 to 1.59 over the corners (extraction). It made
 ngspice's operating point fail at some trim codes at ff_cold and tt, which the sign-off's option
-itl1=500 cured.
+itl1=500 cured at twice the CPU time of a trim sample. Operating-point guesses on the driver's base
+line and thermal nodes and a tester that keeps its current later replaced the option (doc/failures.md).
 
 ## The reference input kept
 
@@ -713,3 +714,36 @@ clean-clone run of b11509d (run S of the README) met every settle, peak and top_
 corner at 2 and 100 pF. Its figures are in the README, Bias settling, and in doc/design_review.rst,
 E1 to E5. top_settled reads 0.12 to 0.46%, so its three earlier attempts (Top bench, above) are no
 longer needed; the tone still starts at 55 ns.
+
+# Trim step and quiescent current
+
+After the reference input, two targets of the plan were still missed by a little while their
+limits held (run S, extracted core): Iq after trim 5.03% at ss_cold against 5%, and the quiescent
+supply 25.04 mA at tt against 25 mA. The ss_cold sample that set the first was trimmed at 27 C and
+1.2 V to a residual of -1.58% (the search takes the nearer of two codes 3.3% apart) and then moved
+another -3.5% at -40 C and 1.08 V. The parked DAC current, about 100 of the DAC's 150 fingers at the
+nominal code, 3.85 uA each, is part of the second.
+
+## Attempt T1: a least step of eight fingers
+
+The fixed copy goes from 250 to 260 fingers and the bits from 10, 20, 40 and 80 to 8, 16, 32 and 64
+fingers, so code 5 still gives the same 300 fingers into the replica. The least step falls from 3.3
+to 2.6% of nominal, which takes the worst trim residual from about 1.65 to 1.35%, and 20 fewer
+fingers are parked at the nominal code, about 77 uA less from vdd. The parked-path resistors grow by
+a quarter in length, so that each path still drops about 0.1 V at its bit's smaller current. The
+range that codes 0 to 15 span falls from 50 to 40% of nominal.
+
+| Figure (extracted core unless marked) | Before (run S) | T1 |
+|---|---|---|
+| Iq after trim, worst of 100 samples | 5.03% (ss_cold) | 4.30% (ss_cold) |
+| Iq after trim, schematic core | | 4.29% (ss_cold) |
+| Trim range margin, least | 9.15% (ff_cold) | 4.87% (ff_cold) |
+| Largest trim step | 3.68% (ff_cold) | 2.95% (ff_cold) |
+| Core's DAC step row | 3.74% | 2.99% |
+| Quiescent supply at tt | 25.04 mA | 24.96 mA |
+
+T1 runs: `signoff sim signoff/diabec.toml trim startup` at the five corners with 20 samples (trim)
+on commit 75c91db, and `signoff run signoff/core.toml` on the same tree (SIGNOFF PASS, DRC clean, LVS
+match, both planted faults caught, core area unchanged at 72,952 um2 because the array's dummies
+take the freed slots). T1 is kept; both targets are met, so no further attempt was made.
+
