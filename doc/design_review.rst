@@ -302,7 +302,7 @@ Review of the bias work
 The bias work was read as netlists, benches and logs, and the extracted core was run at the pins' real
 conditions: supply sequences, the reference pin's capacitance, supply dips and code steps. Its five
 findings are E1 to E5. Each is answered below with the sign-off run named in the README (``.ci/run``
-on a clean clone of b11509d, extracted core), and doc/attempts.md, Reference pin, holds the same
+on a clean clone of 374286d, run T, extracted core), and doc/attempts.md, Reference pin, holds the same
 events measured on the earlier design before any change.
 
 .. list-table::
@@ -320,28 +320,28 @@ events measured on the earlier design before any change.
      - With 20 pF on iref a power-up at ff_cold took a driver instance to 23.9 mA against the 17.5 mA rule and settled after 179 ns. A vdd step from 1.32 to 1.08 V settled after 229 ns at 20 pF, and with 100 pF Iq was still 47% low after 400 ns. The pilot held the pin at vdd less its VSG, so every vdd move carried the pin's charge.
      - The bench current flows into the pin, through 4 kohm into a self-cascode NMOS diode to vss, so the pin sits at 0.72 to 0.92 V whatever vdd does. The x10 sink is a self-cascode under a common-gate device biased from a copy of the pin current, and a comparator-driven PMOS pulls the line down at power-up. The power-up and both vdd steps run with 100 pF on iref as well as 2 pF.
      - settle bench, events 3, 4 and 5 at 2 and 100 pF, every corner, own rows settle_powerup, settle_supply_down, settle_supply_up and the _100p peak rows; study_reference bench of signoff/core.toml
-     - Within 5% after 55.1 to 82.1 ns (power-up), 14.3 to 14.6 ns (vdd down) and 12.3 to 13.9 ns (vdd up) at 2 pF, and 36.6 to 71.2, 13.1 to 13.7 and 11.4 to 13.3 ns at 100 pF. The same bench on the earlier design read 79 to 131, 61 to 74 and 53 to 67 ns at 2 pF, and at 100 pF the step down had not settled after 1000 ns at any corner. A driver device peaks at 7.7 mA in a power-up (7.5 mA at 100 pF), against up to 15.0 mA at 2 pF and 17.2 mA at 100 pF before. The pin moves by less than 0.1 uV from vdd = 1.08 to 1.32 V.
+     - Within 5% after 53.8 to 81.2 ns (power-up), 13.8 to 14.1 ns (vdd down) and 12.0 to 13.3 ns (vdd up) at 2 pF, and 36.4 to 69.0, 12.9 to 13.2 and 11.2 to 12.7 ns at 100 pF. The same bench on the earlier design read 79 to 131, 61 to 74 and 53 to 67 ns at 2 pF, and at 100 pF the step down had not settled after 1000 ns at any corner. A driver device peaks at 7.7 mA in a power-up (7.5 mA at 100 pF), against up to 15.0 mA at 2 pF and 17.2 mA at 100 pF before. The pin moves by less than 0.1 uV from vdd = 1.08 to 1.32 V. A planted 10 pF capacitor from vdd to the pin, which makes it follow vdd again, leaves the vdd steps unsettled at the window's end at 2 and 100 pF, and the vdd step row catches it.
    * - E2
      - medium
      - vdd dipping to 0.7 V for 20 ns with en held high ended in a burst, Iq 1.93 times settled at tt and the driver 2.09 times at ff_cold, settled 52 to 57 ns after vdd returned.
      - A dip event with its row, and the design of E1.
      - settle bench, event 8, every corner, own row settle_dip and the peak rows
-     - Within 5% 32.4 to 37.5 ns after the dip ends. During the dip Iq reaches 2.70 times its settled value (ff_hot), a driver device 7.9 mA (ff_cold), and the vdd current 1.73 times settled from 10 ns after the dip starts.
+     - Within 5% 32.0 to 37.0 ns after the dip ends. During the dip Iq reaches 2.70 times its settled value (ff_hot), a driver device 7.9 mA (ff_cold), and the vdd current 1.74 times settled from 10 ns after the dip starts.
    * - E3
      - medium
      - The settle rows read only the time back within 5%, so the driver's overshoot after en returned (up to 2.47 times) and Iq's swing after a vdd step went unseen, and the 2 ns trim pulse never passed the gate filter while a code step from 7 to 8 took Iq 21% low for 5 ns.
      - Every event prints its largest and least currents against settled. Rows hold the current rule at every instant of every event and the vdd current to twice its settled value from 10 ns after the event. A code step from 7 to 8 and back is an event with its row. The driver's mirror collector is clamped one VBE up, so it no longer winds up while the base line slews.
      - settle bench, every event and corner, own rows event_output_current, event_driver_current, event_supply_current (and _100p) and settle_code_step
-     - Every event's peaks are in the README, Bias settling. Over every event at 2 and 100 pF an output instance reaches at most 0.81 mA, a driver device 7.9 mA, and the vdd current 1.73 times settled from 10 ns after the event. After a 5 ns enable pulse the driver peaks at 1.24 to 1.59 times its current, against 1.57 to 2.52 without the clamp. The code step settles 7.3 to 10.3 ns after each edge, with Iq at 0.75 to 0.80 of code 8's value on the step up.
+     - Every event's peaks are in the README, Bias settling. Over every event at 2 and 100 pF an output instance reaches at most 0.81 mA, a driver device 7.9 mA, and the vdd current 1.74 times settled from 10 ns after the event. After a 5 ns enable pulse the driver peaks at 1.24 to 1.58 times its current, against 1.57 to 2.52 without the clamp. The code step settles 7.2 to 9.0 ns after each edge, with Iq at 0.80 to 0.84 of code 8's value on the step up.
    * - E4
      - medium
      - top_settled read 1.12% at ss_hot because the bias was still coming up after the tone started at 55 ns.
      - The faster power-up of E1 and the driver clamp of E3. The bench keeps its tone at 55 ns and its window at 80 ns.
      - top bench, every corner, own row top_settled
-     - 0.12 to 0.46% at every corner, against 1.12% at ss_hot before.
+     - 0.12 to 0.41% at every corner, against 1.12% at ss_hot before. A window ending at 70 ns read 4.34% at ss_cold, so the window stays at 80 ns.
    * - E5
      - minor
      - The settle bench's transistor sink drew more than 50 uA, so event 3 trimmed to other codes than the other events.
      - The tester now sources the pin's 50 uA from a 3.3 V supply through a cascode mirror of thick-oxide PMOS, which holds it within 0.01% for the pin anywhere from 0.3 to 1.5 V.
      - settle bench, event 3, the source_ua line of its log
-     - The tester draws 50.00 uA at every corner, and event 3 trims to the same code as every other event (5 at tt, ff_cold and ff_hot, 6 at ss_hot and ss_cold).
+     - The tester draws 50.00 uA at every corner, and event 3 trims to the same code as every other event (5 at tt, ff_cold and ff_hot, 6 at ss_hot and ss_cold). Outside event 3 its current now flows into a 0.8 V dump, because its mirror left without current made the bench's operating points fail.

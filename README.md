@@ -37,16 +37,10 @@ corners, the trim procedure and the main curves.
 
 ## Results
 
-All figures are from `.ci/run` on a clean clone of commit b11509d on 2026-12-21 (run S), which ran
-`signoff run` on both configurations in 65 min 11 s of wall time and 23,952 s of CPU on an 8-core
-machine with nothing else running. signoff/core.toml ended in SIGNOFF PASS. Every row of
-signoff/diabec.toml was met (spec 44 of 44), but its verdict was SIGNOFF FAIL, because the planted
-fault on the reference input no longer applied to the core's schematic after a comment above it had
-changed, and because a row that stops with an error, as every trim search does with that fault,
-does not count as catching it. The fault was taken again against the present files and now aims at
-the drawn core's DAC step row in signoff/core.toml, which reads it (run C, `signoff run
-signoff/core.toml` on a clean clone of 4035245, SIGNOFF PASS with both core faults caught, 5 min 53 s
-of wall time and 1,563 s of CPU).
+All figures are from `.ci/run` on a clean clone of commit 374286d on 2026-12-21 (run T), which ran
+`signoff run` on both configurations in 45 min 55 s of wall time and 14,552 s of CPU on an 8-core
+machine with nothing else running. Both signoff/core.toml and signoff/diabec.toml ended in SIGNOFF PASS, with
+every row met (spec 44 of 44 on the whole amplifier) and all seven planted faults caught.
 Every whole-circuit row simulates the drawn core as extracted (capacitance only, parallel MOS units
 merged) and the other blocks as schematics, which is marked "extraction" below. Each row gives its
 worst value over the five corners (trim and dac rows over 20 mismatch samples at each corner, kick
@@ -60,52 +54,53 @@ amplifier, and the logic rows judge the RTL and its routed gates.
 | Output power from -2 dBm available, every corner | >= 6 dBm | 10.2 dBm | ss_hot | 10.2 to 15.2 | extraction | met |
 | Small-signal gain at 24.125 GHz | >= 9 dB | 19.3 dB | ss_hot | 19.3 to 28.9 | extraction | met |
 | Stability factor mu, 1 to 60 GHz, differential and common mode | >= 1 | 1.0077 | ff_cold | 1.0077 to 1.0129 | extraction | met |
-| Input reflection, 24.0 to 24.25 GHz (stretch) | <= -10 dB | -9.8 dB | ff_cold | -18.1 to -9.8 | extraction | missed (stretch) |
-| Compression at 6 dBm output | <= 1.0 dB | 0.996 dB | ss_hot | -0.537 to 0.996 | extraction | met |
-| PAE at 6 dBm output | >= 8% | 8.87% | tt |  | extraction | met |
-| PAE at 0 dBm output (stretch) | >= 4% | 2.84% | tt |  | extraction | missed (stretch) |
-| Output-stage current at 0 dBm over 6 dBm | <= 65% | 58.0% | ff_hot | 56.6 to 58.0 | extraction | met |
+| Input reflection, 24.0 to 24.25 GHz (stretch) | <= -10 dB | -9.75 dB | ff_cold | -18.1 to -9.75 | extraction | missed (stretch) |
+| Compression at 6 dBm output | <= 1.0 dB | 0.994 dB | ss_hot | -0.537 to 0.994 | extraction | met |
+| PAE at 6 dBm output | >= 8% | 8.89% | tt |  | extraction | met |
+| PAE at 0 dBm output (stretch) | >= 4% | 2.85% | tt |  | extraction | missed (stretch) |
+| Output-stage current at 0 dBm over 6 dBm | <= 65% | 58.0% | ff_hot | 56.5 to 58.0 | extraction | met |
 | Gain at 0 and 3 dBm against small-signal gain | <= 0.5 dB | 0.44 dB | ss_hot | 0.03 to 0.44 | extraction | met |
 | Peak VCE of the output pair up to 6 dBm | <= 1.8 V | 1.63 V | ff_cold | 1.27 to 1.63 | extraction | met |
 | Peak VCB of the output pair up to 6 dBm | <= 3.8 V | 1.01 V | ff_hot | 0.60 to 1.01 | extraction | met |
-| Quiescent supply current, typical | <= 26 mA | 25.04 mA | tt |  | extraction | met |
-| Start-up, output-stage current within 5% after enable | <= 200 ns | 25.3 ns | ss_cold | 10.5 to 25.3 | extraction | met |
-| Quiescent output-stage current after trim | <= 10% | 5.03% | ss_cold | 0.14 to 5.03 | extraction | met |
-| Quiescent output-stage current before trim (stretch, printed) | none |  |  | -5.4 to 12.8 | extraction | printed (stretch) |
-| Margin of codes 0 and 15 around nominal | >= 0% | 9.1% | ff_cold | 9.1 to 23.3 | extraction | met |
-| Largest trim step | <= 4% | 3.68% | ff_hot | 3.11 to 3.68 | extraction | met |
-| Largest DAC step, drawn core alone (core.toml) | <= 4% | 3.74% | ff_hot | 3.19 to 3.74 | extraction | met |
+| Quiescent supply current, typical | <= 26 mA | 24.96 mA | tt |  | extraction | met |
+| Start-up, output-stage current within 5% after enable | <= 200 ns | 25.3 ns | ss_cold | 10.9 to 25.3 | extraction | met |
+| Quiescent output-stage current after trim | <= 10% | 4.30% | ss_cold | 0.06 to 4.30 | extraction | met |
+| Quiescent output-stage current before trim (stretch, printed) | none |  |  | -6.5 to 12.7 | extraction | printed (stretch) |
+| Margin of codes 0 and 15 around nominal | >= 0% | 4.9% | ff_cold | 4.9 to 18.9 | extraction | met |
+| Largest trim step | <= 4% | 2.95% | ff_cold | 2.46 to 2.95 | extraction | met |
+| Largest DAC step, drawn core alone (core.toml) | <= 4% | 2.99% | ff_cold | 2.56 to 2.99 | extraction | met |
 | Model against transistors on output-stage current at 0, 3 and 6 dBm | <= 10% | 0.82% | ff_cold | 0.22 to 0.82 | model against extraction | met |
 | Small-signal gain of the fitted model (own row) | >= 9 dB | 19.2 dB | ss_hot | 19.2 to 29.0 | model from extraction | met |
 | Logic bench failures, reset test included | 0 | 0 | tt |  | RTL in Icarus | met |
 | Worst slack at the slow Liberty corner, 5% derate | >= 0 ns | 1.440 ns | tt |  | routed gates | met |
 | Worst slack at the fast Liberty corner, 5% derate | >= 0 ns | 1.764 ns | tt |  | routed gates | met |
 | Violations after detailed routing | 0 | 0 | tt |  | routed gates | met |
-| Common-mode ringing after a kick, late over early (own row, ss_cold, ff_cold, ff_hot) | <= 1 | 5.5e-05 | ff_hot | 4.2e-06 to 5.5e-05 | extraction | met |
-| Differential ringing after a kick, late over early (own row, ss_cold, ff_cold, ff_hot) | <= 1 | 8.0e-05 | ff_cold | 1.1e-05 to 8.0e-05 | extraction | met |
-| Supply ringing after a kick, late over early (own row, ss_cold, ff_cold, ff_hot) | <= 0.05 | 0.0119 | ff_hot | 0.0004 to 0.0119 | extraction | met |
-| Peak emitter current of an output instance up to 6 dBm (own row) | <= 3.5 mA | 2.80 mA | ss_hot | 2.32 to 2.80 | extraction | met |
+| Common-mode ringing after a kick, late over early (own row, ss_cold, ff_cold, ff_hot) | <= 1 | 5.7e-05 | ff_hot | 4.7e-06 to 5.7e-05 | extraction | met |
+| Differential ringing after a kick, late over early (own row, ss_cold, ff_cold, ff_hot) | <= 1 | 1.0e-04 | ff_cold | 1.2e-05 to 1.0e-04 | extraction | met |
+| Supply ringing after a kick, late over early (own row, ss_cold, ff_cold, ff_hot) | <= 0.05 | 0.0118 | ff_hot | 0.0004 to 0.0118 | extraction | met |
+| Peak emitter current of an output instance up to 6 dBm (own row) | <= 3.5 mA | 2.81 mA | ss_hot | 2.32 to 2.81 | extraction | met |
 | Peak VCE at the function drive (own row, stretch) | <= 1.8 V | 2.17 V | ff_hot | 1.43 to 2.17 | extraction | missed (stretch) |
 | Peak VCB at the function drive (own row) | <= 3.8 V | 1.89 V | ff_hot | 1.02 to 1.89 | extraction | met |
-| Output instance current at the function drive (own row) | <= 3.5 mA | 2.99 mA | ff_cold | 1.32 to 2.99 | extraction | met |
+| Output instance current at the function drive (own row) | <= 3.5 mA | 2.98 mA | ff_cold | 1.32 to 2.98 | extraction | met |
 | Driver instance (Nx = 5) current at the function drive (own row) | <= 17.5 mA | 8.8 mA | ff_cold | 4.6 to 8.8 | extraction | met |
 | Settle rows, output instance, driver instance and vdd current during every event (own rows) | see Bias settling | | | | extraction | met |
-| Supply currents moving in the 5 ns before the top bench window (own row) | <= 1% | 0.46% | ss_hot | 0.12 to 0.46 | extraction | met |
+| Supply currents moving in the 5 ns before the top bench window (own row) | <= 1% | 0.41% | ss_hot | 0.12 to 0.41 | extraction | met |
 | DRC (kit's KLayout deck) and LVS (netgen) of the core | 0 errors, match | 0, match | | | layout | met |
 
-The compression row is met by 0.004 dB at ss_hot, inside the drive bench's own 0.05 dB self-check, so
+The compression row is met by 0.006 dB at ss_hot, inside the drive bench's own 0.05 dB self-check, so
 its margin is still nil (doc/attempts.md, attempts 4 to 10). The disabled supply current with en low is
-2.80 to 2.88 mA over the corners (startup bench, run S). The ringing rows run at ss_cold, ff_cold and
-ff_hot only, where the earlier runs read their worst, to pay for the new settle events. Six planted
-faults are caught: the neutralization capacitors on the own base (stability row), the interstage
-series capacitors drawn a tenth as wide (fitted model gain), the selects gated by en again (logic
-bench) and sel taken from selb through an inverter (trim sweep row) in run S, and the MSB steering
-switch's gate on the bit-2 select track (LVS of the core) and the master sink's lower gate on the
-iref pin, in the schematic and the layout alike (DAC step of the drawn core), in run C. The last
-should have been caught by a 100 pF row of the whole amplifier, but it stops every trim search there.
-The slips that keep the trim within range (the 4 kohm's W and L swapped, the common-gate device's
-gate on the pin, the sink's upper half on the pin) met every 100 pF row they were run on, so no fault
-on the new input is caught by a 100 pF row yet.
+2.73 to 2.80 mA over the corners (startup bench, run T). The ringing rows run at ss_cold, ff_cold and
+ff_hot only, where the earlier runs read their worst, to pay for the new settle events. Seven planted
+faults are caught in run T: the neutralization capacitors on the own base (stability row), the
+interstage series capacitors drawn a tenth as wide (fitted model gain), the selects gated by en again
+(logic bench), sel taken from selb through an inverter (trim sweep row) and a 10 pF capacitor from vdd
+on the iref pin (vdd step row, unsettled at the window's end at 2 and 100 pF) in signoff/diabec.toml,
+and the MSB steering switch's gate on the bit-2 select track (LVS of the core) and the master sink's
+lower gate on the iref pin, in the schematic and the layout alike (DAC step of the drawn core), in
+signoff/core.toml. The sink's gate on the pin stops every trim search of the whole amplifier, which
+signoff does not count as a row that catches it, so it aims at the drawn core. A slip that keeps the
+DC bias is seen at 100 pF only if it makes the pin follow vdd, because the tester charges the pin
+before the part powers up; the capacitor to vdd does that.
 
 ### Reference pin
 
@@ -121,48 +116,48 @@ and the settle bench's tester draws 50.00 uA at every corner. The settling figur
 
 The settle bench disturbs the amplifier once a run with no drive, reads when the output-stage and
 driver currents are back within 5% of their settled values, and prints the largest and least
-currents against settled (doc/attempts.md, Reference pin). Run S, extraction, in ns:
+currents against settled (doc/attempts.md, Reference pin). Run T, extraction, in ns:
 
 | Disturbance | C on iref | Least | tt | Greatest | Row |
 |---|---|---|---|---|---|
-| en low for 5 ns, from its return | 2 pF | 12.2 | 14.2 | 18.8 | at most 50 |
+| en low for 5 ns, from its return | 2 pF | 12.2 | 14.0 | 18.7 | at most 50 |
 | en low for 50 ns, from its return | 2 pF | 19.4 | 21.9 | 28.2 | at most 50 |
-| power-up with en tied high, tester source on iref | 2 pF | 55.1 | 57.8 | 82.1 | at most 200 |
-| the same | 100 pF | 36.6 | 36.6 | 71.2 | at most 200 |
-| vdd from 1.32 to 1.08 V in 1 ns | 2 pF | 14.3 | 14.5 | 14.6 | at most 100 |
-| the same | 100 pF | 13.1 | 13.6 | 13.7 | at most 100 |
-| vdd from 1.08 to 1.32 V in 1 ns | 2 pF | 12.3 | 13.2 | 13.9 | at most 100 |
-| the same | 100 pF | 11.4 | 12.5 | 13.3 | at most 100 |
+| power-up with en tied high, tester source on iref | 2 pF | 53.8 | 59.0 | 81.2 | at most 200 |
+| the same | 100 pF | 36.4 | 36.4 | 69.0 | at most 200 |
+| vdd from 1.32 to 1.08 V in 1 ns | 2 pF | 13.8 | 14.0 | 14.1 | at most 100 |
+| the same | 100 pF | 12.9 | 13.2 | 13.2 | at most 100 |
+| vdd from 1.08 to 1.32 V in 1 ns | 2 pF | 12.0 | 12.8 | 13.3 | at most 100 |
+| the same | 100 pF | 11.2 | 12.0 | 12.7 | at most 100 |
 | trim[3] at its other level for 2 ns, from the pulse end | 2 pF | 0.0 | 0.0 | 0.0 | at most 100 |
-| vdd dips to 0.7 V for 20 ns, en held high, from the dip's end | 2 pF | 32.4 | 36.9 | 37.5 | at most 100 |
-| trim code 7 to 8 and back, the later of the two edges | 2 pF | 7.3 | 8.0 | 10.3 | at most 100 |
-| start-up from the disabled state, Iq alone (locked row) | 2 pF | 10.5 | 20.5 | 25.3 | at most 200 |
-| trim[3] swept through mid-rail, Iq outside the codes (% of nominal) | 2 pF | 0.12 | 0.19 | 0.25 | at most 0.5 |
-| top bench, supply currents moving in the 5 ns before the window (%) | 2 pF | 0.12 | 0.12 | 0.46 | at most 1 |
+| vdd dips to 0.7 V for 20 ns, en held high, from the dip's end | 2 pF | 32.0 | 36.2 | 37.0 | at most 100 |
+| trim code 7 to 8 and back, the later of the two edges | 2 pF | 7.2 | 7.8 | 9.0 | at most 100 |
+| start-up from the disabled state, Iq alone (locked row) | 2 pF | 10.9 | 20.5 | 25.3 | at most 200 |
+| trim[3] swept through mid-rail, Iq outside the codes (% of nominal) | 2 pF | 0.13 | 0.19 | 0.26 | at most 0.5 |
+| top bench, supply currents moving in the 5 ns before the window (%) | 2 pF | 0.12 | 0.12 | 0.41 | at most 1 |
 
-Largest and least currents during each event, over the five corners (run S, extraction). Iq and the
+Largest and least currents during each event, over the five corners (run T, extraction). Iq and the
 driver current are shares of their settled values, and vdd is the largest share from 10 ns after the
 event starts:
 
 | Event | C on iref | Iq least | Iq largest | Driver largest | vdd from 10 ns | Output instance (mA) | Driver instance (mA) |
 |---|---|---|---|---|---|---|---|
-| en low for 5 ns | 2 pF | below 0 | 1.04 | 1.59 | 1.51 | 0.31 | 6.6 |
-| en low for 50 ns | 2 pF | below 0 | 1.04 | 1.60 | 1.53 | 0.31 | 6.6 |
+| en low for 5 ns | 2 pF | below 0 | 1.04 | 1.58 | 1.51 | 0.31 | 6.6 |
+| en low for 50 ns | 2 pF | below 0 | 1.04 | 1.60 | 1.53 | 0.31 | 6.5 |
 | power-up | 2 pF | below 0 | 1.30 | 1.73 | 1.69 | 0.40 | 7.7 |
 | power-up | 100 pF | below 0 | 1.25 | 1.69 | 1.65 | 0.38 | 7.5 |
-| vdd down | 2 and 100 pF | 0.38 | 1.04 | 1.08 | 1.00 | 0.30 | 4.5 |
+| vdd down | 2 and 100 pF | 0.38 | 1.04 | 1.07 | 1.00 | 0.30 | 4.5 |
 | vdd up | 2 and 100 pF | 0.96 | 1.65 | 1.33 | 1.06 | 0.50 | 5.9 |
 | trim pulse | 2 pF | 0.98 | 1.01 | 1.00 | 1.00 | 0.31 | 4.5 |
-| trim sweep | 2 pF | 1.00 | 1.27 | 1.00 | 1.01 | 0.39 | 4.5 |
-| vdd dip | 2 pF | 0.00 | 2.70 | 1.81 | 1.73 | 0.81 | 7.9 |
-| code step | 2 pF | 0.75 | 1.18 | 1.02 | 1.06 | 0.38 | 4.5 |
+| trim sweep | 2 pF | 1.00 | 1.22 | 1.00 | 1.01 | 0.37 | 4.5 |
+| vdd dip | 2 pF | below 0 | 2.70 | 1.81 | 1.74 | 0.81 | 7.9 |
+| code step | 2 pF | 0.80 | 1.15 | 1.02 | 1.06 | 0.37 | 4.5 |
 
 The rows hold ICMAX (3.5 mA) on one output instance and five times ICMAX (17.5 mA) on a driver device
 at every instant of every event, and the vdd current at twice its settled value from 10 ns after it.
 The output instance is the pair's average, because the extracted core renumbers its devices, and its
 10% mismatch lies far inside the rule. The vcc_pa current reads below zero for a short time when en
-falls and during a power-up, down to -0.21 of its settled value at ff_cold, which was not examined
-further. The power-up
+falls, during a power-up and in the vdd dip, down to -0.21 of its settled value at ff_cold, which was
+not examined further. The power-up
 event of the top bench (event 0) is run by no row. On the design before this change the same bench
 read 79 to 131 ns after a power-up and 61 to 74 ns after a vdd step at 2 pF, and at 100 pF the vdd
 step down had not settled after 1000 ns at any corner (doc/attempts.md, Reference pin, Before any
@@ -170,25 +165,31 @@ change). The driver's mirror collector is now clamped one VBE up while its base 
 took the driver's peak after a 5 ns enable pulse from 1.6 to 2.5 times its current down to 1.2 to 1.6
 times over the corners.
 
-CPU time of the benches in run S, as ngspice reports its analysis time, or as the command prints it,
-or (settle) the ngspice run's elapsed time with its trim search: drive 3434 s over 5 runs, top 3700 s
-over 5 runs, settle 4889 s over 60 runs, kick 838 s over 12 runs, startup 459 s over 5 runs, sparam
-30 s over 5 runs, the trim command 5309 s over 100 runs, the model command 1663 s over 5 runs, the
-fit command 899 s over 5 runs, the flow 96 s. As ngspice's elapsed time a run, the new events took
-61 to 109 s (dip), 77 to 152 s (code step) and 57 to 114 s (each of the three 100 pF runs) over the
-corners. The whole run took
-23,952 s of CPU, more than twice the 9,900 s of the run before and over the plan's 11,000 s; every
-bench ran 1.2 to 2.3 times slower than before, the trim command most (53 s against 23 s a sample),
-and the ngspice option itl1=500 alone takes a trim sample at tt from 29 to 46-50 CPU s (signoff/pending, ci_time).
+CPU time of the benches in run T, as ngspice reports its analysis time, or as the command prints it,
+or (settle) the ngspice run's elapsed time with its trim search: drive 3148 s over 5 runs, top 3394 s
+over 5 runs, settle 1045 s over 60 runs, kick 550 s over 12 runs, startup 414 s over 5 runs, sparam
+15 s over 5 runs, the trim command 1336 s over 100 runs, the model command 1103 s over 5 runs, the fit
+command 601 s over 5 runs, the flow 79 s. As ngspice's elapsed time a run, the new events took 11.4
+to 20.2 s (dip), 16.3 to 22.4 s (code step) and 9.0 to 22.5 s (each of the three 100 pF runs) over
+the corners. The whole run took 14,552 s of CPU (user 14,439 s, system 113 s) and 45 min 55 s of wall time,
+against 23,952 s and 65 min in the run before (run S, commit b11509d). Every operating point used to fail ngspice's direct Newton iteration and go through gmin
+stepping, and in the settle bench many fell further to a transient operating point or failed; guesses
+on the driver's base line, thermal nodes and the DAC's nodes and a tester that keeps its current
+cured that, so the sign-off's option itl1=500 is gone and a trim sample takes 13 s against 53 s. The
+settle bench steps at most 200 ps in place of 50 ps (doc/attempts.md, CI time). The run is still
+over the plan's 11,000 s: drive and top take 6,542 s between them, and this machine runs the
+benches of the plan's own commit about 1.6 times slower than the run that the plan timed
+(signoff/pending, ci_time).
 
-Two targets of the plan are missed by a little while their limits hold. The quiescent supply current
-at tt reads 25.04 mA against 25 mA (limit 26 mA), and Iq after trim reads 5.03% at ss_cold against
-5% (limit 10%), down from 6.32% with the earlier pilot. The master current now moves 0.14 to 0.41%
-over the supply range, and what is left is the DAC's own drains, which move Iq of the core alone 1.6
-to 3.6% from vdd = 1.08 to 1.32 V (doc/notes/bias.md).
+The quiescent supply current at tt reads 24.96 mA against the 25 mA target (limit 26 mA), and Iq after
+trim reads 4.30% at ss_cold against 5% (limit 10%). The DAC's least step is now eight units, 2.6% of
+nominal, in place of ten, which takes the worst trim residual down by a fifth and parks 20 fewer
+units at the nominal code (doc/attempts.md, Trim step and quiescent current). The master current
+moves 0.14 to 0.41% over the supply range; the DAC's own drains still move Iq of the core alone by a
+few % from vdd = 1.08 to 1.32 V (doc/notes/bias.md).
 
-signoff/pending holds the two targets above, the CI time, the review findings that wait for the margin
-work (S1, S2 and S7 to S10) and the three stretch rows printed as missed, and `make test` prints it.
+signoff/pending holds the CI time, the review findings that wait for the margin work (S1, S2 and S7
+to S10) and the three stretch rows printed as missed, and `make test` prints it.
 
 ## Pins
 

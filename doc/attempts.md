@@ -745,5 +745,54 @@ range that codes 0 to 15 span falls from 50 to 40% of nominal.
 T1 runs: `signoff sim signoff/diabec.toml trim startup` at the five corners with 20 samples (trim)
 on commit 75c91db, and `signoff run signoff/core.toml` on the same tree (SIGNOFF PASS, DRC clean, LVS
 match, both planted faults caught, core area unchanged at 72,952 um2 because the array's dummies
-take the freed slots). T1 is kept; both targets are met, so no further attempt was made.
+take the freed slots). T1 is kept; both targets are met, so no further attempt was made. The
+clean-clone sign-off run of 374286d (run T of the README) read the same figures.
+
+# CI time
+
+Run S took 23,952 CPU s against the plan's 11,000 s. The same commit 8510d99 whose run the plan
+timed at 38 s a corner for the startup bench takes 62.6 s of ngspice analysis time for it at tt on
+this machine with nothing else running, so this machine runs the benches about 1.6 times slower than
+the plan's, before any change of the design. Each attempt below was timed on this machine.
+
+## Attempt C1: operating points without itl1
+
+ngspice's notes showed that every operating point of every bench failed direct Newton iteration and
+went through gmin stepping, and that in the settle bench many fell further to source stepping and a
+transient operating point, or failed, because the tester's mirror sat without current outside event
+3 (doc/failures.md, Operating point lost with the clamp). The tester now always carries its 50 uA,
+into a 0.8 V dump when it is off the pin; dut.inc guesses the driver's base line and devices' thermal
+nodes, the core's bias nodes and the DAC's nodes from the code's bits; and itl1 is back at its
+default. Newton now converges directly at tt, ff_cold and ff_hot for nearly every reading, and
+through dynamic gmin stepping at the slow corners, with the same currents to six digits.
+
+| Figure (extraction) | Before | C1 |
+|---|---|---|
+| Trim sample at tt, CPU s (two samples) | 48 | 8.0 and 9.6 |
+| Trim sample over the five corners, CPU s (four samples each) | | 9.4 to 15.6, mean 13.3 |
+| Settle run, events 0, 3, 8 and 9 at every corner, elapsed s | 43 to 125, six runs failed without itl1 | 37 to 64, none failed |
+
+C1 is kept.
+
+## Attempt C2: settle steps of 200 ps
+
+The settle bench limited its steps to 50 ps, which its slowest motion (the package's LC ring near 3.6
+GHz) does not need once the solver's own error control is on. At 200 ps, events 3, 4, 8 and 9 at tt
+and ff_hot read settling within 0.2 ns and peaks within 0.2% of the 50 ps run, in 15 to 21 s of
+elapsed time against 32 to 51 s. C2 is kept.
+
+## Attempt C3: top bench window at 70 ns
+
+The tone's 25 ns cost about 29 CPU s a ns at tt, and the power-up before it only 8 s in all. With the window
+ending at 70 ns, top_settled read 4.34% at ss_cold, where the vdd current was still falling under the
+drive (doc/failures.md). C3 is not kept; the window stays at 80 ns.
+
+## Result
+
+Run T, `.ci/run` on a clean clone of 374286d with C1 and C2, took 14,552 CPU s (user 14,439, system
+113) and 45 min 55 s of wall time on 8 cores with nothing else running, against 23,952 s and 65 min
+in run S. Benches: drive 3148 s, top 3394, model 1103, fit 601, trim 1336, settle 1045 over 60 runs,
+kick 550, startup 414, sparam 15, flow 79. The other 2,867 s went to the core's configuration, the
+planted faults' runs, the layout build and the unit tests, which were not timed one by one. The run is still over 11,000 s, and drive and top are now the largest part
+(signoff/pending, ci_time).
 

@@ -77,62 +77,62 @@ column names the run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Basis | Run |
 |---|---|---|---|---|---|---|---|---|
-| Small-signal gain | 24.125 GHz | 19.3 | 24.8 | 28.9 | dB | at least 9 | extraction | S |
-| Stability factor mu | 1 to 60 GHz, differential and common mode, least | 1.0077 | 1.0098 | 1.0129 | | at least 1 | extraction | S |
-| Input reflection, differential | 24.0 to 24.25 GHz, largest | -18.1 | -18.1 | -9.8 | dB | at most -10 (stretch, missed) | extraction | S |
-| Output power | -2 dBm available | 10.2 | 13.6 | 15.2 | dBm | at least 6 | extraction | S |
-| Compression | 6 dBm output, against small-signal gain | -0.54 | 0.09 | 1.00 | dB | at most 1.0 | extraction | S |
-| Gain against small-signal gain | 0 and 3 dBm output, larger | 0.03 | 0.03 | 0.44 | dB | at most 0.5 | extraction | S |
-| PAE | 6 dBm output | | 8.87 | | % | at least 8, typical | extraction | S |
-| PAE | 0 dBm output | | 2.84 | | % | at least 4 (stretch, missed) | extraction | S |
-| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.6 | 57.4 | 58.0 | % | at most 65 | extraction | S |
-| Peak VCE of the output pair | up to 6 dBm output | 1.27 | 1.45 | 1.63 | V | at most 1.8 | extraction | S |
-| Peak VCB of the output pair | up to 6 dBm output | 0.60 | 0.79 | 1.01 | V | at most 3.8 | extraction | S |
-| Peak emitter current of an output instance | up to 6 dBm output | 2.32 | 2.54 | 2.80 | mA | at most 3.5 | extraction | S |
-| Peak VCE of the output pair | function drive, -2 dBm available | 1.43 | 1.88 | 2.17 | V | 1.8 (printed only) | extraction | S |
-| Peak VCB of the output pair | function drive | 1.02 | 1.48 | 1.89 | V | at most 3.8 | extraction | S |
-| Collector current of an output instance, average | function drive | 1.32 | 2.08 | 2.99 | mA | at most 3.5 | extraction | S |
-| Emitter current of a driver instance (five emitters), average | function drive | 4.6 | 6.9 | 8.8 | mA | at most 17.5 | extraction | S |
-| Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 25.04 | | mA | at most 26, typical | extraction | S |
-| Disabled supply current, vdd and vcc_pa | en low | 2.80 | 2.84 | 2.88 | mA | | extraction | S |
-| Start-up, output-stage current within 5% | from en rising | 10.5 | 20.5 | 25.3 | ns | at most 200 | extraction | S |
-| Bias within 5%, output stage and driver | after en low for 5 ns | 12.2 | 14.2 | 18.8 | ns | at most 50 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | after en low for 50 ns | 19.4 | 21.9 | 28.2 | ns | at most 50 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | power-up, en tied high, tester source on iref, 2 pF | 55.1 | 57.8 | 82.1 | ns | at most 200 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | the same, 100 pF on iref | 36.6 | 36.6 | 71.2 | ns | at most 200 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | vdd 1.32 to 1.08 V in 1 ns, 2 pF | 14.3 | 14.5 | 14.6 | ns | at most 100 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | the same, 100 pF on iref | 13.1 | 13.6 | 13.7 | ns | at most 100 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | vdd 1.08 to 1.32 V in 1 ns, 2 pF | 12.3 | 13.2 | 13.9 | ns | at most 100 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | the same, 100 pF on iref | 11.4 | 12.5 | 13.3 | ns | at most 100 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | vdd dips to 0.7 V for 20 ns, from its end | 32.4 | 36.9 | 37.5 | ns | at most 100 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | trim code 7 to 8 and back, later edge | 7.3 | 8.0 | 10.3 | ns | at most 100 (own row) | extraction | S |
-| Bias within 5%, output stage and driver | 2 ns pulse on trim[3] | 0 | 0 | 0 | ns | at most 100 (own row) | extraction | S |
-| Output-stage current outside the range of two codes | trim[3] swept through mid-rail | 0.12 | 0.19 | 0.25 | % of nominal | at most 0.5 (own row) | extraction | S |
-| Largest current of an output instance | any instant of any settle event, 2 and 100 pF | | | 0.81 | mA | at most 3.5 (own row) | extraction | S |
-| Largest collector current of a driver device | any instant of any settle event, 2 and 100 pF | | | 7.9 | mA | at most 17.5 (own row) | extraction | S |
-| Largest vdd current from 10 ns after a settle event | over settled, 2 and 100 pF | | | 1.73 | | at most 2 (own row) | extraction | S |
-| Quiescent output-stage current, vcc_pa | trimmed, nominal sample, drawn core alone, earlier core | 5.76 | 5.88 | 6.14 | mA | nominal 5.92 | extraction | D3 |
-| Quiescent output-stage current error after trim | 20 samples a corner | 0.14 | | 5.03 | % | at most 10 | extraction | S |
-| Quiescent output-stage current before trim | code 6, 20 samples a corner | -5.4 | | 12.8 | % | printed | extraction | S |
-| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 9.1 | | 23.3 | % | at least 0 | extraction | S |
-| Largest trim step, whole amplifier | 27 C and 1.2 V | 3.11 | | 3.68 | % of nominal | at most 4 | extraction | S |
-| Largest trim step, drawn core alone | 27 C and 1.2 V | 3.19 | | 3.74 | % of nominal | at most 4 | extraction | S |
+| Small-signal gain | 24.125 GHz | 19.3 | 24.8 | 28.9 | dB | at least 9 | extraction | T |
+| Stability factor mu | 1 to 60 GHz, differential and common mode, least | 1.0077 | 1.0098 | 1.0129 | | at least 1 | extraction | T |
+| Input reflection, differential | 24.0 to 24.25 GHz, largest | -18.1 | -18.1 | -9.75 | dB | at most -10 (stretch, missed) | extraction | T |
+| Output power | -2 dBm available | 10.2 | 13.6 | 15.2 | dBm | at least 6 | extraction | T |
+| Compression | 6 dBm output, against small-signal gain | -0.54 | 0.09 | 0.99 | dB | at most 1.0 | extraction | T |
+| Gain against small-signal gain | 0 and 3 dBm output, larger | 0.03 | 0.03 | 0.44 | dB | at most 0.5 | extraction | T |
+| PAE | 6 dBm output | | 8.89 | | % | at least 8, typical | extraction | T |
+| PAE | 0 dBm output | | 2.85 | | % | at least 4 (stretch, missed) | extraction | T |
+| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.5 | 57.4 | 58.0 | % | at most 65 | extraction | T |
+| Peak VCE of the output pair | up to 6 dBm output | 1.27 | 1.45 | 1.63 | V | at most 1.8 | extraction | T |
+| Peak VCB of the output pair | up to 6 dBm output | 0.60 | 0.79 | 1.01 | V | at most 3.8 | extraction | T |
+| Peak emitter current of an output instance | up to 6 dBm output | 2.32 | 2.54 | 2.81 | mA | at most 3.5 | extraction | T |
+| Peak VCE of the output pair | function drive, -2 dBm available | 1.43 | 1.88 | 2.17 | V | 1.8 (printed only) | extraction | T |
+| Peak VCB of the output pair | function drive | 1.02 | 1.48 | 1.89 | V | at most 3.8 | extraction | T |
+| Collector current of an output instance, average | function drive | 1.32 | 2.08 | 2.98 | mA | at most 3.5 | extraction | T |
+| Emitter current of a driver instance (five emitters), average | function drive | 4.6 | 6.9 | 8.8 | mA | at most 17.5 | extraction | T |
+| Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 24.96 | | mA | at most 26, typical | extraction | T |
+| Disabled supply current, vdd and vcc_pa | en low | 2.73 | 2.77 | 2.80 | mA | | extraction | T |
+| Start-up, output-stage current within 5% | from en rising | 10.9 | 20.5 | 25.3 | ns | at most 200 | extraction | T |
+| Bias within 5%, output stage and driver | after en low for 5 ns | 12.2 | 14.0 | 18.7 | ns | at most 50 (own row) | extraction | T |
+| Bias within 5%, output stage and driver | after en low for 50 ns | 19.4 | 21.9 | 28.2 | ns | at most 50 (own row) | extraction | T |
+| Bias within 5%, output stage and driver | power-up, en tied high, tester source on iref, 2 pF | 53.8 | 59.0 | 81.2 | ns | at most 200 (own row) | extraction | T |
+| Bias within 5%, output stage and driver | the same, 100 pF on iref | 36.4 | 36.4 | 69.0 | ns | at most 200 (own row) | extraction | T |
+| Bias within 5%, output stage and driver | vdd 1.32 to 1.08 V in 1 ns, 2 pF | 13.8 | 14.0 | 14.1 | ns | at most 100 (own row) | extraction | T |
+| Bias within 5%, output stage and driver | the same, 100 pF on iref | 12.9 | 13.2 | 13.2 | ns | at most 100 (own row) | extraction | T |
+| Bias within 5%, output stage and driver | vdd 1.08 to 1.32 V in 1 ns, 2 pF | 12.0 | 12.8 | 13.3 | ns | at most 100 (own row) | extraction | T |
+| Bias within 5%, output stage and driver | the same, 100 pF on iref | 11.2 | 12.0 | 12.7 | ns | at most 100 (own row) | extraction | T |
+| Bias within 5%, output stage and driver | vdd dips to 0.7 V for 20 ns, from its end | 32.0 | 36.2 | 37.0 | ns | at most 100 (own row) | extraction | T |
+| Bias within 5%, output stage and driver | trim code 7 to 8 and back, later edge | 7.2 | 7.8 | 9.0 | ns | at most 100 (own row) | extraction | T |
+| Bias within 5%, output stage and driver | 2 ns pulse on trim[3] | 0 | 0 | 0 | ns | at most 100 (own row) | extraction | T |
+| Output-stage current outside the range of two codes | trim[3] swept through mid-rail | 0.13 | 0.19 | 0.26 | % of nominal | at most 0.5 (own row) | extraction | T |
+| Largest current of an output instance | any instant of any settle event, 2 and 100 pF | | | 0.81 | mA | at most 3.5 (own row) | extraction | T |
+| Largest collector current of a driver device | any instant of any settle event, 2 and 100 pF | | | 7.9 | mA | at most 17.5 (own row) | extraction | T |
+| Largest vdd current from 10 ns after a settle event | over settled, 2 and 100 pF | | | 1.74 | | at most 2 (own row) | extraction | T |
+| Quiescent output-stage current, vcc_pa | trimmed, nominal sample, drawn core alone | 5.80 | 5.87 | 6.07 | mA | nominal 5.92 | extraction | D3 |
+| Quiescent output-stage current error after trim | 20 samples a corner | 0.06 | | 4.30 | % | at most 10 | extraction | T |
+| Quiescent output-stage current before trim | code 6, 20 samples a corner | -6.5 | | 12.7 | % | printed | extraction | T |
+| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 4.9 | | 18.9 | % | at least 0 | extraction | T |
+| Largest trim step, whole amplifier | 27 C and 1.2 V | 2.46 | | 2.95 | % of nominal | at most 4 | extraction | T |
+| Largest trim step, drawn core alone | 27 C and 1.2 V | 2.56 | | 2.99 | % of nominal | at most 4 | extraction | T |
 
 Runs:
 
-- S: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit b11509d,
+- T: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit 374286d,
   2026-12-21).
-- D1: the sparam bench at every corner, from `make datasheet` on the earlier core (2026-12-20).
-- D3: the dac bench of signoff/core.toml at every corner, nominal sample, from `make datasheet` on the
-  earlier core (2026-12-20). It reads the trimmed code at each corner's own temperature and supplies.
+- D1: the sparam bench at every corner, from `make datasheet` on commit 374286d (2026-12-21).
+- D3: the dac bench of signoff/core.toml at every corner, nominal sample, from `make datasheet` on
+  commit 374286d (2026-12-21). It reads the trimmed code at each corner's own temperature and supplies.
 
-Typ is the tt value of run S. `make datasheet` and `make curves` were not run again on the present
-core, so D3 and the plots below are from the earlier core, whose RF path is the same. Typ is left
-empty for the mismatch rows, whose tt values are twenty samples. The settling figures hold with 2 pF
-and with 100 pF on iref, the largest capacitance run, and the pin sits at 0.72 to 0.92 V whatever vdd
-does (study_reference bench of signoff/core.toml, extraction).
+Typ is the tt value of run T. `make curves` was not run again on the present core, so the curves of
+gain and output-stage current against output power are from the earlier core, whose RF path is the
+same. Typ is left empty for the mismatch rows, whose tt values are twenty samples. The settling
+figures hold with 2 pF and with 100 pF on iref, the largest capacitance run, and the pin sits at 0.72
+to 0.92 V whatever vdd does (study_reference bench of signoff/core.toml, extraction).
 
-Compression at ss_hot reads 0.996 dB against the 1.0 dB limit. That margin lies inside the drive
+Compression at ss_hot reads 0.994 dB against the 1.0 dB limit. That margin lies inside the drive
 bench's own 0.05 dB agreement between its first step and AC gain, so the row is met in name only.
 
 ## Trim procedure
@@ -149,7 +149,7 @@ testbench.
 
 A reading that is missing, not a number, or outside 50% to 170% of nominal stops the procedure with an
 error, and so do codes 0 and 15 that do not bracket nominal. After trim the current holds within
-5.03% of nominal over every corner and mismatch sample (row above).
+4.30% of nominal over every corner and mismatch sample (row above).
 
 The procedure writes one log a part. Its lines, in order:
 
@@ -202,7 +202,7 @@ Lines are the Verilog-A envelope model (model/diabec_pa.va) swept in ngspice wit
 fitted at each corner from the driver and output-stage block runs, and dots are the whole amplifier's
 transient steps at the same corner (`make curves`, model bench at every corner, 2026-12-20, block runs
 and whole amplifier with the core extracted). The model's current at 0, 3 and 6 dBm lies within 0.80% of
-the transistors' at every corner in that run, and in run S too (model_agreement row). At ff_cold and
+the transistors' at every corner in that run, and in run T too (model_agreement row). At ff_cold and
 ff_hot the amplifier does not compress up to 8 dBm, so the model's gain is flat there and misses the
 slight expansion of the transistors by up to 0.22 dB.
 

@@ -100,4 +100,6 @@ Figures are from the settle bench on the schematic core at the corner named.
 - **Operating point lost with the clamp.** The clamp made ngspice's operating point fail at some trim codes at tt and ff_cold, even with node guesses on the base line. The sign-off's ngspice options then allowed 500 iterations for an operating point (itl1), which took a trim sample at tt from 29 to 46-50 CPU s, a cure at the wrong depth. Two causes were found on a single operating point at code 8 (tt) and code 3 (ff_cold), read as ngspice's notes on gmin stepping: the settle bench's tester mirror sat without current outside event 3, and with those nodes nearly floating Newton, gmin and source stepping all failed and the run fell back to a transient operating point, or failed; and even without the tester, direct Newton failed at every operating point of every bench from the old guesses and each one went through gmin stepping. Newton converged directly from the full solution, and a search that dropped guesses while it still converged left the driver's base line, the driver devices' thermal nodes, pbias and a DAC node. The tester now carries its 50 uA into a 0.8 V dump when it is off the pin, dut.inc guesses the driver's and the core's bias nodes, the driver's thermal nodes and the DAC's nodes from the code's bits, and itl1 is back at its default. A trim sample now takes 8 to 15 CPU s over the corners, and no operating point of the settle bench fails at any corner; at ss_hot and ss_cold they still go through dynamic gmin stepping, which completes.
 - **Settle rows ran twice.** Rows that named c_iref and rows that did not asked for the same event under two keys, and the first full run simulated 15 runs twice. Every settle row now names c_iref.
 - **Power-up window at the row's limit.** A power-up read over the 200 ns row in a 200 ns window would have read exactly 200 ns and passed. Power-up runs now go 100 ns past the window.
-- **Planted fault that no row saw.** The 4 kohm with its W and L swapped, and the common-gate device's gate on the pin, both still met every 100 pF row. The planted fault takes the sink's lower gate from the pin in the schematic and the layout. In the whole amplifier the trim search cannot trim it and every run stops with an error, which signoff does not count as catching, so it is aimed at the drawn core's DAC step row, which reads 6.1 to 6.2% with it.
+- **Planted fault that no row saw.** The 4 kohm with its W and L swapped, and the common-gate device's gate on the pin, both still met every 100 pF row. The planted fault takes the sink's lower gate from the pin in the schematic and the layout. In the whole amplifier the trim search cannot trim it and every run stops with an error, which signoff does not count as catching, so it is aimed at the drawn core's DAC step row, which reads 6.1 to 6.2% with it. A slip that keeps the DC bias can only be seen at 100 pF if it makes the pin follow vdd, because the tester charges the pin before the part powers up. A second planted fault therefore puts a 10 pF capacitor from vdd on the pin, as for a pin referred to vdd: the vdd step rows then read 150 ns, unsettled at the window's end, at 2 and 100 pF (settle bench at tt and ss_cold on 75c91db).
+- **Top bench window moved to 70 ns.** To save CPU time the top bench was run with its window ending at 70 ns, 15 ns of tone in place of 25. At ss_cold the vdd current was still falling under the drive, 29.92 mA in the periods before the window against 28.68 mA in it, and top_settled read 4.34% against 1% (`signoff sim signoff/diabec.toml top --at stop=70n` at the five corners on 75c91db). The window stays at 80 ns.
+

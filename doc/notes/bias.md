@@ -32,18 +32,24 @@ at eight times and no common-gate device, doc/attempts.md, Reference pin). The o
 the core alone at code 6 still moves 1.6 to 3.6% over the same range (study_reference), because the
 DAC's own drains follow vdd.
 
+The DAC has a fixed copy of 260 units and bits of 8, 16, 32 and 64 units, so the least step is 2.6%
+of nominal and codes 0 to 15 span 85 to 125% of it at the nominal sample. The smaller step takes the
+worst trim residual down by a fifth, which brings Iq after trim back within 5%, and parks 20 fewer
+units at the nominal code (doc/attempts.md, Trim step and quiescent current, attempt T1).
+
 At power-up the line follows vdd up. While a sense of four master units carries less than about a
 third of its share, the comparator node sz stays low and a PMOS from pbias to vss pulls the line
 down, with a drive that fades as the line falls. The 500 uA sink brings it the rest of the way.
 
 Every DAC gate sits on pbias. Each bit's current is steered at its drain by a pair of PMOS switches
 to the replica (selb low) or to two parked npn13G2 diodes built like the replica devices (sel low).
-The switch pairs are sized for about 10 mV at ss_cold. bias_ctrl takes selb from a NOR and sel from
+The switch pairs are sized for about 8 mV at ss_cold. bias_ctrl takes selb from a NOR and sel from
 an AND, each with both inputs on the trim pin. The NOR switches low below the AND's threshold, so at
 any mid-level both switches of a bit conduct and its drain cannot float up. Each switch gate has a
 50 kohm rppd, which spreads a switch-over across about 15 ns, and each parked path drops 0.1 V at its
 bit's current in an rppd, so the parked side stays above the replica while both conduct. The parked
-current (about 385 uA at the nominal code) is the price of steering, and with the master sink it
+current (about 385 uA at the nominal code with the earlier bits of 10 to 80 units, about 310 uA with
+the present ones) is the price of steering, and with the master sink it
 took the quiescent supply current at tt from 24.06 to 24.97 mA (schematic, startup bench, with the
 earlier pilot). The README gives the figure of the present core. The figures of each step are in doc/attempts.md, Bias settling.
 
