@@ -111,8 +111,8 @@ xmm pbias pbias vdd vdd sg13_lv_pmos w={master_units*10u} l=2u ng={master_units}
 * voltage. A trim edge, glitch or mid-level then moves no gate charge and no drain, and a half-on pair
 * only splits the bit. The 2 um length holds the output conductance down at ss_cold, where about
 * 0.19 V is left across the DAC.
-xmf rep pbias vdd vdd sg13_lv_pmos w=2600u l=2u ng=260 as=495.5p ad=495.5p ps=2709.1u pd=2709.1u ; 260 fingers, 85% of nominal
-xmb0 d0 pbias vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u ; 8 fingers, LSB 2.6% of nominal
+xmf rep pbias vdd vdd sg13_lv_pmos w=2600u l=2u ng=260 as=495.5p ad=495.5p ps=2709.1u pd=2709.1u ; 260 fingers, 86% of nominal
+xmb0 d0 pbias vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=16.7p ad=16.7p ps=93.34u pd=93.34u ; 8 fingers, LSB 2.7% of nominal
 xmb1 d1 pbias vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=31.9p ad=31.9p ps=176.38u pd=176.38u
 xmb2 d2 pbias vdd vdd sg13_lv_pmos w=320u l=2u ng=32 as=62.3p ad=62.3p ps=342.46u pd=342.46u
 xmb3 d3 pbias vdd vdd sg13_lv_pmos w=640u l=2u ng=64 as=123.1p ad=123.1p ps=674.62u pd=674.62u

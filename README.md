@@ -182,7 +182,7 @@ benches of the plan's own commit about 1.6 times slower than the run that the pl
 (signoff/pending, ci_time).
 
 The quiescent supply current at tt reads 24.96 mA against the 25 mA target (limit 26 mA), and Iq after
-trim reads 4.30% at ss_cold against 5% (limit 10%). The DAC's least step is now eight units, 2.6% of
+trim reads 4.30% at ss_cold against 5% (limit 10%). The DAC's least step is now eight units, 2.7% of
 nominal, in place of ten, which takes the worst trim residual down by a fifth and parks 20 fewer
 units at the nominal code (doc/attempts.md, Trim step and quiescent current). The master current
 moves 0.14 to 0.41% over the supply range; the DAC's own drains still move Iq of the core alone by a

@@ -728,7 +728,7 @@ nominal code, 3.85 uA each, is part of the second.
 
 The fixed copy goes from 250 to 260 fingers and the bits from 10, 20, 40 and 80 to 8, 16, 32 and 64
 fingers, so code 5 still gives the same 300 fingers into the replica. The least step falls from 3.3
-to 2.6% of nominal, which takes the worst trim residual from about 1.65 to 1.35%, and 20 fewer
+to 2.7% of nominal, which takes the worst trim residual from about 1.65 to 1.35%, and 20 fewer
 fingers are parked at the nominal code, about 77 uA less from vdd. The parked-path resistors grow by
 a quarter in length, so that each path still drops about 0.1 V at its bit's smaller current. The
 range that codes 0 to 15 span falls from 50 to 40% of nominal.

@@ -32,8 +32,8 @@ at eight times and no common-gate device, doc/attempts.md, Reference pin). The o
 the core alone at code 6 still moves 1.6 to 3.6% over the same range (study_reference), because the
 DAC's own drains follow vdd.
 
-The DAC has a fixed copy of 260 units and bits of 8, 16, 32 and 64 units, so the least step is 2.6%
-of nominal and codes 0 to 15 span 85 to 125% of it at the nominal sample. The smaller step takes the
+The DAC has a fixed copy of 260 units and bits of 8, 16, 32 and 64 units, so the least step is 2.7%
+of nominal and codes 0 to 15 span 86 to 126% of it at tt, nominal sample (dac bench, D3 of the datasheet). The smaller step takes the
 worst trim residual down by a fifth, which brings Iq after trim back within 5%, and parks 20 fewer
 units at the nominal code (doc/attempts.md, Trim step and quiescent current, attempt T1).
 
