@@ -40,7 +40,8 @@ corners, the trim procedure and the main curves.
 All figures are from `.ci/run` on a clean clone of commit 374286d on 2026-12-21 (run T), which ran
 `signoff run` on both configurations in 45 min 55 s of wall time and 14,552 s of CPU on an 8-core
 machine with nothing else running. Both signoff/core.toml and signoff/diabec.toml ended in SIGNOFF PASS, with
-every row met (spec 44 of 44 on the whole amplifier) and all seven planted faults caught.
+every row met (spec 44 of 44 on the whole amplifier) and all seven planted faults caught. `signoff run
+--release` on both configurations, on the same clean clone, also ended in SIGNOFF PASS.
 Every whole-circuit row simulates the drawn core as extracted (capacitance only, parallel MOS units
 merged) and the other blocks as schematics, which is marked "extraction" below. Each row gives its
 worst value over the five corners (trim and dac rows over 20 mismatch samples at each corner, kick
