@@ -55,8 +55,8 @@ rload out 0 50
 * A cascode mirror of thick-oxide PMOS from a 3.3 V supply that is up before the part. Both lower
 * drains sit one VSG below the supply, so the copy holds 50 uA within 0.01% for the pin anywhere from
 * 0.3 to 1.5 V. In the other events its current flows into a 0.8 V dump in place of the pin, so
-* that the mirror is never left without current: unbiased, its nodes made every operating point
-* of the bench fail ngspice's Newton and gmin iterations.
+* that the mirror is never left without current: unbiased, its nodes made most of the bench's
+* operating points fall through ngspice's Newton and gmin iterations, and some fail.
 vtester tester 0 dc 3.3
 itester source_n 0 dc 50u
 xmsr1 source_g source_g tester tester sg13_hv_pmos w=20u l=2u ng=2 as=4.3p ad=3.8p ps=24.6u pd=20.4u
