@@ -123,7 +123,7 @@ xmb3 d3 pbias vdd vdd sg13_lv_pmos w=640u l=2u ng=64 as=123.1p ad=123.1p ps=674.
 * its VBE before its self-heating pulls it back down, and over 2 ns that lifted Iq 1.1% above the
 * higher code's value. They also keep a 2 ns glitch from moving a switch. While both switches of a
 * pair conduct, the replica would feed the parked devices, which sit up to 60 mV lower, so each
-* parked path drops 0.1 V at its bit's current in a resistor and stays above the replica.
+* parked path drops about 0.1 V at its bit's current in a resistor and stays above the replica.
 xms0 rep gs0 d0 vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=4.3p ad=3.8p ps=24.6u pd=20.4u
 xmk0 pk0 gk0 d0 vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=4.3p ad=3.8p ps=24.6u pd=20.4u
 xrgs0 selb[0] gs0 vss rppd w=0.5u l=96u ; 50 kohm
@@ -143,7 +143,7 @@ xms3 rep gs3 d3 vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=30.7p ad=30.7p ps=176u 
 xmk3 pk3 gk3 d3 vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=30.7p ad=30.7p ps=176u pd=176u
 xrgs3 selb[3] gs3 vss rppd w=0.5u l=96u
 xrgk3 sel[3] gk3 vss rppd w=0.5u l=96u
-xrpk3 pk3 park vss rppd w=2u l=2.6u ; about 410 ohm, 0.1 V at 246 uA
+xrpk3 pk3 park vss rppd w=2u l=2.6u ; 371 ohm typical, 91 mV at 246 uA
 
 * PARKED CURRENT
 * Two replica devices take what the bits steer away, at the replica's own voltage.

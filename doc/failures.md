@@ -97,9 +97,9 @@ Figures are from the settle bench on the schematic core at the corner named.
 - **Capacitor from vdd to vcas.** It sped the power-up by 15 ns but made each vdd step pull vcas with it, and the step down took 22 ns against 13 ns. It was removed before the layout took it.
 - **Settled values from ngspice's fallback.** At ss_cold and ff_cold the settle bench's own operating point failed to converge, and ngspice silently fell back to a transient operating point from the sources' values at time zero. For a supply step that is the starting supply, so the run compared its end with the wrong state and read 200 ns, and for a power-up it is zero supply, so the shares read in the millions. The bench now holds every source at its final value from time zero while it takes its operating points, and stops with an error unless vdd there equals the final supply.
 - **Driver overshoot at enable.** The mirror collector wound up to vdd while the base line slewed, and the driver reached 2.2 to 2.5 times its current, taking the vdd current past twice its settled value. An NMOS clamp cut it but took 2.7% of the driver's current, and an npn13G2 diode from idrv to vss now holds the collector one VBE up.
-- **Operating point lost with the clamp.** The clamp made ngspice's operating point fail at some trim codes at tt and ff_cold, even with node guesses on the base line. The sign-off's ngspice options then allowed 500 iterations for an operating point (itl1), which took a trim sample at tt from 29 to 46-50 CPU s, a cure at the wrong depth. Two causes were found on a single operating point at code 8 (tt) and code 3 (ff_cold), read as ngspice's notes on gmin stepping: the settle bench's tester mirror sat without current outside event 3, and with those nodes nearly floating Newton, gmin and source stepping all failed and the run fell back to a transient operating point, or failed; and even without the tester, direct Newton failed at every operating point of every bench from the old guesses and each one went through gmin stepping. Newton converged directly from the full solution, and a search that dropped guesses while it still converged left the driver's base line, the driver devices' thermal nodes, pbias and a DAC node. The tester now carries its 50 uA into a 0.8 V dump when it is off the pin, dut.inc guesses the driver's and the core's bias nodes, the driver's thermal nodes and the DAC's nodes from the code's bits, and itl1 is back at its default. A trim sample now takes 8 to 15 CPU s over the corners, and no operating point of the settle bench fails at any corner; at ss_hot and ss_cold they still go through dynamic gmin stepping, which completes.
+- **Operating point lost with the clamp.** The clamp made ngspice's operating point fail at some trim codes at tt and ff_cold, even with node guesses on the base line. The sign-off's ngspice options then allowed 500 iterations for an operating point (itl1), which took a trim sample at tt from 29 to 46-50 CPU s, a cure at the wrong depth. Two causes were found on a single operating point at code 8 (tt) and code 3 (ff_cold), read as ngspice's notes on gmin stepping: the settle bench's tester mirror sat without current outside event 3, and with those nodes nearly floating Newton, gmin and source stepping all failed and the run fell back to a transient operating point, or failed; and even without the tester, direct Newton failed at every operating point of every bench from the old guesses and each one went through gmin stepping. Newton converged directly from the full solution, and a search that dropped guesses while it still converged left the driver's base line, the driver devices' thermal nodes, pbias and a DAC node. The tester now carries its 50 uA into a 0.8 V dump when it is off the pin, dut.inc guesses the driver's and the core's bias nodes, the driver's thermal nodes and the DAC's nodes from the code's bits, and itl1 is back at its default. A trim sample now takes 8 to 15 CPU s over the corners (`signoff sim` of the trim bench, four samples a corner, extraction, on 9bbe80b), and no operating point of the settle bench fails at any corner (events 0, 3, 8 and 9, extraction, same commit); at ss_hot and ss_cold they still go through dynamic gmin stepping, which completes.
 - **Settle rows ran twice.** Rows that named c_iref and rows that did not asked for the same event under two keys, and the first full run simulated 15 runs twice. Every settle row now names c_iref.
 - **Power-up window at the row's limit.** A power-up read over the 200 ns row in a 200 ns window would have read exactly 200 ns and passed. Power-up runs now go 100 ns past the window.
-- **Planted fault that no row saw.** The 4 kohm with its W and L swapped, and the common-gate device's gate on the pin, both still met every 100 pF row. The planted fault takes the sink's lower gate from the pin in the schematic and the layout. In the whole amplifier the trim search cannot trim it and every run stops with an error, which signoff does not count as catching, so it is aimed at the drawn core's DAC step row, which reads 6.1 to 6.2% with it. A slip that keeps the DC bias can only be seen at 100 pF if it makes the pin follow vdd, because the tester charges the pin before the part powers up. A second planted fault therefore puts a 10 pF capacitor from vdd on the pin, as for a pin referred to vdd: the vdd step rows then read 150 ns, unsettled at the window's end, at 2 and 100 pF (settle bench at tt and ss_cold on 75c91db).
-- **Top bench window moved to 70 ns.** To save CPU time the top bench was run with its window ending at 70 ns, 15 ns of tone in place of 25. At ss_cold the vdd current was still falling under the drive, 29.92 mA in the periods before the window against 28.68 mA in it, and top_settled read 4.34% against 1% (`signoff sim signoff/diabec.toml top --at stop=70n` at the five corners on 75c91db). The window stays at 80 ns.
+- **Planted fault that no row saw.** The 4 kohm with its W and L swapped, and the common-gate device's gate on the pin, both still met every 100 pF row. The planted fault takes the sink's lower gate from the pin in the schematic and the layout. In the whole amplifier the trim search cannot trim it and every run stops with an error, which signoff does not count as catching, so it is aimed at the drawn core's DAC step row, which reads 6.1 to 6.2% with it. A slip that keeps the DC bias can only be seen at 100 pF if it makes the pin follow vdd, because the tester charges the pin before the part powers up. A second planted fault therefore puts a 10 pF capacitor from vdd on the pin, as for a pin referred to vdd: the vdd step rows then read 150 ns, unsettled at the window's end, at 2 and 100 pF (settle bench at tt and ss_cold on 75c91db with the patch applied, extraction).
+- **Top bench window moved to 70 ns.** To save CPU time the top bench was run with its window ending at 70 ns, 15 ns of tone in place of 25. At ss_cold the vdd current was still falling under the drive, 29.92 mA in the periods before the window against 28.68 mA in it, and top_settled read 4.34% against 1% (`signoff sim signoff/diabec.toml top --at stop=70n` at the five corners on 75c91db, extraction). The window stays at 80 ns.
 

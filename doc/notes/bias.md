@@ -46,7 +46,7 @@ to the replica (selb low) or to two parked npn13G2 diodes built like the replica
 The switch pairs are sized for about 8 mV at ss_cold. bias_ctrl takes selb from a NOR and sel from
 an AND, each with both inputs on the trim pin. The NOR switches low below the AND's threshold, so at
 any mid-level both switches of a bit conduct and its drain cannot float up. Each switch gate has a
-50 kohm rppd, which spreads a switch-over across about 15 ns, and each parked path drops 0.1 V at its
+50 kohm rppd, which spreads a switch-over across about 15 ns, and each parked path drops about 0.1 V at its
 bit's current in an rppd, so the parked side stays above the replica while both conduct. The parked
 current (about 385 uA at the nominal code with the earlier bits of 10 to 80 units, about 310 uA with
 the present ones) is the price of steering, and with the master sink it
