@@ -9,6 +9,7 @@
 * 25 ohm a side. The AC sources carry the small-signal gain run and the B sources the staircase,
 * whose EMF per side steps every tstep.
 .param f0=24.125e9
+.csparam tone = {f0}
 vacp sp spb dc 0 ac 0.5
 vacn sn snb dc 0 ac 0.5 180
 bsp spb 0 v=(time < tstep ? amp1 : time < 2*tstep ? amp2 : time < 3*tstep ? amp3 : time < 4*tstep ? amp4 :
@@ -25,7 +26,7 @@ rload out 0 50
 set num_threads=1
 
 * SMALL-SIGNAL GAIN
-ac lin 1 24.125e9 24.125e9
+ac lin 1 $&tone $&tone
 let ac_gain_db = db(2 * mag(v(out)))
 print ac_gain_db
 set gain_ac = "$&ac_gain_db"
@@ -57,7 +58,7 @@ save v(out) i(vccpa) i(vvdd) v(vdd_s) v(vcc_pa_s) v(xdut.c_p) v(xdut.c_n) v(xdut
 let tstop = 8 * step_length
 tran 0.5p $&tstop 0 0.5p
 
-let omega = 2 * pi * 24.125e9
+let omega = 2 * pi * tone
 let vcos = v(out) * cos(omega * time)
 let vsin = v(out) * sin(omega * time)
 let pdc = -i(vvdd) * v(vdd_s) - i(vccpa) * v(vcc_pa_s)
@@ -77,7 +78,7 @@ let ie_one = ie_half / 10
 set index = 1
 foreach pin $pins
   let stop = $index * step_length
-  let start = stop - 24 / 24.125e9
+  let start = stop - 24 / tone
   set t1 = "$&stop"
   set t0 = "$&start"
   meas tran step_cos integ vcos from=$t0 to=$t1

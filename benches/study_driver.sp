@@ -1,6 +1,6 @@
-* driver study: the whole chain with an ideal driver reference, split into the shares of its compression
+* driver study: the whole chain, split into the shares of its compression
 .include ../circuits/diabec.sp
-.param code=6 tstep=6n headroom=0 own_reference=0
+.param code=6 tstep=6n headroom=0 own_reference=1
 .csparam step_length = {tstep}
 .param amp1=0 amp2=0 amp3=0 amp4=0 amp5=0 amp6=0 amp7=0 amp8=0
 
@@ -22,13 +22,15 @@ vb2 selb[2] 0 {vdd*(1 - floor(code/4) + 2*floor(code/8))}
 vb1 selb[1] 0 {vdd*(1 - floor(code/2) + 2*floor(code/4))}
 vb0 selb[0] 0 {vdd*(1 - code + 2*floor(code/2))}
 vsh shunt 0 0
-* The core's own driver reference drives a 1 kohm dummy, or the driver itself in the last analysis.
+* The core's own driver reference feeds the driver, as in the amplifier. With own_reference=0 an ideal
+* 1.08 mA feeds it instead and the core's reference drives a 1 kohm dummy.
 rcoreref coreref 0 {own_reference ? 1e12 : 1k}
 rlink coreref idrv {own_reference ? 1m : 1e12}
 
 * SOURCE
 * 25 ohm a side, as in the drive bench.
 .param f0=24.125e9
+.csparam tone = {f0}
 vacp sp spb dc 0 ac 0.5
 vacn sn snb dc 0 ac 0.5 180
 bsp spb 0 v=(time < tstep ? amp1 : time < 2*tstep ? amp2 : time < 3*tstep ? amp3 : time < 4*tstep ? amp4 :
@@ -39,7 +41,7 @@ rsp sp in_p 25
 rsn sn in_n 25
 
 * CHAIN
-* The top level's blocks and coils. The driver reference is an ideal 1.08 mA in the staircase runs.
+* The top level's blocks and coils.
 xin in_p in_n b_p b_n ctin 0 input_match
 xlinp b_p ctin coil l={l_input}
 xlinn ctin b_n coil l={l_input}
@@ -61,7 +63,7 @@ rload out 0 50
 set num_threads=1
 
 * SMALL-SIGNAL GAIN
-ac lin 1 24.125e9 24.125e9
+ac lin 1 $&tone $&tone
 let ac_gain_db = db(2 * mag(v(out)))
 set gain_ac = "$&ac_gain_db"
 echo "study ac_gain_db $gain_ac"
@@ -96,7 +98,7 @@ foreach run 1 2
   let tstop = 8 * step_length
   tran 0.5p $&tstop 0 0.5p
 
-  let omega = 2 * pi * 24.125e9
+  let omega = 2 * pi * tone
   let c = cos(omega * time)
   let s = sin(omega * time)
   let icp = @q.xdrv.xqp0.qnpn13g2[ic] + @q.xdrv.xqp1.qnpn13g2[ic]
@@ -115,7 +117,7 @@ foreach run 1 2
   set bracketed = 0
   foreach pin $pins
     let stop = $index * step_length
-    let start = stop - 24 / 24.125e9
+    let start = stop - 24 / tone
     set t1 = "$&stop"
     set t0 = "$&start"
     let width = stop - start
@@ -216,6 +218,7 @@ foreach run 1 2
 end
 * OWN REFERENCE
 * Quiescent point with the core's reference feeding the driver, which shows its supply dependence.
+* It reads the same circuit as the staircase runs unless own_reference=0 was asked for.
 alterparam headroom = 0
 alterparam own_reference = 1
 reset
