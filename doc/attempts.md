@@ -796,3 +796,61 @@ kick 550, startup 414, sparam 15, flow 79. The other 2,867 s went to the core's 
 planted faults' runs, the layout build and the unit tests, which were not timed one by one. The run is still over 11,000 s, and drive and top are now the largest part
 (signoff/pending, ci_time).
 
+
+# Margin across the band and the corners
+
+Compression at 6 dBm and gain deviation bind at ss_hot at the upper band edge, and ff_hot expands
+most at the lower one. The drive bench takes the tone frequency as the parameter f0, and the driver
+study (benches/study_driver.sp) feeds the driver from the core's own reference unless it is told to
+use the old ideal 1.08 mA. The runs below are on the committed design of attempt 10 with the core
+extracted and the other blocks as schematics, at 7b7a11f.
+
+## Diagnosis
+
+Drive bench, 24.0 and 24.25 GHz at every corner; the 24.125 GHz figures at the two hot corners are
+run T's.
+
+| Corner | compression 24.0 | 24.125 | 24.25 | gain deviation 24.0 | 24.125 | 24.25 |
+|---|---|---|---|---|---|---|
+| tt | 0.059 | | 0.114 | 0.015 | | 0.048 |
+| ss_hot | 0.952 | 0.994 | 1.040 | 0.414 | 0.436 | 0.458 |
+| ss_cold | 0.600 | | 0.662 | 0.366 | | 0.404 |
+| ff_cold | -0.285 | | -0.249 | 0.187 | | 0.165 |
+| ff_hot | -0.573 | -0.537 | -0.502 | 0.414 | | 0.366 |
+
+So the locked row holds at 24.125 GHz and fails at 24.25 GHz by 0.04 dB at ss_hot, and the gain
+deviation's 0.4 dB target is missed at ss_hot at every frequency, at ss_cold at 24.25 GHz and at
+ff_hot at 24.0 GHz.
+
+The driver study splits the chain's compression at 6 dBm into the shares described under Diagnosis
+at the slow corners. Run 2 lifts the load coils' supply by 0.4 V. studies/capacitor_corner.toml
+moves the capacitor corner alone at ss_hot (typical and bcs capacitors, transistors and resistors
+still wcs).
+
+| Share at 6 dBm (dB) | ss_hot 24.125 | ss_hot 24.25 | ss_hot 24.125, +0.4 V | ss_hot, typical C | ss_hot, bcs C | ff_hot 24.125 | ff_hot 24.25 |
+|---|---|---|---|---|---|---|---|
+| input and base | 0.266 | 0.268 | -0.008 | 0.272 | 0.470 | 0.025 | 0.028 |
+| transconductance | 0.681 | 0.712 | 0.366 | 0.504 | 0.423 | -0.048 | -0.051 |
+| collector | 0.474 | 0.491 | 0.446 | 0.299 | 0.057 | 0.209 | 0.245 |
+| interstage | -0.013 | -0.014 | -0.013 | 0.007 | 0.033 | 0.051 | 0.048 |
+| output stage | -0.454 | -0.461 | -0.454 | -0.400 | -0.369 | -0.743 | -0.743 |
+| chain | 0.954 | 0.996 | 0.337 | 0.682 | 0.614 | -0.506 | -0.474 |
+| least driver VCE (V) | 0.562 | 0.560 | 0.956 | 0.568 | 0.550 | 0.827 | 0.830 |
+
+The driver runs at 7.60 mA a side at ss_hot and 8.32 mA at ff_hot with its own reference (0.713 and
+0.726 mA). We read the split as follows.
+
+- At ss_hot the knee still costs about 0.6 dB, and the transconductance share without it is 0.37 dB.
+  At 6 dBm the collector current's fundamental is 8.1 mA a side against 8.5 mA of DC, so the class-A
+  stage has no current to spare either.
+- The capacitor corner alone is worth 0.27 dB at ss_hot (wcs against typical). With typical or bcs
+  capacitors the collector share falls from 0.47 to 0.30 and 0.06 dB, so the driver's load holds
+  better under drive. With wcs capacitors the driver's collector tank resonates below the band.
+  Small-signal, its load is 18 to 36 ohm capacitive (differential, 23.75 to 24.5 GHz) at ss_hot, near
+  resonance with typical capacitors and inductive with bcs capacitors. The output pair's charge rises
+  with its current under drive and pulls the tank lower still.
+- At ff_hot the driver does not compress, and the output stage's expansion (0.74 dB) is only partly
+  cancelled by the collector share (0.21 dB). There the tank resonates near 24.4 GHz and the drive
+  pulls it towards the band, so the two hot corners want the tank tuned in opposite directions.
+- The 2 ohm common-mode array drops 42 mV at ss_hot. The study's 0.4 V run is worth 1.6 dB a volt at
+  ss_hot, so the array's drop costs about 0.07 dB on that slope.
