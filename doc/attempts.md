@@ -854,3 +854,80 @@ The driver runs at 7.60 mA a side at ss_hot and 8.32 mA at ff_hot with its own r
   pulls it towards the band, so the two hot corners want the tank tuned in opposite directions.
 - The 2 ohm common-mode array drops 42 mV at ss_hot. The study's 0.4 V run is worth 1.6 dB a volt at
   ss_hot, so the array's drop costs about 0.07 dB on that slope.
+
+## Screening runs
+
+Attempts 11 to 14 were screened at the two points that bind, ss_hot at 24.25 GHz and ff_hot at
+24.0 GHz, with the drive deck cut to five levels (-15, 0, 3, 5.5 and 7.5 dBm targets, 6 ns each, the
+same 0.5 ps step and post script), run on copies of the netlists with the core extracted. On the
+committed design this staircase reads 1.061 dB of compression at ss_hot at 24.25 GHz against the full
+bench's 1.040 dB, so it reads about 0.02 dB high there. They were not run at every corner and
+frequency. Attempt 15 is the combination that is kept, run on the full bench everywhere.
+
+## Attempt 11: load coil tuned up
+
+Only the driver's load coils changed, which raises the tank's resonance.
+
+| Load coil (nH) | ss_hot 24.25 compression | gain deviation | ff_hot 24.0 compression | gain deviation |
+|---|---|---|---|---|
+| 0.200 | 1.061 | 0.477 | -0.565 | 0.408 |
+| 0.190 | 0.924 | 0.387 | -0.729 | 0.518 |
+| 0.185 | 0.846 | 0.336 | -0.810 | 0.572 |
+| 0.175 | 0.672 | 0.222 | -0.958 | 0.665 |
+
+The two deviations add up to about 0.88 dB at every value, so tuning alone only trades one hot corner
+against the other, and at 0.19 nH ff_hot already misses the 0.5 dB row. Not kept on its own. The
+load coil of attempt 15 is 0.195 nH.
+
+## Attempt 12: common-mode damping out of the DC path
+
+A 0.1 nH coil from the load coils' centre tap to vdd, across the 2 ohm array, carries the driver's DC
+(0.1 ohm), and from a few GHz up the array alone sets the common-mode load. Load coils 0.19 nH.
+
+| Damping | ss_hot 24.25 compression | gain deviation | ff_hot 24.0 compression | gain deviation |
+|---|---|---|---|---|
+| 2 ohm array alone | 0.924 | 0.387 | -0.729 | 0.518 |
+| with the 0.1 nH coil | 0.784 | 0.330 | -0.768 | 0.539 |
+
+The 42 mV returned is worth 0.14 dB at ss_hot, twice the slope of the study's 0.4 V run, and
+ff_hot expands 0.04 dB more. The sparam bench's common-mode input reflection and stability factor do
+not move by more than 0.003 (sp runs at every corner, 1 to 60 GHz). Kept.
+
+## Attempt 13: lower loaded Q of the tapped-capacitor match
+
+The ratio of emitter tap to series arm was lowered with the series combination held near 161 fF, so
+the driver sees a lower resistance and the match's loaded Q falls. With the damping coil of attempt 12.
+
+| Series arm / tap (fF) | Load coil (nH) | ss_hot 24.25 compression | gain deviation | ff_hot 24.0 compression | gain deviation |
+|---|---|---|---|---|---|
+| 297 / 352 | 0.19 | 0.784 | 0.330 | -0.768 | 0.539 |
+| 340 / 306 | 0.19 | 0.727 | 0.326 | -0.666 | 0.473 |
+| 340 / 306 | 0.20 | 0.856 | 0.411 | -0.525 | 0.377 |
+| 376 / 282 | 0.19 | 0.729 | 0.337 | -0.594 | 0.428 |
+| 376 / 282 | 0.20 | 0.852 | 0.418 | -0.465 | 0.340 |
+
+A lower tap ratio helps ff_hot at the same compression at ss_hot, so the sum of the two deviations
+falls from 0.87 to 0.76 dB. Kept, and taken one step further in attempt 14.
+
+## Attempt 14: base feeds
+
+With the 340 / 306 fF match and 0.19 nH, the driver's base feeds were changed with the mirror diode's
+base resistor at ten times the feed.
+
+| Feed (ohm) | ss_hot 24.25 compression | gain deviation | ff_hot 24.0 compression | gain deviation |
+|---|---|---|---|---|
+| 500 | 0.727 | 0.326 | -0.666 | 0.473 |
+| 750 | 0.855 | 0.363 | -0.801 | 0.557 |
+| 350 | 0.659 | 0.295 | -0.654 | 0.465 |
+
+A feed that lets the DC current rise further helps both corners. With 350 ohm feeds:
+
+| Series arm / tap (fF) | Load coil (nH) | ss_hot 24.25 compression | gain deviation | ff_hot 24.0 compression | gain deviation |
+|---|---|---|---|---|---|
+| 376 / 282 | 0.19 | 0.653 | 0.302 | -0.590 | 0.424 |
+| 376 / 282 | 0.195 | 0.712 | 0.342 | -0.526 | 0.380 |
+| 429 / 258 | 0.19 | 0.669 | 0.318 | -0.515 | 0.376 |
+| 429 / 258 | 0.195 | 0.723 | 0.355 | -0.458 | 0.337 |
+
+The last line meets both targets at both points with the deviations balanced, and is the base of
+attempt 15. The feeds are 370 ohm (rppd 1 by 1.16 um) and the mirror diode's base resistor 3.5 kohm.
