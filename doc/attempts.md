@@ -890,8 +890,8 @@ A 0.1 nH coil from the load coils' centre tap to vdd, across the 2 ohm array, ca
 | with the 0.1 nH coil | 0.784 | 0.330 | -0.768 | 0.539 |
 
 The 42 mV returned is worth 0.14 dB at ss_hot, twice the slope of the study's 0.4 V run, and
-ff_hot expands 0.04 dB more. The sparam bench's common-mode input reflection and stability factor do
-not move by more than 0.003 (sp runs at every corner, 1 to 60 GHz). Kept.
+ff_hot expands 0.04 dB more. On the sparam bench at every corner the stability factors do not move,
+and the common-mode input reflection's magnitude moves by at most 0.006 between 5 and 55 GHz. Kept.
 
 ## Attempt 13: lower loaded Q of the tapped-capacitor match
 
