@@ -31,7 +31,7 @@ let ac_gain_db = db(2 * mag(v(out)))
 print ac_gain_db
 set gain_ac = "$&ac_gain_db"
 echo "ac_gain_db $gain_ac" > drive_steps.txt
-echo "step pin_dbm pout_dbm ios_ma pdc_mw vce_peak_v vcb_peak_v ie_peak_ma" >> drive_steps.txt
+echo "step pin_dbm pout_dbm ios_ma pdc_mw vce_peak_v vcb_peak_v ie_peak_ma driver_vce_peak_v driver_vcb_peak_v driver_ic_peak_ma" >> drive_steps.txt
 
 * STAIRCASE
 * Output targets in dBm. The first is small-signal for the check against AC, and the last is driven
@@ -55,6 +55,8 @@ reset
 save v(out) i(vccpa) i(vvdd) v(vdd_s) v(vcc_pa_s) v(xdut.c_p) v(xdut.c_n) v(xdut.e_p) v(xdut.e_n)
 + v(xdut.xcore.b_p) v(xdut.xcore.b_n)
 + @r.xdut.xlep.rdc[i] @r.xdut.xis.xcxp.r1[i] @c.xdut.xis.xcwep.c1[i] @r.xdut.xis.xcsp.r1[i]
++ v(xdut.d_p) v(xdut.d_n) v(xdut.b_p) v(xdut.b_n) @q.xdut.xdrv.xqp0.qnpn13g2[ic] @q.xdut.xdrv.xqp1.qnpn13g2[ic]
++ @q.xdut.xdrv.xqn0.qnpn13g2[ic] @q.xdut.xdrv.xqn1.qnpn13g2[ic]
 let tstop = 8 * step_length
 tran 0.5p $&tstop 0 0.5p
 
@@ -73,6 +75,13 @@ let ios = -i(vccpa)
 let ie_half = @r.xdut.xlep.rdc[i] + @r.xdut.xis.xcxp.r1[i] + @c.xdut.xis.xcwep.c1[i] - @r.xdut.xis.xcsp.r1[i]
 let ie_one = ie_half / 10
 
+* DRIVER
+* The emitters sit on vss, the bench's ground. The current is the largest of the four devices.
+let driver_vce = max(v(xdut.d_p), v(xdut.d_n))
+let driver_vcb = max(v(xdut.d_p) - v(xdut.b_p), v(xdut.d_n) - v(xdut.b_n))
+let driver_ic = max(max(@q.xdut.xdrv.xqp0.qnpn13g2[ic], @q.xdut.xdrv.xqp1.qnpn13g2[ic]),
++ max(@q.xdut.xdrv.xqn0.qnpn13g2[ic], @q.xdut.xdrv.xqn1.qnpn13g2[ic]))
+
 * WINDOWS
 * The last 24 whole periods of each step.
 set index = 1
@@ -88,13 +97,17 @@ foreach pin $pins
   meas tran step_vce max vce from=$t0 to=$t1
   meas tran step_vcb max vcb from=$t0 to=$t1
   meas tran step_ie max ie_one from=$t0 to=$t1
+  meas tran step_driver_vce max driver_vce from=$t0 to=$t1
+  meas tran step_driver_vcb max driver_vcb from=$t0 to=$t1
+  meas tran step_driver_ic max driver_ic from=$t0 to=$t1
   let width = stop - start
   let amplitude = 2 * sqrt(step_cos^2 + step_sin^2) / width
   let pout = 10 * log10(amplitude^2 / 100 * 1e3)
   let ios_ma = 1e3 * step_ios
   let pdc_mw = 1e3 * step_pdc
   let ie_ma = 1e3 * step_ie
-  echo "$index $pin $&pout $&ios_ma $&pdc_mw $&step_vce $&step_vcb $&ie_ma" >> drive_steps.txt
+  let driver_ic_ma = 1e3 * step_driver_ic
+  echo "$index $pin $&pout $&ios_ma $&pdc_mw $&step_vce $&step_vcb $&ie_ma $&step_driver_vce $&step_driver_vcb $&driver_ic_ma" >> drive_steps.txt
   let next = $index + 1
   set index = "$&next"
 end

@@ -1,4 +1,5 @@
-set columns {step pin_dbm pout_dbm ios_ma pdc_mw vce_peak_v vcb_peak_v ie_peak_ma}
+set columns {step pin_dbm pout_dbm ios_ma pdc_mw vce_peak_v vcb_peak_v ie_peak_ma
+    driver_vce_peak_v driver_vcb_peak_v driver_ic_peak_ma}
 set step1_limit_db 0.05
 
 source [file join [file dirname [info script]] post_common.tcl]
@@ -144,6 +145,9 @@ dict set figures current_ratio_pct [expr {100 * [at $pouts $ios 0] / $ios_full}]
 dict set figures vce_peak_v [peak_up_to $pouts [dict get $table vce_peak_v] 6]
 dict set figures vcb_peak_v [peak_up_to $pouts [dict get $table vcb_peak_v] 6]
 dict set figures ie_peak_ma [peak_up_to $pouts [dict get $table ie_peak_ma] 6]
+foreach name {driver_vce_peak_v driver_vcb_peak_v driver_ic_peak_ma} {
+    dict set figures $name [peak_up_to $pouts [dict get $table $name] 6]
+}
 
 dict for {name value} $figures {
     puts [format "%s = %.6g" $name $value]

@@ -37,15 +37,16 @@ proc variant {source name edit} {
 # and 14.60 dB. PAE at 6 dBm is (10^0.6 - 10^-0.86) / 35.0 = 10.9801%, at 0 dBm
 # (1 - 10^-1.58) / 31.0 = 3.14096%. The current ratio is 6.5 / 14.0. Both peaks come from
 # the midpoint at 6 dBm, (1.45 + 1.70) / 2 and (0.65 + 0.80) / 2, and so does the emitter
-# current peak, (1.90 + 2.60) / 2.
+# current peak, (1.90 + 2.60) / 2. The driver's peaks are (1.66 + 2.10) / 2, (0.73 + 1.05) / 2
+# and (9.80 + 13.40) / 2.
 test known-1 {known table} -body {
     lassign [post [case drive_known.txt]] code out err
     list $code $err [lsort [dict keys [figures $out]]] [compare [figures $out] {
         step1_error_db -0.03 compression_db 1.23 gain_deviation_db 0.53 pae_pct 10.9801
         pae_0dbm_pct 3.14096 current_ratio_pct 46.4286 vce_peak_v 1.575 vcb_peak_v 0.725
-        ie_peak_ma 2.25
+        ie_peak_ma 2.25 driver_vce_peak_v 1.88 driver_vcb_peak_v 0.89 driver_ic_peak_ma 11.6
     } 2e-4]
-} -result {0 {} {compression_db current_ratio_pct gain_deviation_db ie_peak_ma pae_0dbm_pct pae_pct step1_error_db vcb_peak_v vce_peak_v} {}}
+} -result {0 {} {compression_db current_ratio_pct driver_ic_peak_ma driver_vcb_peak_v driver_vce_peak_v gain_deviation_db ie_peak_ma pae_0dbm_pct pae_pct step1_error_db vcb_peak_v vce_peak_v} {}}
 
 test known-2 {file from SIGNOFF_DIR} -body {
     set folder [makeDirectory drive_post_signoff_dir]
@@ -86,6 +87,31 @@ test peak-2 {vce and emitter current largest at the last step below, vcb largest
     list $code [compare [figures $out] {vce_peak_v 1.66 vcb_peak_v 0.88 ie_peak_ma 2.20} 1e-6]
 } -result {0 {}}
 
+# The driver's columns in the same two files, with the orders turned round: VCE and current largest
+# early in the first and VCB at the last step below, the reverse in the second, where the current
+# is largest at 6 dBm itself, 10.00 + 0.05 (30.00 - 10.00).
+test peak-3 {driver vce and current largest early, vcb largest at the last step below} -body {
+    lassign [post [case drive_peak_early.txt]] code out err
+    list $code [compare [figures $out] {driver_vce_peak_v 1.95 driver_vcb_peak_v 1.10 driver_ic_peak_ma 12.5} 1e-6]
+} -result {0 {}}
+
+test peak-4 {driver vce largest at the last step below, vcb largest early, current largest at 6 dBm} -body {
+    lassign [post [case drive_peak_late.txt]] code out err
+    list $code [compare [figures $out] {driver_vce_peak_v 1.70 driver_vcb_peak_v 1.30 driver_ic_peak_ma 11.0} 1e-6]
+} -result {0 {}}
+
+# Columns are read by name, so a file with the driver's VCE and VCB columns swapped in the header and
+# in every row gives the same figures.
+test peak-5 {columns read by name} -body {
+    set path [variant drive_known.txt swapped.txt {text {
+        regsub -all -line {^(step.*) (\S+) (\S+) (\S+)$} $text {\1 \3 \2 \4} text
+        regsub -all -line {^([0-9].*) (\S+) (\S+) (\S+)$} $text {\1 \3 \2 \4} text
+        return $text
+    }}]
+    lassign [post $path] code out err
+    list $code [compare [figures $out] {driver_vce_peak_v 1.88 driver_vcb_peak_v 0.89 driver_ic_peak_ma 11.6} 2e-4]
+} -result {0 {}}
+
 # FAILURES
 test fail-1 {staircase stops below 6 dBm} -body {
     failure [post [case drive_short.txt]]
@@ -116,8 +142,30 @@ test fail-7 {no ac_gain_db} -body {
 } -match glob -result {* has no ac_gain_db}
 
 test fail-8 {missing column} -body {
-    failure [post [variant drive_known.txt no_ie.txt {text {regsub -all -line {^((?:step|[0-9]).*) \S+$} $text {\1}}}]]
+    failure [post [variant drive_known.txt no_driver_ic.txt {text {regsub -all -line {^((?:step|[0-9]).*) \S+$} $text {\1}}}]]
+} -match glob -result {* line 2: the column driver_ic_peak_ma is missing}
+
+# The emitter current dropped from the header and from every row.
+test fail-16 {missing emitter current column} -body {
+    failure [post [variant drive_known.txt no_ie.txt {text {regsub -all -line {^((?:step|[0-9])(?: \S+){6}) \S+} $text {\1}}}]]
 } -match glob -result {* line 2: the column ie_peak_ma is missing}
+
+test fail-17 {missing driver vce and vcb columns} -body {
+    list [failure [post [variant drive_known.txt no_driver_vce.txt {text {
+        regsub -all -line {^((?:step|[0-9])(?: \S+){7}) \S+} $text {\1}}}]]] \
+        [failure [post [variant drive_known.txt no_driver_vcb.txt {text {
+        regsub -all -line {^((?:step|[0-9])(?: \S+){8}) \S+} $text {\1}}}]]]
+} -match glob -result {{* line 2: the column driver_vce_peak_v is missing} {* line 2: the column driver_vcb_peak_v is missing}}
+
+test fail-18 {garbled driver columns} -body {
+    list [failure [post [variant drive_known.txt driver_vce_garbled.txt {text {string map {" 1.66 0.73 9.80" " 1.66V 0.73 9.80"} $text}}]]] \
+        [failure [post [variant drive_known.txt driver_vcb_garbled.txt {text {string map {" 0.64 8.20" " -- 8.20"} $text}}]]] \
+        [failure [post [variant drive_known.txt driver_ic_garbled.txt {text {string map {" 13.40" " 13.4.0"} $text}}]]]
+} -match glob -result {{* line 8: '1.66V' is not a number} {* line 7: '--' is not a number} {* line 9: '13.4.0' is not a number}}
+
+test fail-19 {driver value missing from one row} -body {
+    failure [post [variant drive_known.txt driver_short.txt {text {string map {" 0.57 6.90" " 6.90"} $text}}]]
+} -match glob -result {* line 6: 10 fields, the header has 11: *}
 
 test fail-15 {garbled emitter current} -body {
     failure [post [variant drive_known.txt ie_garbled.txt {text {string map {" 0.65 1.90" " 0.65 1,90"} $text}}]]
@@ -131,7 +179,7 @@ test fail-9 {not a finite number} -body {
 
 test fail-10 {short row} -body {
     failure [post [variant drive_known.txt short_row.txt {text {string map {" 12.00 34.00 1.45 0.65 1.90" " 12.00 34.00 1.45 0.65"} $text}}]]
-} -match glob -result {* line 8: 7 fields, the header has 8: *}
+} -match glob -result {* line 8: 10 fields, the header has 11: *}
 
 test fail-11 {pout not rising} -body {
     failure [post [variant drive_known.txt flat.txt {text {string map {"4 -13.50 2.00" "4 -13.50 1.00"} $text}}]]
