@@ -22,6 +22,10 @@ rload out 0 50
 set num_threads=1
 save v(out) i(vccpa) i(vvdd) v(xdut.c_p) v(xdut.c_n) v(xdut.e_p) v(xdut.e_n) v(xdut.xcore.b_p) v(xdut.xcore.b_n)
 + @q.xdut.xdrv.xqp0.qnpn13g2[ie]
++ @r.xdut.xlep.rdc[i] @r.xdut.xis.xcxp.r1[i] @c.xdut.xis.xcwep.c1[i] @r.xdut.xis.xcsp.r1[i]
++ @r.xdut.xlen.rdc[i] @r.xdut.xis.xcxn.r1[i] @c.xdut.xis.xcwen.c1[i] @r.xdut.xis.xcsn.r1[i]
++ v(xdut.d_p) v(xdut.d_n) v(xdut.b_p) v(xdut.b_n) @q.xdut.xdrv.xqp0.qnpn13g2[ic] @q.xdut.xdrv.xqp1.qnpn13g2[ic]
++ @q.xdut.xdrv.xqn0.qnpn13g2[ic] @q.xdut.xdrv.xqn1.qnpn13g2[ic]
 tran 2p $&stop_time 0 $&step_limit
 
 * FUNDAMENTAL
@@ -72,7 +76,25 @@ meas tran vcb_peak_v max vcb from=$&start to=$&stop_time
 meas tran driver_avg avg driver_ie from=$&start to=$&stop_time
 let output_instance_ma = ios_ma / 20
 let driver_instance_ma = 1e3 * driver_avg
-print pout_dbm ios_ma output_instance_ma driver_instance_ma
+
+* PEAKS AT THE FUNCTION DRIVE
+* The output instance is read outside the core as in the drive bench, a tenth of what its half sends
+* into the emitter coil, the tap capacitor and the wire load less what the series capacitor brings,
+* the larger half. The driver's emitters sit on vss, and its current is the largest of four devices.
+let ie_p = @r.xdut.xlep.rdc[i] + @r.xdut.xis.xcxp.r1[i] + @c.xdut.xis.xcwep.c1[i] - @r.xdut.xis.xcsp.r1[i]
+let ie_n = @r.xdut.xlen.rdc[i] + @r.xdut.xis.xcxn.r1[i] + @c.xdut.xis.xcwen.c1[i] - @r.xdut.xis.xcsn.r1[i]
+let ie_one = max(ie_p, ie_n) / 10
+let driver_vce = max(v(xdut.d_p), v(xdut.d_n))
+let driver_vcb = max(v(xdut.d_p) - v(xdut.b_p), v(xdut.d_n) - v(xdut.b_n))
+let driver_ic = max(max(@q.xdut.xdrv.xqp0.qnpn13g2[ic], @q.xdut.xdrv.xqp1.qnpn13g2[ic]),
++ max(@q.xdut.xdrv.xqn0.qnpn13g2[ic], @q.xdut.xdrv.xqn1.qnpn13g2[ic]))
+meas tran ie_peak max ie_one from=$&start to=$&stop_time
+meas tran driver_vce_peak_v max driver_vce from=$&start to=$&stop_time
+meas tran driver_vcb_peak_v max driver_vcb from=$&start to=$&stop_time
+meas tran driver_ic_peak max driver_ic from=$&start to=$&stop_time
+let output_instance_peak_ma = 1e3 * ie_peak
+let driver_instance_peak_ma = 1e3 * driver_ic_peak
+print pout_dbm ios_ma output_instance_ma driver_instance_ma output_instance_peak_ma driver_instance_peak_ma
 rusage time
 .endc
 .end
