@@ -3,7 +3,7 @@ CONFIG := signoff/diabec.toml
 CORE := signoff/core.toml
 DECKS := tests/cases/coil_q.sp tests/cases/bias_ctrl_truth.sp
 
-.PHONY: typical test unit signoff steplength layout gds corners rtl flow datasheet model curves
+.PHONY: typical test unit signoff steplength layout gds corners rtl flow datasheet model curves rating
 
 typical: layout
 	$(SIGNOFF) sim $(CONFIG) top sparam drive startup --corner tt
@@ -22,6 +22,7 @@ unit:
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_model_fit.py
 	tclsh tests/test_drive_post.tcl
 	tclsh tests/test_settle_post.tcl
+	tclsh tests/test_rating_post.tcl
 	tests/run_decks.sh $(DECKS)
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_flow_reports.py tests/test_equiv.py
 
@@ -90,3 +91,17 @@ curves: model
 	    $(MODEL_RUNS)/$$corner/model/model.txt $(MODEL_RUNS)/$$corner/characterise.log build/curves/$$corner/ || exit 1; \
 	done
 	python3 doc/plots/curves.py build/curves doc/plots/gain_current.png
+
+# Rated input power: the rating staircase at the fast corners, outside the sign-off. Each corner's
+# post prints its levels and the highest available input power at which every stress row holds. The
+# folder is emptied first, so that a failed run cannot leave an old rating behind.
+RATING_CORNERS := ff_cold,ff_hot
+RATING_RUNS := build/rating/spec/rating
+rating: layout
+	rm -rf build/rating
+	$(SIGNOFF) sim $(CONFIG) rating --corner $(RATING_CORNERS) -j 2 --out build/rating
+	@for corner in $$(echo $(RATING_CORNERS) | tr , ' '); do \
+	  echo; echo "rating at $$corner"; \
+	  cat $(RATING_RUNS)/$$corner/post.log || exit 1; \
+	  grep -q '^rated_pin_dbm = ' $(RATING_RUNS)/$$corner/post.log || { echo "Error: no rating at $$corner" >&2; exit 1; }; \
+	done
