@@ -210,7 +210,7 @@ to S10) and the three stretch rows printed as missed, and `make test` prints it.
 | Command | What it does |
 |---|---|
 | `make` | builds the core's layout, then runs the whole amplifier at the typical corner (top, sparam, drive and startup benches) and prints its figures |
-| `make test` | unit tests (trim procedure, drive and settle post-processing, extraction merge, model fit and readers, flow report readers, equivalence converter, datasheet plot readers, deck tests), `make layout`, `make model`, then `signoff run` on signoff/core.toml and signoff/diabec.toml, then prints signoff/pending |
+| `make test` | unit tests (trim procedure, drive, settle and rating post-processing, extraction merge, model fit and readers, flow report readers, equivalence converter, datasheet plot readers, deck tests), `make layout`, `make model`, then `signoff run` on signoff/core.toml and signoff/diabec.toml, then prints signoff/pending |
 | `make layout` | draws the core in Magic (build/gds/core.gds), extracts it, merges its parallel MOS units into build/extracted/core.merged.spice and redraws doc/plots/core.png |
 | `make model` | compiles model/diabec_pa.va with OpenVAF into build/model/diabec_pa.osdi |
 | `make rtl` | runs the Icarus bench of bias_ctrl alone into build/rtl |
@@ -218,6 +218,7 @@ to S10) and the three stretch rows printed as missed, and `make test` prints it.
 | `make curves` | runs the model bench at every corner and draws doc/plots/gain_current.png |
 | `make datasheet` | runs the sparam bench and the core's dac bench at every corner and draws the datasheet's other plots |
 | `make corners` | runs the block studies, startup, sparam and kick benches at the crossed corners of studies/crossed_corners.toml, outside the sign-off |
+| `make rating` | runs the rating bench at ff_cold and ff_hot, a staircase of available input power, and prints the highest level at which every stress row holds (doc/notes/stress.md) |
 
 `.ci/run` installs what the tests use and calls `make test`. `make steplength` runs the drive bench at
 tt with steps of 6 ns and 24 ns and compares them; it takes about 30 CPU minutes and is kept out of CI.
@@ -246,7 +247,7 @@ the crossed corners (doc/notes/corners.md).
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf block a file, the top level diabec.sp, and lumped.sp with the coil, transformer and base-loop models |
-| benches/ | the benches top, sparam, drive (with drive_post.tcl), startup, settle (with settle_post.tcl, which also reads the top bench's settling), kick, dac and the trim fixture, the shared device-under-test and trim-search includes, and block studies |
+| benches/ | the benches top, sparam, drive (with drive_post.tcl), startup, settle (with settle_post.tcl, which also reads the top bench's settling), kick, dac, rating (with rating_post.tcl) and the trim fixture, the shared device-under-test and trim-search includes, and block studies |
 | layout/ | core.tcl (the Magic script of the core), finish.py (EXTBlock over rppd), merge.py (parallel units of the extraction), plot.py (the PNG) |
 | studies/ | crossed_corners.toml, a study configuration for `make corners` |
 | trim/ | trim.py, the tester's trim procedure, and its tests |
