@@ -257,9 +257,9 @@ Review of the second cut
 The second cut was read as netlists, benches and logs, its sign-off run was repeated, and the
 amplifier was run outside the locked conditions. Its ten findings are S1 to S10. The four on the
 bias (S3 to S6) are answered below, each with the sign-off run on the extracted core named in the
-README (``.ci/run`` on a clean clone of da9504a). S1, S2 and S7 to S10 (margin at ss_hot and across the band, the driver's stress, one current
-rule, the capacitor corner and the driver study's reference) are still open and are listed in
-signoff/pending.
+README (``.ci/run`` on a clean clone of da9504a). S2 and S7 have their rows, read on single-corner
+runs with the extracted core named in doc/notes/stress.md. S1 and S8 to S10 (margin at ss_hot and across the band, the
+capacitor corner and the driver study's reference) are still open and are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -295,6 +295,18 @@ signoff/pending.
      - The top bench runs long enough for the bias to settle under the drive and reads its figures over the last 24 periods. Its post script compares both supply currents over the 24 periods that end 5 ns earlier with the window, and the own row top_settled holds the change at 1%.
      - top bench, every corner, own row top_settled
      - The tone now comes on at 55 ns and the window ends at 80 ns. The row reads 0.10 to 0.34% at four corners and 1.12% at ss_hot, where both supply currents keep rising under the drive after the bias has settled, so it stands in signoff/pending after three attempts (doc/attempts.md, Top bench). The settle bench's power-up as the top bench does it, with no drive, reads 41 to 59 ns on the schematic against 311 to 428 ns before.
+   * - S2
+     - serious
+     - Nothing bounded the driver, whose collectors swing above vdd on an inductive load.
+     - The drive bench prints the driver's peak VCE, VCB and device current a step, and the top bench at the function drive. Own rows hold VCE at 1.8 V, VCB at BVcbo (3.8 V) and the device current at 17.5 mA up to 6 dBm, and the function-drive VCE and VCB are stretch rows.
+     - drive and top benches, own rows driver_vce_peak, driver_vcb_peak, driver_current_peak, stress_driver_vce and stress_driver_vcb
+     - Up to 6 dBm the driver reads 1.60 V VCE and 0.78 V VCB at tt and 1.70 and 0.82 V at ff_cold (drive, 30b86a5). At the function drive it reads 2.56 V and 1.78 V at ff_cold (top, a07e238). The other corners are not run yet.
+   * - S7
+     - medium
+     - ICMAX was held on the peak up to 6 dBm and on the average at the function drive.
+     - The process specification (SG13G2 Process Specification, Rev. 1.2, section 3.1 npn13g2) gives ICMAX as a maximum collector current with no measurement condition and no averaging, so every current row holds it on the peak. The rating bench gives the highest available input power at which every stress row holds.
+     - top bench, own rows stress_output_current and stress_driver_current; make rating at ff_cold and ff_hot
+     - At -2 dBm and ff_cold an output instance peaks at 7.54 mA and a driver device at 24.3 mA (top, a07e238), so both rows fail and stand in signoff/pending. Every stress row holds up to -22 dBm available at ff_cold and -18 dBm at ff_hot (c7f6e76).
 
 Review of the bias work
 -----------------------

@@ -88,6 +88,11 @@ amplifier, and the logic rows judge the RTL and its routed gates.
 | Supply currents moving in the 5 ns before the top bench window (own row) | <= 1% | 0.41% | ss_hot | 0.12 to 0.41 | extraction | met |
 | DRC (kit's KLayout deck) and LVS (netgen) of the core | 0 errors, match | 0, match | | | layout | met |
 
+The driver's stress rows and the peak current rule came after run T, so the table above predates
+them. The two function-drive current rows now read the peak, which at ff_cold is 7.54 mA an output
+instance and 24.3 mA a driver device, and both fail there. doc/notes/stress.md gives these figures
+from single-corner runs with the extracted core, and the rated input power.
+
 The compression row is met by 0.006 dB at ss_hot, inside the drive bench's own 0.05 dB self-check, so
 its margin is still nil (doc/attempts.md, attempts 4 to 10). The disabled supply current with en low is
 2.73 to 2.80 mA over the corners (startup bench, run T). The ringing rows run at ss_cold, ff_cold and

@@ -36,14 +36,20 @@ not given here.
 
 | Parameter | Rating | Conditions |
 |---|---|---|
-| Available input power | -2 dBm | 50 ohm differential source at 24.125 GHz, every corner, with the output-pair and driver stress in the function-drive rows of the electrical characteristics |
+| Available input power | -22 dBm | 50 ohm differential source at 24.125 GHz, every stress row held (rating bench at ff_cold and ff_hot, extraction, c7f6e76) |
 
-The rating is the function drive of the sign-off, 8 to 10 dB past the drive for 6 dBm output. The
-stress rows at this drive hold against the process specification's limits for npn13G2 (BVcbo 3.8 V
-least, ICMAX 3.5 mA an emitter, 17.5 mA for a driver device of five emitters), except peak VCE. Peak
-VCE at this drive exceeds 1.8 V at three corners (2.48 V at ff_cold), and the process specification gives
-BVceo as 1.6 V typical. The 1.8 V bound on VCE applies to output up to 6 dBm, where it holds, so
-continuous operation at this drive is not covered.
+The rating is the highest level of a staircase of available input power at which both pairs keep
+their peak VCE within 1.8 V and VCB within BVcbo (3.8 V least), and their peak currents within
+ICMAX of the process specification (3.5 mA an emitter, 17.5 mA for a driver device of five
+emitters). The process specification names no averaging for ICMAX, so the rule holds on the peak.
+The driver's VCE breaks first, at -21 dBm at ff_cold and at -17 dBm at ff_hot, and the levels lie
+1 dB apart. The sweep covers the fast corners, where the gain is highest, and tt and the slow
+corners were not swept (doc/notes/stress.md).
+
+The -2 dBm function drive of the sign-off is a test condition, 16 to 20 dB above the rating at the
+fast corners, where the output lies 8 to 10 dB above 6 dBm. There, at ff_cold, an output instance peaks at 7.54 mA, a driver
+device at 24.3 mA, the output pair's VCE at 2.11 V and the driver's at 2.56 V, so continuous
+operation at that drive is not covered.
 
 No rating above the recommended supply and temperature range has been characterised. With en low the
 amplifier draws the disabled supply current of the electrical characteristics. The DAC keeps its code
@@ -89,10 +95,17 @@ column names the run.
 | Peak VCE of the output pair | up to 6 dBm output | 1.27 | 1.45 | 1.63 | V | at most 1.8 | extraction | T |
 | Peak VCB of the output pair | up to 6 dBm output | 0.60 | 0.79 | 1.01 | V | at most 3.8 | extraction | T |
 | Peak emitter current of an output instance | up to 6 dBm output | 2.32 | 2.54 | 2.81 | mA | at most 3.5 | extraction | T |
+| Peak VCE of the driver | up to 6 dBm output | | 1.60 | 1.70 | V | at most 1.8 (own row) | extraction | 30b86a5, tt and ff_cold only |
+| Peak VCB of the driver | up to 6 dBm output | | 0.78 | 0.82 | V | at most 3.8 (own row) | extraction | 30b86a5, tt and ff_cold only |
+| Peak collector current of a driver device (five emitters) | up to 6 dBm output | | 8.20 | 8.20 | mA | at most 17.5 (own row) | extraction | 30b86a5, tt and ff_cold only |
 | Peak VCE of the output pair | function drive, -2 dBm available | 1.43 | 1.88 | 2.17 | V | 1.8 (printed only) | extraction | T |
 | Peak VCB of the output pair | function drive | 1.02 | 1.48 | 1.89 | V | at most 3.8 | extraction | T |
-| Collector current of an output instance, average | function drive | 1.32 | 2.08 | 2.98 | mA | at most 3.5 | extraction | T |
-| Emitter current of a driver instance (five emitters), average | function drive | 4.6 | 6.9 | 8.8 | mA | at most 17.5 | extraction | T |
+| Collector current of an output instance, average | function drive | 1.32 | 2.08 | 2.98 | mA | printed, the row reads the peak | extraction | T |
+| Emitter current of a driver instance (five emitters), average | function drive | 4.6 | 6.9 | 8.8 | mA | printed, the row reads the peak | extraction | T |
+| Peak emitter current of an output instance | function drive | | | 7.54 | mA | at most 3.5 (own row, missed) | extraction | a07e238, ff_cold only |
+| Peak collector current of a driver device (five emitters) | function drive | | | 24.3 | mA | at most 17.5 (own row, missed) | extraction | a07e238, ff_cold only |
+| Peak VCE of the driver | function drive | | | 2.56 | V | 1.8 (printed only) | extraction | a07e238, ff_cold only |
+| Peak VCB of the driver | function drive | | | 1.78 | V | 3.8 (printed only) | extraction | a07e238, ff_cold only |
 | Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 24.96 | | mA | at most 26, typical | extraction | T |
 | Disabled supply current, vdd and vcc_pa | en low | 2.73 | 2.77 | 2.80 | mA | | extraction | T |
 | Start-up, output-stage current within 5% | from en rising | 10.9 | 20.5 | 25.3 | ns | at most 200 | extraction | T |
