@@ -8,19 +8,20 @@ as schematics.
 ## The current rule
 
 The limit is in the SG13G2 Process Specification, Rev. 1.2 (IHP, 2023-12-20), section 3 Bipolar
-Parameters, section 3.1 npn13g2. Its table gives, for an emitter of 0.07 x 0.9 um2:
+Parameters, section 3.1 npn13g2. Its table gives the limit for an emitter of 0.07 x 0.9 um2 in this
+row, the empty cells empty in the document too.
 
 | Parameter | Name | Unit | Min | Target | Max | Meas. Cond. | Comment |
 |---|---|---|---|---|---|---|---|
 | Max. Collector Current | NPN13G2_ICMAX | mA | | | 3.5 | | AE=0.07x0.9 µm² |
 
-These are the document's own words. The only other sentence of section 3 is "Important Note: For
-process control monitoring minimum devices are used." The measurement condition column is empty
-for ICMAX, and section 4, Attachment A: Measurement Conditions, has no entry for it, while the
-collector current IC07 in the row above refers to A.ai ("VBE=0.7V; VCB=0V"). Nowhere does the
-document say whether ICMAX bounds a DC, average, RMS or peak current. The only averaged limits in
-it are the metal and via current densities of section 2.15 Maximum Current Densities, which A.v
-ties to electromigration over 11 years at 105 C.
+The only other sentence of section 3 is "Important Note: For process control monitoring minimum
+devices are used." The measurement condition column is empty for ICMAX, and section 4, Attachment
+A: Measurement Conditions, has no entry for it, while the collector current IC07 in the row above
+refers to A.ai ("VBE=0.7V; VCB=0V"). Nowhere does the document say whether ICMAX bounds a DC,
+average, RMS or peak current. The only current limits that it ties to a mechanism are the metal and
+via current densities of section 2.15 Maximum Current Densities, which A.v derives from
+electromigration measurements for less than 0.01% failures in 11 years at 105 C.
 
 The document therefore leaves the kind of current unstated. We read a maximum that names no
 averaging as holding at every instant, so every current row holds ICMAX on the peak, 3.5 mA for an
