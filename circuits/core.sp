@@ -155,6 +155,6 @@ xrek0 rek0 vss vss rsil w=2u l=1.59u ; 10 ohm, as the replica
 xrek1 rek1 vss vss rsil w=2u l=1.59u
 
 * DRIVER REFERENCE
-xmd idrv pbias vdd vdd sg13_lv_pmos w=1840u l=2u ng=184 as=351.1p ad=351.1p ps=1920.2u pd=1920.2u ; 0.73 mA, 184 unit fingers, about 8.1 mA a side at tt
+xmd idrv pbias vdd vdd sg13_lv_pmos w=1640u l=2u ng=164 as=312.9p ad=312.9p ps=1711.5u pd=1711.5u ; 0.65 mA, 164 unit fingers, about 7.3 mA a side at tt
 
 .ends core

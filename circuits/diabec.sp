@@ -1,6 +1,6 @@
 * COILS AND WIRING
 * Global, so that the block studies use the same values as the top level.
-.param l_input=0.252n l_load=0.200n l_emitter=1n l_loop=15p l_primary=200p
+.param l_input=0.228n l_load=0.195n l_emitter=1n l_loop=15p l_primary=200p l_damping=0.1n
 
 .subckt diabec in_p in_n out vdd vcc_pa vss iref en trim[3] trim[2] trim[1] trim[0] loop_inductance={l_loop}
 
@@ -17,6 +17,7 @@ xlinn ctin b_n coil l={l_input}
 xdrv b_p b_n d_p d_n idrv pbias drv_off vdd vss driver
 xldp d_p ctd coil l={l_load} ; driver load, shunt arm of the L-match
 xldn d_n ctd coil l={l_load}
+xlcm ctd vdd coil l={l_damping} ; DC path around the common-mode damping
 xis d_p d_n ctd e_p e_n vdd vss interstage
 
 * OUTPUT STAGE

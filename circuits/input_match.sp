@@ -2,8 +2,8 @@
 
 * SERIES CAPACITORS
 * With the coil across the bases they bring 25 ohm a side up to the driver's input.
-xcsp in_p b_p cap_cmim w=7.75u l=7.75u ; 90 fF
-xcsn in_n b_n cap_cmim w=7.75u l=7.75u
+xcsp in_p b_p cap_cmim w=8.9u l=8.9u ; 119 fF
+xcsn in_n b_n cap_cmim w=8.9u l=8.9u
 
 * COMMON-MODE DAMPING
 * The series capacitors leave the bases almost open to the source's common mode, so a small negative

@@ -4,7 +4,7 @@ set unit_l 2.0                 ;# unit PMOS length, um
 set master_units 130
 set fixed_units 260
 set bit_units {8 16 32 64}
-set driver_units 184
+set driver_units 164
 set array_columns 92           ;# unit columns inside the dummy ring
 set pair_count 10              ;# npn13G2 a half
 set replica_count 4
