@@ -103,3 +103,12 @@ Figures are from the settle bench on the schematic core at the corner named.
 - **Planted fault that no row saw.** The 4 kohm with its W and L swapped, and the common-gate device's gate on the pin, both still met every 100 pF row. The planted fault takes the sink's lower gate from the pin in the schematic and the layout. In the whole amplifier the trim search cannot trim it and every run stops with an error, which signoff does not count as catching, so it is aimed at the drawn core's DAC step row, which reads 6.1 to 6.2% with it. A slip that keeps the DC bias can only be seen at 100 pF if it makes the pin follow vdd, because the tester charges the pin before the part powers up. A second planted fault therefore puts a 10 pF capacitor from vdd on the pin, as for a pin referred to vdd: the vdd step rows then read 150 ns, unsettled at the window's end, at 2 and 100 pF (settle bench at tt and ss_cold on 75c91db with the patch applied, extraction).
 - **Top bench window moved to 70 ns.** To save CPU time the top bench was run with its window ending at 70 ns, 15 ns of tone in place of 25. At ss_cold the vdd current was still falling under the drive, 29.92 mA in the periods before the window against 28.68 mA in it, and top_settled read 4.34% against 1% (`signoff sim signoff/diabec.toml top --at stop=70n` at the five corners on 75c91db, extraction). The window stays at 80 ns.
 
+
+## Margin at the band edges
+
+Figures are from the drive bench with the core extracted, on the runs named in doc/attempts.md.
+
+- **Compression over the row at the upper band edge.** At ss_hot at 24.25 GHz compression read 1.040 dB and gain deviation 0.458 dB, while the locked row at 24.125 GHz read 0.994 dB. The driver's collector tank resonated below the band with wcs capacitors, and the output pair's charge under drive pulled it lower still. The tap ratio of the interstage was lowered, the damping coil returned 42 mV to the collectors and the base feeds were shortened (attempts 12 to 16), and rows at both band edges hold the limits at the slow corners and ff_hot.
+- **Load coil tuning alone.** A load coil of 0.19 nH in place of 0.2 nH brought ss_hot to 0.92 dB at 24.25 GHz, but ff_hot then expanded to a gain deviation of 0.52 dB at 24.0 GHz, over the 0.5 dB row. The tank's tuning moves the two hot corners in opposite directions, so it was kept only together with a lower loaded Q.
+- **Drive bench at 1 ps steps.** To halve the drive bench's time, its fixed step was raised from 0.5 to 1 ps. The small-signal step then read 0.071 dB under the AC gain at ss_hot, past the bench's own 0.05 dB self-check, and the run stopped. The step stays at 0.5 ps.
+- **Emitter source overstated.** The interstage's comment gave the emitters a source of five to seven times their resistance. An AC run that drives the emitters and separates the core's own current read 1.9 to 4.6 times over the corners, differential, 23.75 to 24.5 GHz. With the lower tap ratio it reads 3.0 to 8.8 times, least at ff_hot, and the comment gives that.
