@@ -111,4 +111,4 @@ Figures are from the drive bench with the core extracted, on the runs named in d
 - **Compression over the row at the upper band edge.** At ss_hot at 24.25 GHz compression read 1.040 dB and gain deviation 0.458 dB, while the locked row at 24.125 GHz read 0.994 dB. The driver's collector tank resonated below the band with wcs capacitors, and the output pair's charge under drive pulled it lower still. The tap ratio of the interstage was lowered, the damping coil returned 42 mV to the collectors and the base feeds were shortened (attempts 12 to 16), and rows at both band edges hold the limits at the slow corners and ff_hot.
 - **Load coil tuning alone.** A load coil of 0.19 nH in place of 0.2 nH brought ss_hot to 0.92 dB at 24.25 GHz, but ff_hot then expanded to a gain deviation of 0.52 dB at 24.0 GHz, over the 0.5 dB row. The tank's tuning moves the two hot corners in opposite directions, so it was kept only together with a lower loaded Q.
 - **Drive bench at 1 ps steps.** To halve the drive bench's time, its fixed step was raised from 0.5 to 1 ps. The small-signal step then read 0.071 dB under the AC gain at ss_hot, past the bench's own 0.05 dB self-check, and the run stopped. The step stays at 0.5 ps.
-- **Emitter source overstated.** The interstage's comment gave the emitters a source of five to seven times their resistance. An AC run that drives the emitters and separates the core's own current read 1.9 to 4.6 times over the corners, differential, 23.75 to 24.5 GHz. With the lower tap ratio it reads 3.0 to 8.8 times, least at ff_hot, and the comment gives that.
+- **Emitter source overstated.** The interstage's comment gave the emitters a source of five to seven times their resistance. An AC run that drives the emitters and separates the core's own current read 1.9 to 4.6 times over the corners, differential, 23.75 to 24.5 GHz. With the lower tap ratio it reads 3.0 to 9.0 times, least at ff_hot, and the comment gives that.
