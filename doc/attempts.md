@@ -931,3 +931,45 @@ A feed that lets the DC current rise further helps both corners. With 350 ohm fe
 
 The last line meets both targets at both points with the deviations balanced, and is the base of
 attempt 15. The feeds are 370 ohm (rppd 1 by 1.16 um) and the mirror diode's base resistor 3.5 kohm.
+
+## Attempt 15: the combination on the full bench
+
+The damping coil of attempt 12, the 429 / 258 fF match of attempt 13 with 0.195 nH load coils, the
+370 ohm feeds of attempt 14, and the input match retuned for the new driver: 119 fF series
+capacitors (8.9 um) and 0.228 nH input coils, picked from a grid of series capacitor, input coil and
+an optional shunt resistor across the bases by the worst reflection over the corners and the band
+(AC runs, extraction). The shunt resistor was not needed. Drive bench at every corner and frequency,
+and sparam and kick benches, `signoff sim` on ed745d1 (branch of 7b7a11f), extraction.
+
+| Corner | compression 24.0 | 24.125 | 24.25 | gain deviation 24.0 | 24.125 | 24.25 |
+|---|---|---|---|---|---|---|
+| tt | 0.092 | 0.110 | 0.128 | 0.023 | 0.036 | 0.048 |
+| ss_hot | 0.637 | 0.666 | 0.695 | 0.309 | 0.327 | 0.344 |
+| ss_cold | 0.549 | 0.573 | 0.597 | 0.308 | 0.323 | 0.337 |
+| ff_cold | -0.177 | -0.163 | -0.150 | 0.139 | 0.129 | 0.120 |
+| ff_hot | -0.444 | -0.420 | -0.398 | 0.328 | 0.311 | 0.295 |
+
+Every corner and band edge meets the 0.8 and 0.4 dB targets, with 0.105 dB left on compression
+(ss_hot, 24.25 GHz) and 0.056 dB on gain deviation (ss_hot, 24.25 GHz). Input reflection reads -13.1
+dB at worst (ss_hot) against -9.75 dB before, the small-signal gain 17.9 (ss_hot) to 26.0 dB
+(ff_cold), mu_min 1.0077 at 1 GHz as before, and the kick rows at most 9.0e-5 (common mode), 0.0020
+(differential) and 0.023 (supply, against 0.05). PAE at tt falls from 8.89 to 8.57% and PAE at 0 dBm
+from 2.85 to 2.79%, because the shorter feeds let the driver's DC current rise further with drive.
+The driver sees 62 to 88 ohm differential over the corners (AC, 23.75 to 24.5 GHz) against 105 to
+155 ohm before, and its reactance varies by 24 ohm over the corners against 66. Kept.
+
+## Attempt 16: driver reference of 164 fingers
+
+Attempt 15 has margin at ss_hot to spend on efficiency, so the driver reference in the drawn core
+was cut from 184 to 164 fingers (0.65 mA, 7.3 mA a side at tt, operating point), and the core was
+drawn again (DRC and LVS clean). Drive bench, `signoff sim` on a branch of ed745d1, extraction:
+
+| Figure | Attempt 15 | Attempt 16 |
+|---|---|---|
+| Compression, ss_hot 24.25 GHz | 0.695 | 0.728 |
+| Gain deviation, ss_hot 24.25 GHz | 0.344 | 0.369 |
+| PAE at 6 dBm, tt 24.25 GHz (%) | 8.56 | 8.90 |
+| PAE at 0 dBm, tt 24.25 GHz (%) | 2.79 | 2.97 |
+| Quiescent supply, tt (mA, operating point) | 24.9 | 23.3 |
+
+Kept. The sign-off run in the README holds the whole design at every corner.
