@@ -970,6 +970,6 @@ drawn again (DRC and LVS clean). Drive bench, `signoff sim` on a branch of ed745
 | Gain deviation, ss_hot 24.25 GHz | 0.344 | 0.369 |
 | PAE at 6 dBm, tt 24.25 GHz (%) | 8.56 | 8.90 |
 | PAE at 0 dBm, tt 24.25 GHz (%) | 2.79 | 2.97 |
-| Quiescent supply, tt (mA, operating point) | 24.9 | 23.3 |
+| Quiescent supply, tt (mA, operating point) | 25.20 | 23.31 |
 
 Kept. The sign-off run in the README holds the whole design at every corner.
