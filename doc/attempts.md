@@ -787,6 +787,13 @@ The tone's 25 ns cost about 29 CPU s a ns at tt, and the power-up before it only
 ending at 70 ns, top_settled read 4.34% at ss_cold, where the vdd current was still falling under the
 drive (doc/failures.md). C3 is not kept; the window stays at 80 ns.
 
+## Attempt C4: drive bench at 1 ps steps
+
+The drive bench takes a fixed 0.5 ps step over its 48 ns, and the band-edge rows add four to six of
+its runs. At 1 ps the small-signal step read 0.071 dB under the AC gain at ss_hot at 24.25 GHz, past
+the bench's own 0.05 dB self-check (0.021 dB at 0.5 ps), so the post script stopped the run (five-level
+screening staircase on the committed design of attempt 10, extraction). C4 is not kept.
+
 ## Result
 
 Run T, `.ci/run` on a clean clone of 374286d with C1 and C2, took 14,552 CPU s (user 14,439, system
