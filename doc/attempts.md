@@ -980,3 +980,13 @@ drawn again (DRC and LVS clean). Drive bench, `signoff sim` on a branch of ed745
 | Quiescent supply, tt (mA, operating point) | 25.20 | 23.31 |
 
 Kept. The sign-off run in the README holds the whole design at every corner.
+
+## What is left
+
+The plan's fourth lever, fifteen emitters a side, was not needed and was not tried. PAE at 6 dBm at
+tt stays under its 9.5% target after three attempts that moved it: the driver reference count
+(attempt 10, 9.10% at 184 fingers on the earlier match), the combination of attempt 15 (8.57%) and
+the driver reference cut to 164 fingers (attempt 16, 8.90%). The class-A driver draws its current at
+every drive, and PAE at 0 dBm moves with it (2.97% in attempt 16 against the 4% stretch row). A
+driver whose current follows the drive, as the output stage's does, would be the next step, and it
+changes the architecture.
