@@ -23,7 +23,7 @@ xqd idrv bq vss vss npn13G2 Nx=1 ; one emitter against ten a side
 * Without it the collector wound up to vdd, and the driver overshot to 2.2 times its current while it
 * came back down. At 0.4 V in operation the clamp draws next to nothing.
 xqc idrv idrv vss vss npn13G2 Nx=2
-xrx bd bq vss rppd w=0.5u l=6.66u ; 3.5 kohm, ten times the feed
+xrx bd bq vss rppd w=0.5u l=9.61u ; 5 kohm, ten times the feed
 xcx bd bq cap_cmim w=8.2u l=8.2u ; 0.1 pF, bypasses the diode's base resistor inside the mirror loop
 xmf vss idrv bd bd sg13_lv_pmos w=40u l=0.13u ng=4 as=9.1p ad=9.1p ps=51.8u pd=51.8u ; own well, 0.4 to 0.5 V below the base line
 * The operating point failed to converge for one of 20 mismatch samples at tt (trim reading at code 15)
@@ -31,8 +31,10 @@ xmf vss idrv bd bd sg13_lv_pmos w=40u l=0.13u ng=4 as=9.1p ad=9.1p ps=51.8u pd=5
 xrl bd idrv vss rppd w=0.5u l=196u ; 100 kohm
 xmpu pu pbias vdd vdd sg13_lv_pmos w=220u l=1u ng=44 as=41.2p ad=41.2p ps=251.4u pd=251.4u ; 157 uA at tt, 137 uA at ss_cold, short unit keeps the gate line light
 xmsw bd drv_off pu vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=28.82u pd=28.82u ; opens the pull-up while disabled
-xrfp bd b_p vss rppd w=1u l=1.16u ; 370 ohm, low enough that the DC current rises with drive
-xrfn bd b_n vss rppd w=1u l=1.16u
+* Feeds of 370 ohm gained 0.07 dB of compression at ss_hot, but after a 20 ns dip of vdd to 0.7 V
+* the driver then overshot to 2.2 times its current and the vdd current to 2.08 times (ff_cold).
+xrfp bd b_p vss rppd w=0.5u l=0.77u ; 500 ohm, low enough that the DC current rises with drive
+xrfn bd b_n vss rppd w=0.5u l=0.77u
 xcb0 idrv vss cap_cmim w=18.2u l=18.2u ; 0.5 pF, dominant pole of the mirror loop
 xcb1 idrv vss cap_cmim w=18.2u l=18.2u
 

@@ -12,15 +12,15 @@ bit at its drain, so the bias comes back within 5% some tens of ns after power-u
 supply step or a glitch on a trim pin.
 
 ```
-               vdd (centre tap, 2 ohm)                            vcc_pa (centre tap)
+               vdd (centre tap, 2 ohm across 0.1 nH)             vcc_pa (centre tap)
                     |                                                  |
  in_p --C--+--[driver CE pair]--+--C series--+--E[output pair, CB]C--+--[1:1 transformer]-- out
  in_n --C--+   neutralized      |            |   10 npn13G2 a side    |   64 ohm across       50 ohm
-           |   2 x 8.8 mA       L_D          C tap    |  B  (8 ohm + 2 pF bypass,  the collectors
+           |   2 x 7.3 mA       L_D          C tap    |  B  (8 ohm + 2 pF bypass,  the collectors
         input coil              1:10 follower mirror  |      15 pH loop to vss)
         (10 ohm + 3 pF at the centre tap)   L_E 1 nH  |
  iref --4k--[NMOS diode]--[cascoded sink x10]--[master, 500 uA]==gate line==[4-bit steered DAC]--[replica]--50 ohm feed
-                                                        |--[driver reference, 184 units]--> driver mirror
+                                                        |--[driver reference, 164 units]--> driver mirror
  en --[bias_ctrl]--> replica shunt, driver shunt;  trim[3:0] --[bias_ctrl]--> DAC steering selects
 ```
 

@@ -192,7 +192,7 @@ At 1.0 pF the ss_hot tail just crosses the band and the settling jumps to 62.6 n
 
 The startup bench reads the disabled supply current as 2.58 mA at tt, 2.58 mA at ss_hot, 2.55 mA at ss_cold, 2.61 mA at ff_cold and 2.60 mA at ff_hot, and the quiescent supply current at tt as 25.27 mA (extracted core, 0.8 pF).
 
-The driver reference then went to 200 and then 184 fingers (driver attempts 9 and 10 in doc/attempts.md), with the capacitor left at 0.8 pF. With 200 fingers the startup bench on the extracted core settled in 18.0 to 29.7 ns over the five corners (sign-off run of 2026-12-20). The figures of the committed design, with 184 fingers, are in the README.
+The driver reference then went to 200 and then 184 fingers (driver attempts 9 and 10 in doc/attempts.md), with the capacitor left at 0.8 pF. With 200 fingers the startup bench on the extracted core settled in 18.0 to 29.7 ns over the five corners (sign-off run of 2026-12-20). The margin work cut it to 164 fingers (attempt 16 in doc/attempts.md), and the figures of the committed design are in the README.
 
 ### Driver pull-up
 
