@@ -112,3 +112,4 @@ Figures are from the drive bench with the core extracted, on the runs named in d
 - **Load coil tuning alone.** A load coil of 0.19 nH in place of 0.2 nH brought ss_hot to 0.92 dB at 24.25 GHz, but ff_hot then expanded to a gain deviation of 0.52 dB at 24.0 GHz, over the 0.5 dB row. The tank's tuning moves the two hot corners in opposite directions, so it was kept only together with a lower loaded Q.
 - **Drive bench at 1 ps steps.** To halve the drive bench's time, its fixed step was raised from 0.5 to 1 ps. The small-signal step then read 0.071 dB under the AC gain at ss_hot, past the bench's own 0.05 dB self-check, and the run stopped. The step stays at 0.5 ps.
 - **Emitter source overstated.** The interstage's comment gave the emitters a source of five to seven times their resistance. An AC run that drives the emitters and separates the core's own current read 1.9 to 4.6 times over the corners, differential, 23.75 to 24.5 GHz. With the lower tap ratio it reads 3.0 to 9.0 times, least at ff_hot, and the comment gives that.
+- **Driver overshoot after a supply dip with shorter feeds.** With 370 ohm base feeds (attempt 14) the whole sign-off run of 761d864 failed one row: after vdd dipped to 0.7 V for 20 ns the driver reached 2.16 times its current (8.6 mA a device) and the vdd current 2.08 times its settled value at ff_cold, against the own row's 2. The feeds deliver the base line's charge faster as vdd returns, and the 164-finger reference lowers the settled current that the peak is read against. A larger mirror capacitor (2 x 0.75 pF) made it 2.20 and a smaller one (2 x 0.3 pF) 1.98, and 430 ohm feeds read 1.95 (settle bench, event 8, ff_cold, extraction). The feeds went back to 500 ohm, which reads 1.77.
