@@ -25,33 +25,8 @@ proc read_steps {path} {
                 fail "$where: expected one 'ac_gain_db VALUE' line"
             }
             set ac [number [lindex $words 1] $where]
-        } elseif {[lindex $words 0] eq "step"} {
-            if {$header ne ""} {
-                fail "$where: a second header line"
-            }
-            set header $words
-            foreach name $columns {
-                if {$name ni $header} {
-                    fail "$where: the column $name is missing"
-                }
-            }
-            foreach name $header {
-                dict set table $name {}
-            }
         } else {
-            if {$header eq ""} {
-                fail "$where: a line before the header: $line"
-            }
-            if {[llength $words] != [llength $header]} {
-                fail "$where: [llength $words] fields, the header has [llength $header]: $line"
-            }
-            foreach name $header word $words {
-                dict lappend table $name [number $word $where]
-            }
-            set step [lindex $words [lsearch -exact $header step]]
-            if {![string is digit -strict $step] || $step != [llength [dict get $table step]]} {
-                fail "$where: step '$step' out of sequence"
-            }
+            table_line step $columns $words $where header table
         }
     }
     if {$ac eq ""} {

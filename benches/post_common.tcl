@@ -25,3 +25,38 @@ proc lines_of {path} {
     close $channel
     return [split $text \n]
 }
+
+# TABLE LINES
+# One line of a numbered table whose header starts with key: the header (every name of columns must be
+# in it) or a row, whose first field counts the rows from 1.
+proc table_line {key columns words where headerVar tableVar} {
+    upvar 1 $headerVar header $tableVar table
+    if {[lindex $words 0] eq $key} {
+        if {$header ne ""} {
+            fail "$where: a second header line"
+        }
+        set header $words
+        foreach name $columns {
+            if {$name ni $header} {
+                fail "$where: the column $name is missing"
+            }
+        }
+        foreach name $header {
+            dict set table $name {}
+        }
+        return
+    }
+    if {$header eq ""} {
+        fail "$where: a line before the header: [join $words]"
+    }
+    if {[llength $words] != [llength $header]} {
+        fail "$where: [llength $words] fields, the header has [llength $header]: [join $words]"
+    }
+    foreach name $header word $words {
+        dict lappend table $name [number $word $where]
+    }
+    set count [lindex $words [lsearch -exact $header $key]]
+    if {![string is digit -strict $count] || $count != [llength [dict get $table $key]]} {
+        fail "$where: $key '$count' out of sequence"
+    }
+}

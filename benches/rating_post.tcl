@@ -30,34 +30,7 @@ proc read_levels {path} {
         if {[llength $words] == 0} {
             continue
         }
-        if {[lindex $words 0] eq "level"} {
-            if {$header ne ""} {
-                fail "$where: a second header line"
-            }
-            set header $words
-            foreach name $columns {
-                if {$name ni $header} {
-                    fail "$where: the column $name is missing"
-                }
-            }
-            foreach name $header {
-                dict set table $name {}
-            }
-            continue
-        }
-        if {$header eq ""} {
-            fail "$where: a line before the header: $line"
-        }
-        if {[llength $words] != [llength $header]} {
-            fail "$where: [llength $words] fields, the header has [llength $header]: $line"
-        }
-        foreach name $header word $words {
-            dict lappend table $name [number $word $where]
-        }
-        set level [lindex $words [lsearch -exact $header level]]
-        if {![string is digit -strict $level] || $level != [llength [dict get $table level]]} {
-            fail "$where: level '$level' out of sequence"
-        }
+        table_line level $columns $words $where header table
     }
     if {$header eq "" || [llength [dict get $table level]] < 2} {
         fail "$path has fewer than two levels"

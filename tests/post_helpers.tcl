@@ -48,3 +48,21 @@ proc failure {result} {
     }
     return [string range $err 7 end-1]
 }
+
+# A case of tests/cases, and a copy of one with some lines changed, in the scratch folder.
+proc case {name} {
+    global cases
+    return [file join $cases $name]
+}
+
+proc variant {source name edit} {
+    global scratch
+    set channel [open [case $source] r]
+    set text [read $channel]
+    close $channel
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel [apply $edit $text]
+    close $channel
+    return $path
+}

@@ -12,24 +12,6 @@ set scratch [makeDirectory drive_post_scratch]
 
 source [file join $root tests post_helpers.tcl]
 
-proc case {name} {
-    global cases
-    return [file join $cases $name]
-}
-
-# A copy of a case with some lines changed, in the scratch folder.
-proc variant {source name edit} {
-    global scratch
-    set channel [open [case $source] r]
-    set text [read $channel]
-    close $channel
-    set path [file join $scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel [apply $edit $text]
-    close $channel
-    return $path
-}
-
 
 # KNOWN ANSWER
 # Gains by step are 15.80 15.90 15.70 15.50 15.10 14.90 14.30 dB against 15.83 dB AC gain.

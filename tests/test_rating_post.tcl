@@ -12,24 +12,6 @@ set scratch [makeDirectory rating_post_scratch]
 
 source [file join $root tests post_helpers.tcl]
 
-proc case {name} {
-    global cases
-    return [file join $cases $name]
-}
-
-# A copy of a case with some lines changed, in the scratch folder.
-proc variant {source name edit} {
-    global scratch
-    set channel [open [case $source] r]
-    set text [read $channel]
-    close $channel
-    set path [file join $scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel [apply $edit $text]
-    close $channel
-    return $path
-}
-
 # A copy of rating_holds.txt with one field of level 4 set to value. Fields count from 0 (level).
 proc level4 {field value} {
     return [variant rating_holds.txt level4_${field}_$value.txt [list text [format {

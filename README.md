@@ -37,76 +37,96 @@ corners, the trim procedure and the main curves.
 
 ## Results
 
-All figures are from `.ci/run` on a clean clone of commit 374286d on 2026-12-21 (run T), which ran
-`signoff run` on both configurations in 45 min 55 s of wall time and 14,552 s of CPU on an 8-core
-machine with nothing else running. Both signoff/core.toml and signoff/diabec.toml ended in SIGNOFF PASS, with
-every row met (spec 44 of 44 on the whole amplifier) and all seven planted faults caught. `signoff run
---release` on both configurations, on the same clean clone, also ended in SIGNOFF PASS.
-Every whole-circuit row simulates the drawn core as extracted (capacitance only, parallel MOS units
-merged) and the other blocks as schematics, which is marked "extraction" below. Each row gives its
-worst value over the five corners (trim and dac rows over 20 mismatch samples at each corner, kick
-rows over 0.3 and 1 nH of supply inductance and 15 and 30 pH of base-loop inductance). The model rows
-compare the Verilog-A model, fitted from block runs with the core extracted, against the whole
-amplifier, and the logic rows judge the RTL and its routed gates.
+All figures are from `.ci/run` on a clean clone of commit d6a5b3b on 2026-12-21 (run V), which ran
+`signoff run` on both configurations in 53 min 22 s of wall time and 17,867 s of CPU on an 8-core
+machine that also ran the two rating runs of `make rating`, whose CPU time is not in that figure and
+whose load lengthened the wall time. signoff/core.toml ended in SIGNOFF PASS. signoff/diabec.toml met 47 of its 49 rows; the two
+that it missed are the function-drive peak current rows, which stand in signoff/pending. Its verdict
+was SIGNOFF FAIL, because the planted fault on the interstage series capacitors still patched their
+old width and did not apply; the patch was brought to the new width in the next commit, and `signoff
+run --only faults` on a clean clone of that commit catches all five planted faults of
+signoff/diabec.toml (see below). With both pending rows open, diabec's verdict is SIGNOFF OPEN, which
+is not a sign-off. Every whole-circuit row simulates the drawn core as extracted (capacitance only,
+parallel MOS units merged) and the other blocks as schematics, which is marked "extraction" below.
+Each row gives its worst value over the five corners (trim and dac rows over 20 mismatch samples at
+each corner, kick rows over 0.3 and 1 nH of supply inductance and 15 and 30 pH of base-loop
+inductance, band-edge rows over 24.0 and 24.25 GHz). The model rows compare the Verilog-A model,
+fitted from block runs with the core extracted, against the whole amplifier, and the logic rows judge
+the RTL and its routed gates.
 
 | Row | Limit | Worst | Where | Range over corners | Source | Status |
 |---|---|---|---|---|---|---|
-| Output power from -2 dBm available, typical | >= 6 dBm | 13.6 dBm | tt |  | extraction | met |
-| Output power from -2 dBm available, every corner | >= 6 dBm | 10.2 dBm | ss_hot | 10.2 to 15.2 | extraction | met |
-| Small-signal gain at 24.125 GHz | >= 9 dB | 19.3 dB | ss_hot | 19.3 to 28.9 | extraction | met |
-| Stability factor mu, 1 to 60 GHz, differential and common mode | >= 1 | 1.0077 | ff_cold | 1.0077 to 1.0129 | extraction | met |
-| Input reflection, 24.0 to 24.25 GHz (stretch) | <= -10 dB | -9.75 dB | ff_cold | -18.1 to -9.75 | extraction | missed (stretch) |
-| Compression at 6 dBm output | <= 1.0 dB | 0.994 dB | ss_hot | -0.537 to 0.994 | extraction | met |
-| PAE at 6 dBm output | >= 8% | 8.89% | tt |  | extraction | met |
-| PAE at 0 dBm output (stretch) | >= 4% | 2.85% | tt |  | extraction | missed (stretch) |
-| Output-stage current at 0 dBm over 6 dBm | <= 65% | 58.0% | ff_hot | 56.5 to 58.0 | extraction | met |
-| Gain at 0 and 3 dBm against small-signal gain | <= 0.5 dB | 0.44 dB | ss_hot | 0.03 to 0.44 | extraction | met |
-| Peak VCE of the output pair up to 6 dBm | <= 1.8 V | 1.63 V | ff_cold | 1.27 to 1.63 | extraction | met |
-| Peak VCB of the output pair up to 6 dBm | <= 3.8 V | 1.01 V | ff_hot | 0.60 to 1.01 | extraction | met |
-| Quiescent supply current, typical | <= 26 mA | 24.96 mA | tt |  | extraction | met |
-| Start-up, output-stage current within 5% after enable | <= 200 ns | 25.3 ns | ss_cold | 10.9 to 25.3 | extraction | met |
-| Quiescent output-stage current after trim | <= 10% | 4.30% | ss_cold | 0.06 to 4.30 | extraction | met |
+| Output power from -2 dBm available, typical | >= 6 dBm | 14.25 dBm | tt |  | extraction | met |
+| Output power from -2 dBm available, every corner | >= 6 dBm | 10.72 dBm | ss_hot | 10.72 to 15.67 | extraction | met |
+| Small-signal gain at 24.125 GHz | >= 9 dB | 17.93 dB | ss_hot | 17.93 to 26.23 | extraction | met |
+| Stability factor mu, 1 to 60 GHz, differential and common mode | >= 1 | 1.008  | ff_cold | 1.008 to 1.013 | extraction | met |
+| Input reflection, 24.0 to 24.25 GHz (stretch) | <= -10 dB | -11.71 dB | ss_cold | -17.22 to -11.71 | extraction | met |
+| Compression at 6 dBm output, 24.125 GHz | <= 1 dB | 0.8211 dB | ss_hot | -0.4426 to 0.8211 | extraction | met |
+| Compression at 6 dBm output, 24.0 and 24.25 GHz (own row, ss_hot, ss_cold, ff_hot) | <= 1 dB | 0.8524 dB | ss_hot f0=24.25e9 | -0.4672 to 0.8524 | extraction | met |
+| PAE at 6 dBm output | >= 8 % | 8.971 % | tt |  | extraction | met |
+| PAE at 0 dBm output (stretch) | >= 4% | 2.99% | tt |  | extraction | missed (stretch) |
+| Output-stage current at 0 dBm over 6 dBm | <= 65 % | 57.76 % | ff_hot | 56.52 to 57.76 | extraction | met |
+| Gain at 0 and 3 dBm against small-signal gain, 24.125 GHz | <= 0.5 dB | 0.4078 dB | ss_hot | 0.06058 to 0.4078 | extraction | met |
+| Gain at 0 and 3 dBm against small-signal gain, 24.0 and 24.25 GHz (own row, ss_hot, ss_cold, ff_hot) | <= 0.5 dB | 0.4271 dB | ss_hot f0=24.25e9 | 0.3146 to 0.4271 | extraction | met |
+| Peak VCE of the output pair up to 6 dBm | <= 1.8 V | 1.619 V | ff_cold | 1.264 to 1.619 | extraction | met |
+| Peak VCB of the output pair up to 6 dBm | <= 3.8 V | 1.008 V | ff_hot | 0.592 to 1.008 | extraction | met |
+| Peak emitter current of an output instance up to 6 dBm (own row) | <= 3.5 mA | 2.756 mA | ss_hot | 2.35 to 2.756 | extraction | met |
+| Peak VCE of the driver up to 6 dBm (own row) | <= 1.8 V | 1.671 V | ff_hot | 1.406 to 1.671 | extraction | met |
+| Peak VCB of the driver up to 6 dBm (own row) | <= 3.8 V | 0.9657 V | ff_hot | 0.5419 to 0.9657 | extraction | met |
+| Peak collector current of a driver device (Nx = 5) up to 6 dBm (own row) | <= 17.5 mA | 9.939 mA | ss_hot | 8.86 to 9.939 | extraction | met |
+| Quiescent supply current, typical | <= 26 mA | 23.18 mA | tt |  | extraction | met |
+| Start-up, output-stage current within 5% after enable | <= 200 ns | 25.4 ns | ss_cold | 10.59 to 25.4 | extraction | met |
+| Quiescent output-stage current after trim | <= 10 % | 4.116 % | ss_cold sample 19 | 0.004113 to 4.116 | extraction | met |
 | Quiescent output-stage current before trim (stretch, printed) | none |  |  | -6.5 to 12.7 | extraction | printed (stretch) |
-| Margin of codes 0 and 15 around nominal | >= 0% | 4.9% | ff_cold | 4.9 to 18.9 | extraction | met |
-| Largest trim step | <= 4% | 2.95% | ff_cold | 2.46 to 2.95 | extraction | met |
-| Largest DAC step, drawn core alone (core.toml) | <= 4% | 2.99% | ff_cold | 2.56 to 2.99 | extraction | met |
-| Model against transistors on output-stage current at 0, 3 and 6 dBm | <= 10% | 0.82% | ff_cold | 0.22 to 0.82 | model against extraction | met |
-| Small-signal gain of the fitted model (own row) | >= 9 dB | 19.2 dB | ss_hot | 19.2 to 29.0 | model from extraction | met |
-| Logic bench failures, reset test included | 0 | 0 | tt |  | RTL in Icarus | met |
-| Worst slack at the slow Liberty corner, 5% derate | >= 0 ns | 1.440 ns | tt |  | routed gates | met |
+| Margin of codes 0 and 15 around nominal | >= 0 % | 4.909 % | ff_cold sample 11 | 4.909 to 18.35 | extraction | met |
+| Largest trim step | <= 4 % | 2.951 % | ff_cold sample 11 | 2.495 to 2.95 | extraction | met |
+| Model against transistors on output-stage current at 0, 3 and 6 dBm | <= 10 % | 9.757 % | ff_cold | 0.3569 to 9.757 | model against extraction | met |
+| Small-signal gain of the fitted model (own row) | >= 9 dB | 17.84 dB | ss_hot | 17.84 to 26.25 | model from extraction | met |
+| Logic bench failures, reset test included | <= 0 | 0  | tt |  | RTL in Icarus | met |
+| Worst slack at the slow Liberty corner, 5% derate | >= 0 ns | 1.44 ns | tt |  | routed gates | met |
 | Worst slack at the fast Liberty corner, 5% derate | >= 0 ns | 1.764 ns | tt |  | routed gates | met |
-| Violations after detailed routing | 0 | 0 | tt |  | routed gates | met |
-| Common-mode ringing after a kick, late over early (own row, ss_cold, ff_cold, ff_hot) | <= 1 | 5.7e-05 | ff_hot | 4.7e-06 to 5.7e-05 | extraction | met |
-| Differential ringing after a kick, late over early (own row, ss_cold, ff_cold, ff_hot) | <= 1 | 1.0e-04 | ff_cold | 1.2e-05 to 1.0e-04 | extraction | met |
-| Supply ringing after a kick, late over early (own row, ss_cold, ff_cold, ff_hot) | <= 0.05 | 0.0118 | ff_hot | 0.0004 to 0.0118 | extraction | met |
-| Peak emitter current of an output instance up to 6 dBm (own row) | <= 3.5 mA | 2.81 mA | ss_hot | 2.32 to 2.81 | extraction | met |
-| Peak VCE at the function drive (own row, stretch) | <= 1.8 V | 2.17 V | ff_hot | 1.43 to 2.17 | extraction | missed (stretch) |
-| Peak VCB at the function drive (own row) | <= 3.8 V | 1.89 V | ff_hot | 1.02 to 1.89 | extraction | met |
-| Output instance current at the function drive (own row) | <= 3.5 mA | 2.98 mA | ff_cold | 1.32 to 2.98 | extraction | met |
-| Driver instance (Nx = 5) current at the function drive (own row) | <= 17.5 mA | 8.8 mA | ff_cold | 4.6 to 8.8 | extraction | met |
-| Settle rows, output instance, driver instance and vdd current during every event (own rows) | see Bias settling | | | | extraction | met |
-| Supply currents moving in the 5 ns before the top bench window (own row) | <= 1% | 0.41% | ss_hot | 0.12 to 0.41 | extraction | met |
-| DRC (kit's KLayout deck) and LVS (netgen) of the core | 0 errors, match | 0, match | | | layout | met |
+| Violations after detailed routing | <= 0 | 0  | tt |  | routed gates | met |
+| Common-mode ringing after a kick, late over early (own row, ss_cold, ff_cold, ff_hot) | <= 1 | 5.7e-05  | ff_hot loop_inductance=15p supply_inductance=0.3n | 7.8e-06 to 5.7e-05 | extraction | met |
+| Differential ringing after a kick, late over early (own row, ss_cold, ff_cold, ff_hot) | <= 1 | 0.00111  | ff_hot loop_inductance=30p supply_inductance=1n | 2.5e-04 to 0.00111 | extraction | met |
+| Supply ringing after a kick, late over early (own row, ss_cold, ff_cold, ff_hot) | <= 0.05 | 0.01061  | ff_hot loop_inductance=30p supply_inductance=1n | 3.7e-04 to 0.01061 | extraction | met |
+| Peak VCE of the output pair at the function drive (own row, stretch) | <= 1.8 V | 2.18 V | ff_cold | 1.46 to 2.18 | extraction | missed (stretch) |
+| Peak VCB of the output pair at the function drive (own row) | <= 3.8 V | 1.966 V | ff_hot | 1.05 to 1.966 | extraction | met |
+| Peak VCE of the driver at the function drive (own row, stretch) | <= 1.8 V | 2.32 V | ff_cold | 1.65 to 2.32 | extraction | missed (stretch) |
+| Peak VCB of the driver at the function drive (own row, stretch) | <= 3.8 V | 1.84 V | ff_hot | 1.12 to 1.84 | extraction | met |
+| Peak emitter current of an output instance at the function drive (own row) | <= 3.5 mA | 9.566 mA | ff_cold | 4.89 to 9.566 | extraction | missed, pending |
+| Peak collector current of a driver device at the function drive (own row) | <= 17.5 mA | 32.08 mA | ff_cold | 16.13 to 32.08 | extraction | missed, pending |
+| Supply currents moving in the 5 ns before the top bench window (own row) | <= 1 % | 0.3796 % | ss_hot | 0.05768 to 0.3796 | extraction | met |
+| Settle rows, settling and the output instance, driver device and vdd current during every event (own rows) | see Bias settling | | | | extraction | met |
+| DRC (kit's KLayout deck) and LVS (netgen) of the core, and the DAC step of the drawn core alone (core.toml) | 0 errors, match, <= 4% | 0, match, 2.98% | ff_cold | | layout, extraction | met |
 
-The driver's stress rows and the peak current rule came after run T, so the table above predates
-them. The two function-drive current rows now read the peak, which at ff_cold is 7.54 mA an output
-instance and 24.3 mA a driver device, and both fail there. doc/notes/stress.md gives these figures
-from single-corner runs with the extracted core, and the rated input power.
+Compression at ss_hot reads 0.821 dB at 24.125 GHz and 0.852 dB at 24.25 GHz, 0.15 dB inside the
+1.0 dB row at the upper band edge, where it read 1.040 dB before the margin work; gain deviation
+reads 0.408 and 0.427 dB there against the 0.5 dB row (doc/attempts.md, Margin across the band and
+the corners). The plan's targets of 0.8 and 0.4 dB are missed at ss_hot by up to 0.052 and 0.027 dB
+(ss_cold reads 0.729 and 0.400 dB at 24.25 GHz), because the 370 ohm base feeds that met them made
+the driver overshoot after a supply dip and went back to 500 ohm (signoff/pending,
+target_compression). Input reflection meets the stretch row at every corner, -11.71 dB at ss_cold,
+against -9.75 dB before. The quiescent supply at tt reads 23.18 mA against the 25 mA target, with the
+driver reference cut from 184 to 164 fingers, and PAE at 6 dBm 8.97% against the 9.5% target. The
+model's agreement on output-stage current reads 9.76% at ff_cold against the 10% row, against 0.82%
+before the interstage changed, so that row has almost no margin; this was not examined further. The
+disabled supply current with en low is 2.66 to 2.72 mA over the corners (startup bench, run V).
 
-The compression row is met by 0.006 dB at ss_hot, inside the drive bench's own 0.05 dB self-check, so
-its margin is still nil (doc/attempts.md, attempts 4 to 10). The disabled supply current with en low is
-2.73 to 2.80 mA over the corners (startup bench, run T). The ringing rows run at ss_cold, ff_cold and
-ff_hot only, where the earlier runs read their worst, to pay for the new settle events. Seven planted
-faults are caught in run T: the neutralization capacitors on the own base (stability row), the
-interstage series capacitors drawn a tenth as wide (fitted model gain), the selects gated by en again
-(logic bench), sel taken from selb through an inverter (trim sweep row) and a 10 pF capacitor from vdd
-on the iref pin (vdd step row, unsettled at the window's end at 2 and 100 pF) in signoff/diabec.toml,
-and the MSB steering switch's gate on the bit-2 select track (LVS of the core) and the master sink's
-lower gate on the iref pin, in the schematic and the layout alike (DAC step of the drawn core), in
-signoff/core.toml. The sink's gate on the pin stops every trim search of the whole amplifier, which
-signoff does not count as a row that catches it, so it aims at the drawn core. A slip that keeps the
-DC bias is seen at 100 pF only if it makes the pin follow vdd, because the tester charges the pin
-before the part powers up; the capacitor to vdd does that.
+The stress rows hold ICMAX on the peak (the process specification names no averaging,
+doc/notes/stress.md). Up to 6 dBm the driver reads at most 1.67 V of VCE, 0.97 V of VCB and 9.9 mA a
+device, and the output pair 1.62 V, 1.01 V and 2.76 mA an instance. At the -2 dBm function drive the
+peaks are two to three times ICMAX at the fast corners (9.57 mA an output instance, 32.1 mA a driver
+device at ff_cold), so the two function-drive current rows stand in signoff/pending, and the
+datasheet's absolute maximum input power comes from the rating sweep of `make rating` instead.
+
+Planted faults: the neutralization capacitors on the own base (stability row), the interstage
+series capacitors drawn a tenth as wide (fitted model gain), the selects gated by en again (logic
+bench), sel taken from selb through an inverter (trim sweep row) and a 10 pF capacitor from vdd on the
+iref pin (vdd step row) in signoff/diabec.toml, and the MSB steering switch's gate on the bit-2 select
+track (LVS of the core) and the master sink's lower gate on the iref pin (DAC step of the drawn core)
+in signoff/core.toml. In run V the core's two and four of diabec's five were caught; the fifth did
+not apply, as said above. The sink's gate on the pin stops every trim search of the whole amplifier,
+which signoff does not count as a row that catches it, so it aims at the drawn core.
 
 ### Reference pin
 
@@ -122,41 +142,41 @@ and the settle bench's tester draws 50.00 uA at every corner. The settling figur
 
 The settle bench disturbs the amplifier once a run with no drive, reads when the output-stage and
 driver currents are back within 5% of their settled values, and prints the largest and least
-currents against settled (doc/attempts.md, Reference pin). Run T, extraction, in ns:
+currents against settled (doc/attempts.md, Reference pin). Run V, extraction, in ns:
 
 | Disturbance | C on iref | Least | tt | Greatest | Row |
 |---|---|---|---|---|---|
-| en low for 5 ns, from its return | 2 pF | 12.2 | 14.0 | 18.7 | at most 50 |
-| en low for 50 ns, from its return | 2 pF | 19.4 | 21.9 | 28.2 | at most 50 |
-| power-up with en tied high, tester source on iref | 2 pF | 53.8 | 59.0 | 81.2 | at most 200 |
-| the same | 100 pF | 36.4 | 36.4 | 69.0 | at most 200 |
-| vdd from 1.32 to 1.08 V in 1 ns | 2 pF | 13.8 | 14.0 | 14.1 | at most 100 |
-| the same | 100 pF | 12.9 | 13.2 | 13.2 | at most 100 |
-| vdd from 1.08 to 1.32 V in 1 ns | 2 pF | 12.0 | 12.8 | 13.3 | at most 100 |
-| the same | 100 pF | 11.2 | 12.0 | 12.7 | at most 100 |
+| en low for 5 ns, from its return | 2 pF | 12.0 | 14.3 | 18.8 | at most 50 |
+| en low for 50 ns, from its return | 2 pF | 19.5 | 21.9 | 28.2 | at most 50 |
+| power-up with en tied high, tester source on iref | 2 pF | 53.0 | 59.5 | 80.9 | at most 200 |
+| the same | 100 pF | 36.3 | 36.3 | 67.4 | at most 200 |
+| vdd from 1.32 to 1.08 V in 1 ns | 2 pF | 13.7 | 13.9 | 13.9 | at most 100 |
+| the same | 100 pF | 12.6 | 12.9 | 13.1 | at most 100 |
+| vdd from 1.08 to 1.32 V in 1 ns | 2 pF | 11.9 | 12.5 | 12.9 | at most 100 |
+| the same | 100 pF | 10.9 | 11.9 | 12.5 | at most 100 |
 | trim[3] at its other level for 2 ns, from the pulse end | 2 pF | 0.0 | 0.0 | 0.0 | at most 100 |
-| vdd dips to 0.7 V for 20 ns, en held high, from the dip's end | 2 pF | 32.0 | 36.2 | 37.0 | at most 100 |
-| trim code 7 to 8 and back, the later of the two edges | 2 pF | 7.2 | 7.8 | 9.0 | at most 100 |
-| start-up from the disabled state, Iq alone (locked row) | 2 pF | 10.9 | 20.5 | 25.3 | at most 200 |
-| trim[3] swept through mid-rail, Iq outside the codes (% of nominal) | 2 pF | 0.13 | 0.19 | 0.26 | at most 0.5 |
-| top bench, supply currents moving in the 5 ns before the window (%) | 2 pF | 0.12 | 0.12 | 0.41 | at most 1 |
+| vdd dips to 0.7 V for 20 ns, en held high, from the dip's end | 2 pF | 31.8 | 35.9 | 36.6 | at most 100 |
+| trim code 7 to 8 and back, the later of the two edges | 2 pF | 7.1 | 7.9 | 9.1 | at most 100 |
+| start-up from the disabled state, Iq alone (locked row) | 2 pF | 10.6 | 20.6 | 25.4 | at most 200 |
+| trim[3] swept through mid-rail, Iq outside the codes (% of nominal) | 2 pF | 0.13 | | 0.26 | at most 0.5 |
+| top bench, supply currents moving in the 5 ns before the window (%) | 2 pF | 0.06 | 0.06 | 0.38 | at most 1 |
 
-Largest and least currents during each event, over the five corners (run T, extraction). Iq and the
+Largest and least currents during each event, over the five corners (run V, extraction). Iq and the
 driver current are shares of their settled values, and vdd is the largest share from 10 ns after the
 event starts:
 
 | Event | C on iref | Iq least | Iq largest | Driver largest | vdd from 10 ns | Output instance (mA) | Driver instance (mA) |
 |---|---|---|---|---|---|---|---|
-| en low for 5 ns | 2 pF | below 0 | 1.04 | 1.58 | 1.51 | 0.31 | 6.6 |
-| en low for 50 ns | 2 pF | below 0 | 1.04 | 1.60 | 1.53 | 0.31 | 6.5 |
-| power-up | 2 pF | below 0 | 1.30 | 1.73 | 1.69 | 0.40 | 7.7 |
-| power-up | 100 pF | below 0 | 1.25 | 1.69 | 1.65 | 0.38 | 7.5 |
-| vdd down | 2 and 100 pF | 0.38 | 1.04 | 1.07 | 1.00 | 0.30 | 4.5 |
-| vdd up | 2 and 100 pF | 0.96 | 1.65 | 1.33 | 1.06 | 0.50 | 5.9 |
-| trim pulse | 2 pF | 0.98 | 1.01 | 1.00 | 1.00 | 0.31 | 4.5 |
-| trim sweep | 2 pF | 1.00 | 1.22 | 1.00 | 1.01 | 0.37 | 4.5 |
-| vdd dip | 2 pF | below 0 | 2.70 | 1.81 | 1.74 | 0.81 | 7.9 |
-| code step | 2 pF | 0.80 | 1.15 | 1.02 | 1.06 | 0.37 | 4.5 |
+| en low for 5 ns | 2 pF | below 0 | 1.04 | 1.64 | 1.56 | 0.31 | 6.0 |
+| en low for 50 ns | 2 pF | below 0 | 1.04 | 1.66 | 1.57 | 0.31 | 6.0 |
+| power-up | 2 pF | below 0 | 1.30 | 1.76 | 1.72 | 0.39 | 7.0 |
+| power-up | 100 pF | below 0 | 1.24 | 1.73 | 1.68 | 0.38 | 6.9 |
+| vdd down | 2 and 100 pF | 0.37 | 1.05 | 1.07 | 1.00 | 0.31 | 4.0 |
+| vdd up | 2 and 100 pF | 0.96 | 1.66 | 1.34 | 1.06 | 0.50 | 5.3 |
+| trim pulse | 2 pF | 0.98 | 1.01 | 1.00 | 1.00 | 0.31 | 4.0 |
+| trim sweep | 2 pF | 1.00 | 1.22 | 1.00 | 1.01 | 0.37 | 4.0 |
+| vdd dip | 2 pF | below 0 | 2.71 | 1.88 | 1.79 | 0.81 | 7.2 |
+| code step | 2 pF | 0.80 | 1.15 | 1.02 | 1.07 | 0.37 | 4.0 |
 
 The rows hold ICMAX (3.5 mA) on one output instance and five times ICMAX (17.5 mA) on a driver device
 at every instant of every event, and the vdd current at twice its settled value from 10 ns after it.
@@ -171,31 +191,23 @@ change). The driver's mirror collector is now clamped one VBE up while its base 
 took the driver's peak after a 5 ns enable pulse from 1.6 to 2.5 times its current down to 1.2 to 1.6
 times over the corners.
 
-CPU time of the benches in run T, as ngspice reports its analysis time, or as the command prints it,
-or (settle) the ngspice run's elapsed time with its trim search: drive 3148 s over 5 runs, top 3394 s
-over 5 runs, settle 1045 s over 60 runs, kick 550 s over 12 runs, startup 414 s over 5 runs, sparam
-15 s over 5 runs, the trim command 1336 s over 100 runs, the model command 1103 s over 5 runs, the fit
-command 601 s over 5 runs, the flow 79 s. As ngspice's elapsed time a run, the new events took 11.4
-to 20.2 s (dip), 16.3 to 22.4 s (code step) and 9.0 to 22.5 s (each of the three 100 pF runs) over
-the corners. The whole run took 14,552 s of CPU (user 14,439 s, system 113 s) and 45 min 55 s of wall time,
-against 23,952 s and 65 min in the run before (run S, commit b11509d). Every operating point used to fail ngspice's direct Newton iteration and go through gmin
-stepping, and in the settle bench many fell further to a transient operating point or failed; guesses
-on the driver's base line, thermal nodes and the DAC's nodes and a tester that keeps its current
-cured that, so the sign-off's option itl1=500 is gone and a trim sample takes 13 s against 53 s. The
-settle bench steps at most 200 ps in place of 50 ps (doc/attempts.md, CI time). The run is still
-over the plan's 11,000 s: drive and top take 6,542 s between them, and this machine runs the
-benches of the plan's own commit about 1.6 times slower than the run that the plan timed
-(signoff/pending, ci_time).
+CPU time of the benches in run V, as ngspice reports its analysis time, or as the command prints it:
+drive 8,084 s over 11 runs (five at 24.125 GHz and six at the band edges), top 3,816 s over 5 runs,
+settle 833 s over 60 runs, kick 1,012 s over 12 runs, startup 550 s over 5 runs, sparam 21 s over 5
+runs, the trim command 1,288 s over 100 runs, the model command 1,492 s over 5 runs and the fit
+command 799 s over 5 runs. The whole run took 17,867 s of CPU (user 17,744 s, system 123 s) and
+53 min 22 s of wall time with the rating runs alongside, against 14,552 s and 45 min 55 s in run T.
+The band-edge rows added six drive runs, about 4,400 s; a drive bench at 1 ps steps, which would
+have halved them, failed its own self-check (doc/attempts.md, CI time). The run is over the plan's
+11,000 s (signoff/pending, ci_time).
 
-The quiescent supply current at tt reads 24.96 mA against the 25 mA target (limit 26 mA), and Iq after
-trim reads 4.30% at ss_cold against 5% (limit 10%). The DAC's least step is now eight units, 2.7% of
-nominal, in place of ten, which takes the worst trim residual down by a fifth and parks 20 fewer
-units at the nominal code (doc/attempts.md, Trim step and quiescent current). The master current
-moves 0.14 to 0.41% over the supply range; the DAC's own drains still move Iq of the core alone by a
-few % from vdd = 1.08 to 1.32 V (doc/notes/bias.md).
+The quiescent supply current at tt reads 23.18 mA against the 25 mA target (limit 26 mA), and Iq after
+trim reads 4.12% at ss_cold against 5% (limit 10%). The master current moves 0.14 to 0.41% over the
+supply range; the DAC's own drains still move Iq of the core alone by a few % from vdd = 1.08 to
+1.32 V (doc/notes/bias.md).
 
-signoff/pending holds the CI time, the review findings that wait for the margin work (S1, S2 and S7
-to S10) and the three stretch rows printed as missed, and `make test` prints it.
+signoff/pending holds the CI time, the two function-drive current rows, the stretch rows printed as
+missed and the margin targets that are not reached, and `make test` prints it.
 
 ## Pins
 
@@ -254,7 +266,7 @@ the crossed corners (doc/notes/corners.md).
 | circuits/ | one leaf block a file, the top level diabec.sp, and lumped.sp with the coil, transformer and base-loop models |
 | benches/ | the benches top, sparam, drive (with drive_post.tcl), startup, settle (with settle_post.tcl, which also reads the top bench's settling), kick, dac, rating (with rating_post.tcl) and the trim fixture, the shared device-under-test and trim-search includes, and block studies |
 | layout/ | core.tcl (the Magic script of the core), finish.py (EXTBlock over rppd), merge.py (parallel units of the extraction), plot.py (the PNG) |
-| studies/ | crossed_corners.toml, a study configuration for `make corners` |
+| studies/ | crossed_corners.toml, a study configuration for `make corners`, and capacitor_corner.toml, the hot corners with the capacitor corner moved alone |
 | trim/ | trim.py, the tester's trim procedure, and its tests |
 | model/ | diabec_pa.va (the envelope model), characterise.py and fit.py (block runs, fit and comparison of the fit and model benches), and the block decks |
 | rtl/ | bias_ctrl.sv, its Icarus bench bias_ctrl_tb.sv and logic.sh, the logic bench's command |

@@ -803,6 +803,11 @@ kick 550, startup 414, sparam 15, flow 79. The other 2,867 s went to the core's 
 planted faults' runs, the layout build and the unit tests, which were not timed one by one. The run is still over 11,000 s, and drive and top are now the largest part
 (signoff/pending, ci_time).
 
+Run V, `.ci/run` on a clean clone of d6a5b3b, took 17,867 CPU s (user 17,744, system 123) and 53 min
+22 s of wall time on 8 cores, with the two rating runs of `make rating` alongside, whose CPU time is
+not in the figure. The band-edge rows added six drive runs (drive 8,084 s over 11 runs), and top took
+3,816 s. The other benches: settle 833 s, kick 1,012, startup 550, sparam 21, trim 1,288, model
+1,492 and fit 799.
 
 # Margin across the band and the corners
 
@@ -990,3 +995,27 @@ the driver reference cut to 164 fingers (attempt 16, 8.90%). The class-A driver 
 every drive, and PAE at 0 dBm moves with it (2.97% in attempt 16 against the 4% stretch row). A
 driver whose current follows the drive, as the output stage's does, would be the next step, and it
 changes the architecture.
+
+## Attempt 17: base feeds back at 500 ohm
+
+The sign-off run of attempt 16 (761d864) failed the own row on the vdd current after a supply dip:
+2.08 times its settled value at ff_cold against 2 (doc/failures.md). The feeds went back to 500 ohm
+and the mirror diode's base resistor to 5 kohm, which read 1.77 there. The drive bench of the sign-off
+run in the README (run V, extraction):
+
+| Corner | compression 24.0 | 24.125 | 24.25 | gain deviation 24.0 | 24.125 | 24.25 |
+|---|---|---|---|---|---|---|
+| tt | | 0.167 | | | 0.061 | |
+| ss_hot | 0.790 | 0.821 | 0.852 | 0.388 | 0.408 | 0.427 |
+| ss_cold | 0.674 | 0.702 | 0.729 | 0.367 | 0.383 | 0.400 |
+| ff_cold | | -0.162 | | | 0.134 | |
+| ff_hot | -0.467 | -0.443 | -0.419 | 0.349 | 0.331 | 0.315 |
+
+The 500 ohm feeds cost 0.12 dB of compression and 0.06 dB of gain deviation at ss_hot against
+attempt 16, more than the screening of attempt 14 read, so ss_hot misses the 0.8 and 0.4 dB targets
+again by up to 0.052 and 0.027 dB, while every row holds with 0.15 dB of compression and 0.07 dB of
+gain deviation to spare. PAE at tt reads 8.97% and PAE at 0 dBm 2.99%. The band edges at tt and
+ff_cold were not run, since the rows do not ask for them. Kept, with the targets in signoff/pending.
+The shorter feeds would need a driver that does not overshoot after a dip; 430 ohm feeds (1.95) and
+2 x 0.3 pF on the mirror collector (1.98) each read under the row's 2 on the dip at ff_cold, and
+neither was run on the drive bench.

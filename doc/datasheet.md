@@ -83,70 +83,72 @@ column names the run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Basis | Run |
 |---|---|---|---|---|---|---|---|---|
-| Small-signal gain | 24.125 GHz | 19.3 | 24.8 | 28.9 | dB | at least 9 | extraction | T |
-| Stability factor mu | 1 to 60 GHz, differential and common mode, least | 1.0077 | 1.0098 | 1.0129 | | at least 1 | extraction | T |
-| Input reflection, differential | 24.0 to 24.25 GHz, largest | -18.1 | -18.1 | -9.75 | dB | at most -10 (stretch, missed) | extraction | T |
-| Output power | -2 dBm available | 10.2 | 13.6 | 15.2 | dBm | at least 6 | extraction | T |
-| Compression | 6 dBm output, against small-signal gain | -0.54 | 0.09 | 0.99 | dB | at most 1.0 | extraction | T |
-| Gain against small-signal gain | 0 and 3 dBm output, larger | 0.03 | 0.03 | 0.44 | dB | at most 0.5 | extraction | T |
-| PAE | 6 dBm output | | 8.89 | | % | at least 8, typical | extraction | T |
-| PAE | 0 dBm output | | 2.85 | | % | at least 4 (stretch, missed) | extraction | T |
-| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.5 | 57.4 | 58.0 | % | at most 65 | extraction | T |
-| Peak VCE of the output pair | up to 6 dBm output | 1.27 | 1.45 | 1.63 | V | at most 1.8 | extraction | T |
-| Peak VCB of the output pair | up to 6 dBm output | 0.60 | 0.79 | 1.01 | V | at most 3.8 | extraction | T |
-| Peak emitter current of an output instance | up to 6 dBm output | 2.32 | 2.54 | 2.81 | mA | at most 3.5 | extraction | T |
-| Peak VCE of the driver | up to 6 dBm output | | 1.60 | 1.70 | V | at most 1.8 (own row) | extraction | 30b86a5, tt and ff_cold only |
-| Peak VCB of the driver | up to 6 dBm output | | 0.78 | 0.82 | V | at most 3.8 (own row) | extraction | 30b86a5, tt and ff_cold only |
-| Peak collector current of a driver device (five emitters) | up to 6 dBm output | | 8.20 | 8.20 | mA | at most 17.5 (own row) | extraction | 30b86a5, tt and ff_cold only |
-| Peak VCE of the output pair | function drive, -2 dBm available | 1.43 | 1.88 | 2.17 | V | 1.8 (printed only) | extraction | T |
-| Peak VCB of the output pair | function drive | 1.02 | 1.48 | 1.89 | V | at most 3.8 | extraction | T |
-| Collector current of an output instance, average | function drive | 1.32 | 2.08 | 2.98 | mA | printed, the row reads the peak | extraction | T |
-| Emitter current of a driver instance (five emitters), average | function drive | 4.6 | 6.9 | 8.8 | mA | printed, the row reads the peak | extraction | T |
-| Peak emitter current of an output instance | function drive | | | 7.54 | mA | at most 3.5 (own row, missed) | extraction | a07e238, ff_cold only |
-| Peak collector current of a driver device (five emitters) | function drive | | | 24.3 | mA | at most 17.5 (own row, missed) | extraction | a07e238, ff_cold only |
-| Peak VCE of the driver | function drive | | | 2.56 | V | 1.8 (printed only) | extraction | a07e238, ff_cold only |
-| Peak VCB of the driver | function drive | | | 1.78 | V | 3.8 (printed only) | extraction | a07e238, ff_cold only |
-| Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 24.96 | | mA | at most 26, typical | extraction | T |
-| Disabled supply current, vdd and vcc_pa | en low | 2.73 | 2.77 | 2.80 | mA | | extraction | T |
-| Start-up, output-stage current within 5% | from en rising | 10.9 | 20.5 | 25.3 | ns | at most 200 | extraction | T |
-| Bias within 5%, output stage and driver | after en low for 5 ns | 12.2 | 14.0 | 18.7 | ns | at most 50 (own row) | extraction | T |
-| Bias within 5%, output stage and driver | after en low for 50 ns | 19.4 | 21.9 | 28.2 | ns | at most 50 (own row) | extraction | T |
-| Bias within 5%, output stage and driver | power-up, en tied high, tester source on iref, 2 pF | 53.8 | 59.0 | 81.2 | ns | at most 200 (own row) | extraction | T |
-| Bias within 5%, output stage and driver | the same, 100 pF on iref | 36.4 | 36.4 | 69.0 | ns | at most 200 (own row) | extraction | T |
-| Bias within 5%, output stage and driver | vdd 1.32 to 1.08 V in 1 ns, 2 pF | 13.8 | 14.0 | 14.1 | ns | at most 100 (own row) | extraction | T |
-| Bias within 5%, output stage and driver | the same, 100 pF on iref | 12.9 | 13.2 | 13.2 | ns | at most 100 (own row) | extraction | T |
-| Bias within 5%, output stage and driver | vdd 1.08 to 1.32 V in 1 ns, 2 pF | 12.0 | 12.8 | 13.3 | ns | at most 100 (own row) | extraction | T |
-| Bias within 5%, output stage and driver | the same, 100 pF on iref | 11.2 | 12.0 | 12.7 | ns | at most 100 (own row) | extraction | T |
-| Bias within 5%, output stage and driver | vdd dips to 0.7 V for 20 ns, from its end | 32.0 | 36.2 | 37.0 | ns | at most 100 (own row) | extraction | T |
-| Bias within 5%, output stage and driver | trim code 7 to 8 and back, later edge | 7.2 | 7.8 | 9.0 | ns | at most 100 (own row) | extraction | T |
-| Bias within 5%, output stage and driver | 2 ns pulse on trim[3] | 0 | 0 | 0 | ns | at most 100 (own row) | extraction | T |
-| Output-stage current outside the range of two codes | trim[3] swept through mid-rail | 0.13 | 0.19 | 0.26 | % of nominal | at most 0.5 (own row) | extraction | T |
-| Largest current of an output instance | any instant of any settle event, 2 and 100 pF | | | 0.81 | mA | at most 3.5 (own row) | extraction | T |
-| Largest collector current of a driver device | any instant of any settle event, 2 and 100 pF | | | 7.9 | mA | at most 17.5 (own row) | extraction | T |
-| Largest vdd current from 10 ns after a settle event | over settled, 2 and 100 pF | | | 1.74 | | at most 2 (own row) | extraction | T |
-| Quiescent output-stage current, vcc_pa | trimmed, nominal sample, drawn core alone | 5.80 | 5.87 | 6.07 | mA | nominal 5.92 | extraction | D3 |
-| Quiescent output-stage current error after trim | 20 samples a corner | 0.06 | | 4.30 | % | at most 10 | extraction | T |
-| Quiescent output-stage current before trim | code 6, 20 samples a corner | -6.5 | | 12.7 | % | printed | extraction | T |
-| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 4.9 | | 18.9 | % | at least 0 | extraction | T |
-| Largest trim step, whole amplifier | 27 C and 1.2 V | 2.46 | | 2.95 | % of nominal | at most 4 | extraction | T |
-| Largest trim step, drawn core alone | 27 C and 1.2 V | 2.56 | | 2.99 | % of nominal | at most 4 | extraction | T |
+| Small-signal gain | 24.125 GHz | 17.9 | 22.5 | 26.2 | dB | at least 9 | extraction | V |
+| Stability factor mu | 1 to 60 GHz, differential and common mode, least | 1.0077 | 1.0098 | 1.0129 | | at least 1 | extraction | V |
+| Input reflection, differential | 24.0 to 24.25 GHz, largest | -17.22 | -17.22 | -11.71 | dB | at most -10 (stretch) | extraction | V |
+| Output power | -2 dBm available | 10.7 | 14.2 | 15.7 | dBm | at least 6 | extraction | V |
+| Compression | 6 dBm output, 24.125 GHz | -0.44 | 0.17 | 0.82 | dB | at most 1.0 | extraction | V |
+| Compression | 6 dBm output, 24.0 and 24.25 GHz, ss_hot, ss_cold and ff_hot | -0.47 | | 0.85 | dB | at most 1.0 (own row) | extraction | V |
+| Gain against small-signal gain | 0 and 3 dBm output, larger, 24.125 GHz | 0.06 | 0.06 | 0.41 | dB | at most 0.5 | extraction | V |
+| Gain against small-signal gain | the same, 24.0 and 24.25 GHz, ss_hot, ss_cold and ff_hot | 0.31 | | 0.43 | dB | at most 0.5 (own row) | extraction | V |
+| PAE | 6 dBm output | | 8.97 | | % | at least 8, typical | extraction | V |
+| PAE | 0 dBm output | | 2.99 | | % | at least 4 (stretch, missed) | extraction | V |
+| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.5 | 57.3 | 57.8 | % | at most 65 | extraction | V |
+| Peak VCE of the output pair | up to 6 dBm output | 1.26 | 1.45 | 1.62 | V | at most 1.8 | extraction | V |
+| Peak VCB of the output pair | up to 6 dBm output | 0.59 | 0.79 | 1.01 | V | at most 3.8 | extraction | V |
+| Peak emitter current of an output instance | up to 6 dBm output | 2.35 | 2.42 | 2.76 | mA | at most 3.5 | extraction | V |
+| Peak VCE of the driver | up to 6 dBm output | 1.41 | 1.52 | 1.67 | V | at most 1.8 (own row) | extraction | V |
+| Peak VCB of the driver | up to 6 dBm output | 0.54 | 0.72 | 0.97 | V | at most 3.8 (own row) | extraction | V |
+| Peak collector current of a driver device (five emitters) | up to 6 dBm output | 8.86 | 9.13 | 9.94 | mA | at most 17.5 (own row) | extraction | V |
+| Peak VCE of the output pair | function drive, -2 dBm available | 1.46 | | 2.18 | V | 1.8 (printed only) | extraction | V |
+| Peak VCB of the output pair | function drive | 1.05 | | 1.97 | V | at most 3.8 | extraction | V |
+| Peak VCE of the driver | function drive | 1.65 | | 2.32 | V | 1.8 (printed only) | extraction | V |
+| Peak VCB of the driver | function drive | 1.12 | | 1.84 | V | 3.8 (printed only) | extraction | V |
+| Peak emitter current of an output instance | function drive | 4.89 | 6.95 | 9.57 | mA | at most 3.5 (own row, missed) | extraction | V |
+| Peak collector current of a driver device (five emitters) | function drive | 16.1 | 23.3 | 32.1 | mA | at most 17.5 (own row, missed) | extraction | V |
+| Collector current of an output instance, average | function drive | 1.43 | 2.49 | 3.66 | mA | printed | extraction | V |
+| Collector current of a driver device (five emitters), average | function drive | 5.5 | 9.0 | 11.9 | mA | printed | extraction | V |
+| Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 23.18 | | mA | at most 26, typical | extraction | V |
+| Disabled supply current, vdd and vcc_pa | en low | 2.66 | 2.69 | 2.72 | mA | | extraction | V |
+| Start-up, output-stage current within 5% | from en rising | 10.6 | 20.6 | 25.4 | ns | at most 200 | extraction | V |
+| Bias within 5%, output stage and driver | after en low for 5 ns | 12.0 | 14.3 | 18.8 | ns | at most 50 (own row) | extraction | V |
+| Bias within 5%, output stage and driver | after en low for 50 ns | 19.5 | 21.9 | 28.2 | ns | at most 50 (own row) | extraction | V |
+| Bias within 5%, output stage and driver | power-up, en tied high, tester source on iref, 2 pF | 53.0 | 59.5 | 80.9 | ns | at most 200 (own row) | extraction | V |
+| Bias within 5%, output stage and driver | the same, 100 pF on iref | 36.3 | 36.3 | 67.4 | ns | at most 200 (own row) | extraction | V |
+| Bias within 5%, output stage and driver | vdd 1.32 to 1.08 V in 1 ns, 2 pF | 13.7 | 13.9 | 13.9 | ns | at most 100 (own row) | extraction | V |
+| Bias within 5%, output stage and driver | the same, 100 pF on iref | 12.6 | 12.9 | 13.1 | ns | at most 100 (own row) | extraction | V |
+| Bias within 5%, output stage and driver | vdd 1.08 to 1.32 V in 1 ns, 2 pF | 11.9 | 12.5 | 12.9 | ns | at most 100 (own row) | extraction | V |
+| Bias within 5%, output stage and driver | the same, 100 pF on iref | 10.9 | 11.9 | 12.5 | ns | at most 100 (own row) | extraction | V |
+| Bias within 5%, output stage and driver | vdd dips to 0.7 V for 20 ns, from its end | 31.8 | 35.9 | 36.6 | ns | at most 100 (own row) | extraction | V |
+| Bias within 5%, output stage and driver | trim code 7 to 8 and back, later edge | 7.1 | 7.9 | 9.1 | ns | at most 100 (own row) | extraction | V |
+| Bias within 5%, output stage and driver | 2 ns pulse on trim[3] | 0 | 0 | 0 | ns | at most 100 (own row) | extraction | V |
+| Output-stage current outside the range of two codes | trim[3] swept through mid-rail | 0.13 | | 0.26 | % of nominal | at most 0.5 (own row) | extraction | V |
+| Largest current of an output instance | any instant of any settle event, 2 and 100 pF | | | 0.81 | mA | at most 3.5 (own row) | extraction | V |
+| Largest collector current of a driver device | any instant of any settle event, 2 and 100 pF | | | 7.2 | mA | at most 17.5 (own row) | extraction | V |
+| Largest vdd current from 10 ns after a settle event | over settled, 2 and 100 pF | | | 1.79 | | at most 2 (own row) | extraction | V |
+| Quiescent output-stage current error after trim | 20 samples a corner | 0.004 | | 4.12 | % | at most 10 | extraction | V |
+| Quiescent output-stage current before trim | code 6, 20 samples a corner | -6.5 | | 12.7 | % | printed | extraction | V |
+| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 4.9 | | 18.4 | % | at least 0 | extraction | V |
+| Largest trim step, whole amplifier | 27 C and 1.2 V | 2.50 | | 2.95 | % of nominal | at most 4 | extraction | V |
+| Largest trim step, drawn core alone | 27 C and 1.2 V | | | 2.98 | % of nominal | at most 4 | extraction | V |
 
 Runs:
 
-- T: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit 374286d,
+- V: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit d6a5b3b,
   2026-12-21).
-- D1: the sparam bench at every corner, from `make datasheet` on commit 374286d (2026-12-21).
+- D1: the sparam bench at every corner, from `make datasheet` on commit 80d2b8b (2026-12-21), whose
+  driver had 370 ohm base feeds in place of the present 500 ohm.
 - D3: the dac bench of signoff/core.toml at every corner, nominal sample, from `make datasheet` on
-  commit 374286d (2026-12-21). It reads the trimmed code at each corner's own temperature and supplies.
+  commit 80d2b8b (2026-12-21). It reads the trimmed code at each corner's own temperature and supplies.
 
-Typ is the tt value of run T. `make curves` was not run again on the present core, so the curves of
-gain and output-stage current against output power are from the earlier core, whose RF path is the
-same. Typ is left empty for the mismatch rows, whose tt values are twenty samples. The settling
-figures hold with 2 pF and with 100 pF on iref, the largest capacitance run, and the pin sits at 0.72
-to 0.92 V whatever vdd does (study_reference bench of signoff/core.toml, extraction).
+Typ is the tt value of run V. The curves of gain and output-stage current against output power are
+from `make curves` on 80d2b8b, with the 370 ohm feeds. Typ is left empty for the mismatch rows, whose
+tt values are twenty samples, and for the band-edge rows, which do not run at tt. The settling figures
+hold with 2 pF and with 100 pF on iref, the largest capacitance run, and the pin sits at 0.72 to 0.92 V
+whatever vdd does (study_reference bench of signoff/core.toml, extraction).
 
-Compression at ss_hot reads 0.994 dB against the 1.0 dB limit. That margin lies inside the drive
-bench's own 0.05 dB agreement between its first step and AC gain, so the row is met in name only.
+Compression at ss_hot reads 0.852 dB at 24.25 GHz against the 1.0 dB limit, 0.15 dB of margin, three
+times the drive bench's own 0.05 dB agreement between its first step and AC gain.
 
 ## Trim procedure
 

@@ -49,25 +49,25 @@ collector less its own base. Its current is the largest collector current of the
 The top bench reads the output instance as the drive bench does, outside the core, on the larger
 half.
 
-## Figures on this branch
+## Figures of the sign-off run
 
-Drive bench at tt and ff_cold on commit 30b86a5, top bench at ff_cold on commit a07e238, with
-`signoff sim`, extracted core.
+Run V (`.ci/run` on a clean clone of d6a5b3b, extraction), least to greatest over the five corners,
+with the corner of the worst value:
 
-| Figure | tt (drive) | ff_cold (drive) | ff_cold (top, -2 dBm) | Limit |
-|---|---|---|---|---|
-| Driver peak VCE | 1.602 V | 1.702 V | 2.561 V | 1.8 V |
-| Driver peak VCB | 0.777 V | 0.822 V | 1.782 V | 3.8 V |
-| Driver device peak current | 8.20 mA | 7.87 mA | 24.26 mA | 17.5 mA |
-| Output pair peak VCE | 1.454 V | 1.628 V | 2.114 V | 1.8 V |
-| Output pair peak VCB | 0.793 V | 0.861 V | 1.684 V | 3.8 V |
-| Output instance peak current | 2.54 mA | 2.32 mA | 7.54 mA | 3.5 mA |
-| Output instance average current | | | 2.98 mA | |
-| Driver device average current | | | 8.76 mA | |
+| Figure | Up to 6 dBm (drive) | At -2 dBm available (top) | Limit |
+|---|---|---|---|
+| Driver peak VCE | 1.41 to 1.67 V (ff_hot) | 1.65 to 2.32 V (ff_cold) | 1.8 V |
+| Driver peak VCB | 0.54 to 0.97 V (ff_hot) | 1.12 to 1.84 V (ff_hot) | 3.8 V |
+| Driver device peak current | 8.86 to 9.94 mA (ss_hot) | 16.1 to 32.1 mA (ff_cold) | 17.5 mA |
+| Output pair peak VCE | 1.26 to 1.62 V (ff_cold) | 1.46 to 2.18 V (ff_cold) | 1.8 V |
+| Output pair peak VCB | 0.59 to 1.01 V (ff_hot) | 1.05 to 1.97 V (ff_hot) | 3.8 V |
+| Output instance peak current | 2.35 to 2.76 mA (ss_hot) | 4.89 to 9.57 mA (ff_cold) | 3.5 mA |
+| Output instance average current | | 1.43 to 3.66 mA (ff_cold) | |
+| Driver device average current | | 5.5 to 11.9 mA (ff_cold) | |
 
-Up to 6 dBm every stress row holds at both corners. At the function drive both current rows fail
-at ff_cold, and the driver's VCE stretch row misses, so the two current rows stand in
-signoff/pending. The top run's bias_drift_pct reads 0.30%.
+Up to 6 dBm every stress row holds at every corner. At the function drive both current rows fail at
+every corner but the driver's at ss_hot, and the two VCE stretch rows miss at two and three corners,
+so the current rows stand in signoff/pending.
 
 ## Rated input power
 
