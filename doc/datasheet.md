@@ -36,20 +36,24 @@ not given here.
 
 | Parameter | Rating | Conditions |
 |---|---|---|
-| Available input power | -22 dBm | 50 ohm differential source at 24.125 GHz, every stress row held (rating bench at ff_cold and ff_hot, extraction, c7f6e76) |
+| Available input power | -18 dBm | 50 ohm differential source at 24.125 GHz, every stress row held (rating bench at ff_cold and ff_hot on d6a5b3b, extraction; see below) |
 
 The rating is the highest level of a staircase of available input power at which both pairs keep
 their peak VCE within 1.8 V and VCB within BVcbo (3.8 V least), and their peak currents within
 ICMAX of the process specification (3.5 mA an emitter, 17.5 mA for a driver device of five
 emitters). The process specification names no averaging for ICMAX, so the rule holds on the peak.
-The driver's VCE breaks first, at -21 dBm at ff_cold and at -17 dBm at ff_hot, and the levels lie
-1 dB apart. The sweep covers the fast corners, where the gain is highest, and tt and the slow
-corners were not swept (doc/notes/stress.md).
+At ff_hot the rating bench gives -15 dBm (7.5 dBm out), where the next level, -12 dBm, breaks the
+output instance's current and the driver's VCE. At ff_cold every level up to -18 dBm (8.4 dBm out)
+settled within 0.38% and held every rule, and the next level, -17 dBm, breaks the output pair's VCE
+(1.94 V); there the bench's post script stopped, because that level had not settled (1.15% against
+1%), so the -18 dBm at ff_cold is read from the run's level table and not printed by the make target
+(signoff/pending, rating_ff_cold). The sweep covers the fast corners, where the gain is highest, and
+tt and the slow corners were not swept (doc/notes/stress.md).
 
-The -2 dBm function drive of the sign-off is a test condition, 16 to 20 dB above the rating at the
-fast corners, where the output lies 8 to 10 dB above 6 dBm. There, at ff_cold, an output instance peaks at 7.54 mA, a driver
-device at 24.3 mA, the output pair's VCE at 2.11 V and the driver's at 2.56 V, so continuous
-operation at that drive is not covered.
+The -2 dBm function drive of the sign-off is a test condition, 16 dB above the rating, where the
+output lies 8 to 10 dB above 6 dBm at the fast corners. There an output instance peaks at up to
+9.57 mA, a driver device at 32.1 mA, the output pair's VCE at 2.18 V and the driver's at 2.32 V
+(ff_cold, run V), so continuous operation at that drive is not covered.
 
 No rating above the recommended supply and temperature range has been characterised. With en low the
 amplifier draws the disabled supply current of the electrical characteristics. The DAC keeps its code
@@ -215,11 +219,12 @@ supplies. Drawn core alone, nominal sample (dac bench, D3, extraction).
 
 Lines are the Verilog-A envelope model (model/diabec_pa.va) swept in ngspice with the parameters
 fitted at each corner from the driver and output-stage block runs, and dots are the whole amplifier's
-transient steps at the same corner (`make curves`, model bench at every corner, 2026-12-20, block runs
-and whole amplifier with the core extracted). The model's current at 0, 3 and 6 dBm lies within 0.80% of
-the transistors' at every corner in that run, and in run T too (model_agreement row). At ff_cold and
-ff_hot the amplifier does not compress up to 8 dBm, so the model's gain is flat there and misses the
-slight expansion of the transistors by up to 0.22 dB.
+transient steps at the same corner (`make curves` on 80d2b8b, with the 370 ohm base feeds, model bench
+at every corner, block runs and whole amplifier with the core extracted). The model's current at 0, 3
+and 6 dBm lies within 9.3% of the transistors' at ff_cold in that run and within 1.2% at the other
+corners, and within 9.76% at ff_cold in run V (model_agreement row, limit 10%), against 0.82% before
+the interstage changed. At the fast corners the model's gain is flat where the transistors expand
+slightly.
 
 ![Gain and output-stage current against output power](plots/gain_current.png)
 

@@ -80,7 +80,27 @@ level and every level below it hold all six rules. They hold the VCE of both pai
 VCB at 3.8 V, the output instance's peak current at 3.5 mA and the driver device's at 17.5 mA. The
 levels lie 1 dB apart where the fast corners reach their limits, so each rating is good to 1 dB.
 
-Run on commit c7f6e76, extracted core. Voltages are peaks in V, currents peaks in mA, and drift is
+On the committed design (`signoff sim signoff/diabec.toml rating --corner ff_cold,ff_hot`, the make
+target's command, on d6a5b3b, extracted core), peak voltages in V and currents in mA:
+
+| Corner | Pin (dBm) | Pout (dBm) | VCE | Instance | Driver VCE | Driver device | Drift (%) | Holds |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold | -20 | 6.40 | 1.633 | 2.46 | 1.629 | 9.1 | 0.09 | yes |
+| ff_cold | -19 | 7.40 | 1.675 | 2.76 | 1.665 | 9.8 | 0.08 | yes |
+| ff_cold | -18 | 8.38 | 1.721 | 3.10 | 1.704 | 10.6 | 0.08 | yes |
+| ff_cold | -17 | 9.30 | 1.942 | 4.33 | 1.745 | 12.1 | 1.15 | no, and not settled |
+| ff_hot | -16 | 6.52 | 1.584 | 2.58 | 1.687 | 9.5 | 0.07 | yes |
+| ff_hot | -15 | 7.54 | 1.624 | 2.91 | 1.728 | 10.3 | 0.07 | yes |
+| ff_hot | -12 | 10.55 | 1.772 | 4.11 | 1.871 | 13.6 | 0.14 | no |
+
+At ff_hot the post script rates -15 dBm. At ff_cold it stopped on level -17 dBm, whose supply
+currents moved 1.15% in the 5 ns before its window, so the make target gives no rating there. The
+output stage changes state between -18 and -17 dBm at ff_cold (its VCE jumps by 0.22 V for 1 dB), and
+the level above settles again. Every level up to -18 dBm settled within 0.38% and held every rule, so
+the datasheet gives -18 dBm, read from this table, and signoff/pending keeps rating_ff_cold open. The
+driver's VCE no longer breaks first, because the lower tap ratio halved the driver's load.
+
+The earlier design, before the margin work, on commit c7f6e76, extracted core. Voltages are peaks in V, currents peaks in mA, and drift is
 the larger of the two supply currents' moves in %.
 
 | Corner | Pin (dBm) | Pout (dBm) | VCE | VCB | Instance | Driver VCE | Driver VCB | Driver device | Drift | Holds |
@@ -119,7 +139,7 @@ the larger of the two supply currents' moves in %.
 | ff_cold | -22 dBm available | 7.21 dBm | driver VCE 1.81 V at -21 dBm |
 | ff_hot | -18 dBm available | 6.80 dBm | driver VCE 1.85 V at -17 dBm |
 
-Over the two fast corners every stress row holds up to -22 dBm available, 20 dB under the -2 dBm
+On that design every stress row held up to -22 dBm available over the two fast corners, 20 dB under the -2 dBm
 function drive. The driver's VCE breaks first at both corners, then the output instance's peak
 current and the output pair's VCE. VCB reaches at most 1.95 V, about half of BVcbo. The largest drift
 at any level is 0.49%, at the first level of ff_cold, which starts from the operating point.
