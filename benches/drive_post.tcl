@@ -76,15 +76,7 @@ proc pae {table gains pdcs pout} {
 }
 
 # FIGURES
-if {$argc > 1} {
-    fail "usage: tclsh benches/drive_post.tcl ?drive_steps.txt?"
-} elseif {$argc == 1} {
-    set path [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set path [file join $env(SIGNOFF_DIR) drive_steps.txt]
-} else {
-    fail "SIGNOFF_DIR is not set and no file was given"
-}
+set path [input_path drive_post.tcl drive_steps.txt]
 
 set table [read_steps $path]
 set ac [dict get $table ac]

@@ -60,3 +60,17 @@ proc table_line {key columns words where headerVar tableVar} {
         fail "$where: $key '$count' out of sequence"
     }
 }
+
+# INPUT FILE
+# The file named on the command line, or the bench's own file in the run folder.
+proc input_path {script file} {
+    global argc argv env
+    if {$argc > 1} {
+        fail "usage: tclsh benches/$script ?$file?"
+    } elseif {$argc == 1} {
+        return [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+        return [file join $env(SIGNOFF_DIR) $file]
+    }
+    fail "SIGNOFF_DIR is not set and no file was given"
+}

@@ -54,15 +54,7 @@ proc drift_pct {before window where} {
 }
 
 # MAIN
-if {$argc > 1} {
-    fail "usage: tclsh benches/rating_post.tcl ?rating_levels.txt?"
-} elseif {$argc == 1} {
-    set path [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set path [file join $env(SIGNOFF_DIR) rating_levels.txt]
-} else {
-    fail "SIGNOFF_DIR is not set and no file was given"
-}
+set path [input_path rating_post.tcl rating_levels.txt]
 
 set table [read_levels $path]
 set count [llength [dict get $table level]]

@@ -31,7 +31,7 @@ xmf vss idrv bd bd sg13_lv_pmos w=40u l=0.13u ng=4 as=9.1p ad=9.1p ps=51.8u pd=5
 xrl bd idrv vss rppd w=0.5u l=196u ; 100 kohm
 xmpu pu pbias vdd vdd sg13_lv_pmos w=220u l=1u ng=44 as=41.2p ad=41.2p ps=251.4u pd=251.4u ; 157 uA at tt, 137 uA at ss_cold, short unit keeps the gate line light
 xmsw bd drv_off pu vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=28.82u pd=28.82u ; opens the pull-up while disabled
-* Feeds of 370 ohm gained 0.07 dB of compression at ss_hot, but after a 20 ns dip of vdd to 0.7 V
+* Feeds of 370 ohm gained 0.12 dB of compression at ss_hot, but after a 20 ns dip of vdd to 0.7 V
 * the driver then overshot to 2.2 times its current and the vdd current to 2.08 times (ff_cold).
 xrfp bd b_p vss rppd w=0.5u l=0.77u ; 500 ohm, low enough that the DC current rises with drive
 xrfn bd b_n vss rppd w=0.5u l=0.77u
