@@ -18,6 +18,7 @@ test: unit layout model
 unit:
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider trim/test_trim.py
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_merge.py
+	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_latchup.py
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_datasheet_plots.py
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q -p no:cacheprovider tests/test_model_fit.py
 	tclsh tests/test_drive_post.tcl
@@ -40,7 +41,8 @@ signoff: layout model
 steplength:
 	tclsh benches/steplength.tcl
 
-# Core layout: Magic draws it from the kit's devices and KLayout adds what Magic leaves out. The
+# Core layout: Magic draws it from the kit's devices and KLayout adds what Magic leaves out, then
+# checks the substrate ties' latch-up reach part by part (the kit's deck judges whole regions). The
 # simulated netlist is Magic's extraction with the parallel MOS units merged, because ngspice takes
 # far longer over hundreds of separate PSP instances.
 layout: gds
@@ -53,6 +55,7 @@ gds:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl </dev/null >build/gds/core.log
 	grep -q "^core written" build/gds/core.log
 	klayout -zz -r layout/finish.py -rd gds=build/gds/core.gds
+	klayout -zz -r layout/latchup.py -rd gds=build/gds/core.gds
 
 # Each block's shortest bench once at the corners that cross process, passives, supply and
 # temperature, outside the sign-off run.

@@ -410,10 +410,23 @@ draw nwell $array_left [expr {$array_bottom - 1.4}] $array_right [expr {$array_t
 # The devices of a row stand on one bottom line. Sources and drains run down to tracks under the
 # row, gates up to tracks above it, and each PMOS has its own well with a tap column at its left.
 # The caller draws the tracks, as far as each net must reach.
-proc advance {x kind length fingers} {
+# An NMOS wider than the reach of the row's substrate strip gets its own tap column too: the kit's
+# latch-up rule (LU.b) wants every part of N+ Activ in the p-well within 20 um of a substrate tie,
+# and the strip lies 8.2 um under the reference row's devices and 9.4 um under the switch row's.
+set nmos_tap_width 10.0
+
+proc tap_column {kind width} {
+    global nmos_tap_width
+    return [expr {$kind eq "pmos" || $width > $nmos_tap_width}]
+}
+
+proc advance {x kind width length fingers} {
     set half_width [expr {$fingers * ($length + 0.38) / 2.0}]
     if {$kind eq "pmos"} {
         return [expr {$x + 2.0 + 2.0 * $half_width + 1.5 + 1.0}]
+    }
+    if {[tap_column $kind $width]} {
+        return [expr {$x + 2.0 + 2.0 * $half_width + 1.5}]
     }
     return [expr {$x + 2.0 * $half_width + 1.5}]
 }
@@ -422,7 +435,7 @@ proc row_width {devices} {
     set x 0.0
     foreach device $devices {
         lassign $device kind width length fingers
-        set x [advance $x $kind $length $fingers]
+        set x [advance $x $kind $width $length $fingers]
     }
     return [expr {$x + 1.0}]
 }
@@ -446,8 +459,8 @@ proc mos_row {row devices left bottom below_nets above_nets} {
         set cell [generate sg13g2::sg13_lv_$kind device w $width l $length nf $fingers topc 1 botc 0 guard 0 conn_gates 1 viagate 0]
         set pitch [expr {$length + 0.38}]
         set half_width [expr {$fingers * $pitch / 2.0}]
-        set next [advance $x $kind $length $fingers]
-        if {$kind eq "pmos"} {
+        set next [advance $x $kind $width $length $fingers]
+        if {[tap_column $kind $width]} {
             set x [expr {$x + 2.0}]
         }
         set x [expr {$x + $half_width + 0.5}]
@@ -468,11 +481,13 @@ proc mos_row {row devices left bottom below_nets above_nets} {
         draw metal2 [expr {$pad_x - 0.15}] [expr {$top + 0.35}] [expr {$pad_x + 0.15}] [expr {$y + 0.15}]
         draw via2 [expr {$pad_x - 0.15}] [expr {$y - 0.15}] [expr {$pad_x + 0.15}] [expr {$y + 0.15}]
 
-        if {$kind eq "pmos"} {
-            # well and tap column to the body net
+        if {[tap_column $kind $width]} {
+            # tap column to the body net, in the PMOS's own well
             set tap_x [expr {$x - $half_width - 1.2}]
-            draw nwell [expr {$tap_x - 0.6}] [expr {$bottom - 0.31}] [expr {$x + $half_width + 0.46}] [expr {max($top + 0.31, $bottom + 0.9)}]
-            tap nsc [expr {$tap_x - 0.1}] [expr {$bottom + 0.1}] [expr {$tap_x + 0.1}] [expr {max($top - 0.1, $bottom + 0.3)}]
+            if {$kind eq "pmos"} {
+                draw nwell [expr {$tap_x - 0.6}] [expr {$bottom - 0.31}] [expr {$x + $half_width + 0.46}] [expr {max($top + 0.31, $bottom + 0.9)}]
+            }
+            tap [expr {$kind eq "pmos" ? "nsc" : "psc"}] [expr {$tap_x - 0.1}] [expr {$bottom + 0.1}] [expr {$tap_x + 0.1}] [expr {max($top - 0.1, $bottom + 0.3)}]
             draw via1 [expr {$tap_x - 0.15}] $bottom [expr {$tap_x + 0.15}] [expr {$bottom + 0.4}]
             set y $below_y($row,$body)
             draw metal2 [expr {$tap_x - 0.15}] [expr {$bottom + 0.4}] [expr {$tap_x + 0.15}] [expr {$y - 0.15}]

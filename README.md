@@ -227,8 +227,8 @@ missed and the margin targets that are not reached, and `make test` prints it.
 | Command | What it does |
 |---|---|
 | `make` | builds the core's layout, then runs the whole amplifier at the typical corner (top, sparam, drive and startup benches) and prints its figures |
-| `make test` | unit tests (trim procedure, drive, settle and rating post-processing, extraction merge, model fit and readers, flow report readers, equivalence converter, datasheet plot readers, deck tests), `make layout`, `make model`, then `signoff run` on signoff/core.toml and signoff/diabec.toml, then prints signoff/pending |
-| `make layout` | draws the core in Magic (build/gds/core.gds), extracts it, merges its parallel MOS units into build/extracted/core.merged.spice and redraws doc/plots/core.png |
+| `make test` | unit tests (trim procedure, drive, settle and rating post-processing, latch-up check, extraction merge, model fit and readers, flow report readers, equivalence converter, datasheet plot readers, deck tests), `make layout`, `make model`, then `signoff run` on signoff/core.toml and signoff/diabec.toml, then prints signoff/pending |
+| `make layout` | draws the core in Magic (build/gds/core.gds), checks that every part of its N+ Activ lies within 20 um of a substrate tie, extracts it, merges its parallel MOS units into build/extracted/core.merged.spice and redraws doc/plots/core.png |
 | `make model` | compiles model/diabec_pa.va with OpenVAF into build/model/diabec_pa.osdi |
 | `make rtl` | runs the Icarus bench of bias_ctrl alone into build/rtl |
 | `make flow` | runs bias_ctrl through the stock OpenROAD flow, its timing at both Liberty corners and the equivalence check, into build/flow |
@@ -251,13 +251,15 @@ the crossed corners (doc/notes/corners.md).
 - ngspice 45 with the OSDI models of the IHP SG13G2 PDK at $PDK_ROOT/ihp-sg13g2, and libngspice for
   the trim procedure.
 - Magic 8.3 with the kit's technology files, which draws and extracts the core, netgen for LVS and
-  KLayout with the kit's DRC deck. Debian carries no Magic, so `.ci/run` stops with an error where the
+  KLayout with the kit's DRC deck. The deck passes a region of N+ Activ under the latch-up rule LU.b
+  once any part of it lies within 20 um of a substrate tie, so layout/latchup.py, run by `make gds`,
+  takes the rule part by part and stops the build on a part out of reach. Debian carries no Magic, so `.ci/run` stops with an error where the
   machine does not ship it.
 - OpenVAF, which compiles the Verilog-A model for ngspice.
 - Icarus Verilog 13 for the logic bench, Yosys for the equivalence check, and OpenROAD with the
   OpenROAD flow scripts at $FLOW_HOME (platform ihp-sg13g2) for the flow, timed with GNU time. Debian
   carries no OpenVAF or OpenROAD, so `.ci/run` stops with an error where the machine does not ship them.
-- Python 3.11 with pytest and NumPy, Tcl 8.6 with tcltest, and matplotlib for the plot generators only.
+- Python 3.11 with pytest, NumPy and KLayout's module (the latch-up check's tests), Tcl 8.6 with tcltest, and matplotlib for the plot generators only.
 
 ## Layout of the repository
 
@@ -265,7 +267,7 @@ the crossed corners (doc/notes/corners.md).
 |---|---|
 | circuits/ | one leaf block a file, the top level diabec.sp, and lumped.sp with the coil, transformer and base-loop models |
 | benches/ | the benches top, sparam, drive (with drive_post.tcl), startup, settle (with settle_post.tcl, which also reads the top bench's settling), kick, dac, rating (with rating_post.tcl) and the trim fixture, the shared device-under-test and trim-search includes, and block studies |
-| layout/ | core.tcl (the Magic script of the core), finish.py (EXTBlock over rppd), merge.py (parallel units of the extraction), plot.py (the PNG) |
+| layout/ | core.tcl (the Magic script of the core), finish.py (EXTBlock over rppd), latchup.py (the substrate ties' reach, rule LU.b part by part), merge.py (parallel units of the extraction), plot.py (the PNG) |
 | studies/ | crossed_corners.toml, a study configuration for `make corners`, and capacitor_corner.toml, the hot corners with the capacitor corner moved alone |
 | trim/ | trim.py, the tester's trim procedure, and its tests |
 | model/ | diabec_pa.va (the envelope model), characterise.py and fit.py (block runs, fit and comparison of the fit and model benches), and the block decks |

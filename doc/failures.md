@@ -39,6 +39,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - **The dac bench was refused.** `signoff run` requires a deck to take its supply from `{vdd}`. The supplies are written `{trimming ? 1.2 : vdd}` as in the trim search.
 - **Extracted netlist too slow.** The netlist that signoff extracts keeps 908 separate PMOS units, and the dac bench took 13 minutes for 20 samples on two cores. layout/merge.py merges parallel MOS units into one instance with m, and signoff simulates that netlist through `extracted` (100 dac runs in 150 to 190 s on two cores). The npn13G2 devices stay separate, so each keeps its own mismatch draw.
 - **M2.d at the steering switches' gates.** The 10 um switches are the tallest devices of their row, so their gate tracks sit 0.75 um above them and the Metal2 from each gate's Via1 up to its track fell under the minimum area. The Metal2 now starts 0.35 um above the device.
+- **LU.b at the master sink's stack.** The reference row's only substrate tie was the strip under its tracks, 8.2 um below the devices, so the upper 8.2 um of its two 20 um NMOS (the sink's upper half and its common-gate device) lay up to 28.2 um from a tie. The kit's deck did not report it, because it passes a region of N+ Activ once any part of it is in reach. Each NMOS wider than 10 um now has a tap column to vss at its left, as each PMOS has its well tap, and layout/latchup.py checks every part of N+ Activ when `make gds` draws the core.
 
 ## Second cut
 
