@@ -258,7 +258,7 @@ The second cut was read as netlists, benches and logs, its sign-off run was repe
 amplifier was run outside the locked conditions. Its ten findings are S1 to S10. The four on the
 bias (S3 to S6) are answered below, each with the sign-off run on the extracted core named in the
 README of their time (``.ci/run`` on a clean clone of da9504a). S1, S2 and S7 to S10 are answered
-with the sign-off run named in the README (run V, ``.ci/run`` on a clean clone of d6a5b3b,
+with run V (``.ci/run`` on a clean clone of d6a5b3b,
 extraction) and the runs named in doc/attempts.md, Margin across the band and the corners.
 
 .. list-table::
@@ -337,7 +337,7 @@ Review of the bias work
 
 The bias work was read as netlists, benches and logs, and the extracted core was run at the pins' real
 conditions: supply sequences, the reference pin's capacitance, supply dips and code steps. Its five
-findings are E1 to E5. Each is answered below with the sign-off run named in the README (``.ci/run``
+findings are E1 to E5. Each is answered below with the sign-off run named in the README of their time (``.ci/run``
 on a clean clone of 374286d, run T, extracted core), and doc/attempts.md, Reference pin, holds the same
 events measured on the earlier design before any change.
 

@@ -37,16 +37,12 @@ corners, the trim procedure and the main curves.
 
 ## Results
 
-All figures are from `.ci/run` on a clean clone of commit d6a5b3b on 2026-12-21 (run V), which ran
-`signoff run` on both configurations in 53 min 22 s of wall time and 17,867 s of CPU on an 8-core
-machine that also ran the two rating runs of `make rating`, whose CPU time is not in that figure and
-whose load lengthened the wall time. signoff/core.toml ended in SIGNOFF PASS. signoff/diabec.toml met 47 of its 49 rows; the two
-that it missed are the function-drive peak current rows, which stand in signoff/pending. Its verdict
-was SIGNOFF FAIL, because the planted fault on the interstage series capacitors still patched their
-old width and did not apply; the patch was brought to the new width in the next commit, and `signoff
-run --only faults` on a clean clone of that commit catches all five planted faults of
-signoff/diabec.toml (see below). With both pending rows open, diabec's verdict is SIGNOFF OPEN, which
-is not a sign-off. Every whole-circuit row simulates the drawn core as extracted (capacitance only,
+All figures are from `.ci/run` on a clean clone of commit 1ec9a20 on 2026-12-24 (run W), which ran
+`signoff run` on both configurations in 25 min 32 s of wall time and 8,582 s of CPU (user 8,509 s,
+system 73 s) on an otherwise idle 8-core machine. signoff/core.toml ended in SIGNOFF PASS.
+signoff/diabec.toml met 47 of its 49 rows and caught all five of its planted faults; the two rows that
+it missed are the function-drive peak current rows, which stand in signoff/pending, so its verdict is
+SIGNOFF OPEN, which is not a sign-off. Every whole-circuit row simulates the drawn core as extracted (capacitance only,
 parallel MOS units merged) and the other blocks as schematics, which is marked "extraction" below.
 Each row gives its worst value over the five corners (trim and dac rows over 20 mismatch samples at
 each corner, kick rows over 0.3 and 1 nH of supply inductance and 15 and 30 pH of base-loop
@@ -76,11 +72,11 @@ the RTL and its routed gates.
 | Peak collector current of a driver device (Nx = 5) up to 6 dBm (own row) | <= 17.5 mA | 9.939 mA | ss_hot | 8.86 to 9.939 | extraction | met |
 | Quiescent supply current, typical | <= 26 mA | 23.18 mA | tt |  | extraction | met |
 | Start-up, output-stage current within 5% after enable | <= 200 ns | 25.4 ns | ss_cold | 10.59 to 25.4 | extraction | met |
-| Quiescent output-stage current after trim | <= 10 % | 4.116 % | ss_cold sample 19 | 0.004113 to 4.116 | extraction | met |
-| Quiescent output-stage current before trim (stretch, printed) | none |  |  | -6.5 to 12.7 | extraction | printed (stretch) |
-| Margin of codes 0 and 15 around nominal | >= 0 % | 4.909 % | ff_cold sample 11 | 4.909 to 18.35 | extraction | met |
-| Largest trim step | <= 4 % | 2.951 % | ff_cold sample 11 | 2.495 to 2.95 | extraction | met |
-| Model against transistors on output-stage current at 0, 3 and 6 dBm | <= 10 % | 9.757 % | ff_cold | 0.3569 to 9.757 | model against extraction | met |
+| Quiescent output-stage current after trim | <= 10 % | 4.339 % | ss_cold sample 6 | 0.01629 to 4.339 | extraction | met |
+| Quiescent output-stage current before trim (stretch, printed) | none |  |  | -4.64 to 12.76 | extraction | printed (stretch) |
+| Margin of codes 0 and 15 around nominal | >= 0 % | 4.888 % | ff_cold sample 11 | 4.888 to 18.95 | extraction | met |
+| Largest trim step | <= 4 % | 2.964 % | ff_cold sample 11 | 2.539 to 2.964 | extraction | met |
+| Model against transistors on output-stage current at 0, 3 and 6 dBm | <= 10 % | 9.419 % | ff_cold | 0.3592 to 9.419 | model against extraction | met |
 | Small-signal gain of the fitted model (own row) | >= 9 dB | 17.84 dB | ss_hot | 17.84 to 26.25 | model from extraction | met |
 | Logic bench failures, reset test included | <= 0 | 0  | tt |  | RTL in Icarus | met |
 | Worst slack at the slow Liberty corner, 5% derate | >= 0 ns | 1.44 ns | tt |  | routed gates | met |
@@ -93,11 +89,12 @@ the RTL and its routed gates.
 | Peak VCB of the output pair at the function drive (own row) | <= 3.8 V | 1.966 V | ff_hot | 1.05 to 1.966 | extraction | met |
 | Peak VCE of the driver at the function drive (own row, stretch) | <= 1.8 V | 2.32 V | ff_cold | 1.65 to 2.32 | extraction | missed (stretch) |
 | Peak VCB of the driver at the function drive (own row, stretch) | <= 3.8 V | 1.84 V | ff_hot | 1.12 to 1.84 | extraction | met |
-| Peak emitter current of an output instance at the function drive (own row) | <= 3.5 mA | 9.566 mA | ff_cold | 4.89 to 9.566 | extraction | missed, pending |
-| Peak collector current of a driver device at the function drive (own row) | <= 17.5 mA | 32.08 mA | ff_cold | 16.13 to 32.08 | extraction | missed, pending |
+| Peak emitter current of an output instance at the function drive (own row) | <= 3.5 mA | 9.574 mA | ff_cold | 4.89 to 9.574 | extraction | missed, pending |
+| Peak collector current of a driver device at the function drive (own row) | <= 17.5 mA | 32.07 mA | ff_cold | 16.13 to 32.07 | extraction | missed, pending |
 | Supply currents moving in the 5 ns before the top bench window (own row) | <= 1 % | 0.3796 % | ss_hot | 0.05768 to 0.3796 | extraction | met |
 | Settle rows, settling and the output instance, driver device and vdd current during every event (own rows) | see Bias settling | | | | extraction | met |
-| DRC (kit's KLayout deck) and LVS (netgen) of the core, and the DAC step of the drawn core alone (core.toml) | 0 errors, match, <= 4% | 0, match, 2.98% | ff_cold | | layout, extraction | met |
+| DRC (kit's KLayout deck) and LVS (netgen) of the core, and the DAC step of the drawn core alone (core.toml) | 0 errors, match, <= 4% | 0, match, 2.97% | ff_cold | | layout, extraction | met |
+| Parts of N+ Activ farther than 20 um from a substrate tie in the core (kit's rule LU.b taken part by part, layout/latchup.py in `make gds`) | 0 | 0 | | | layout | met |
 
 Compression at ss_hot reads 0.821 dB at 24.125 GHz and 0.852 dB at 24.25 GHz, 0.15 dB inside the
 1.0 dB row at the upper band edge, where it read 1.040 dB before the margin work; gain deviation
@@ -108,9 +105,10 @@ the driver overshoot after a supply dip and went back to 500 ohm (signoff/pendin
 target_compression). Input reflection meets the stretch row at every corner, -11.71 dB at ss_cold,
 against -9.75 dB before. The quiescent supply at tt reads 23.18 mA against the 25 mA target, with the
 driver reference cut from 184 to 164 fingers, and PAE at 6 dBm 8.97% against the 9.5% target. The
-model's agreement on output-stage current reads 9.76% at ff_cold against the 10% row, against 0.82%
-before the interstage changed, so that row has almost no margin; this was not examined further. The
-disabled supply current with en low is 2.66 to 2.72 mA over the corners (startup bench, run V).
+model's agreement on output-stage current reads 9.42% at ff_cold against the 10% row (9.76% in run V
+on d6a5b3b, before the reference row's tap columns, and 0.82% before the interstage changed), so that
+row has little margin; this was not examined further. The disabled supply current with en low is 2.66
+to 2.72 mA over the corners (startup bench, run W).
 
 The stress rows hold ICMAX on the peak (the process specification names no averaging,
 doc/notes/stress.md). Up to 6 dBm the driver reads at most 1.67 V of VCE, 0.97 V of VCB and 9.9 mA a
@@ -124,8 +122,7 @@ series capacitors drawn a tenth as wide (fitted model gain), the selects gated b
 bench), sel taken from selb through an inverter (trim sweep row) and a 10 pF capacitor from vdd on the
 iref pin (vdd step row) in signoff/diabec.toml, and the MSB steering switch's gate on the bit-2 select
 track (LVS of the core) and the master sink's lower gate on the iref pin (DAC step of the drawn core)
-in signoff/core.toml. In run V the core's two and four of diabec's five were caught; the fifth did
-not apply, as said above. The sink's gate on the pin stops every trim search of the whole amplifier,
+in signoff/core.toml. In run W all seven were caught. The sink's gate on the pin stops every trim search of the whole amplifier,
 which signoff does not count as a row that catches it, so it aims at the drawn core.
 
 ### Reference pin
@@ -142,26 +139,26 @@ and the settle bench's tester draws 50.00 uA at every corner. The settling figur
 
 The settle bench disturbs the amplifier once a run with no drive, reads when the output-stage and
 driver currents are back within 5% of their settled values, and prints the largest and least
-currents against settled (doc/attempts.md, Reference pin). Run V, extraction, in ns:
+currents against settled (doc/attempts.md, Reference pin). Run W, extraction, in ns:
 
 | Disturbance | C on iref | Least | tt | Greatest | Row |
 |---|---|---|---|---|---|
 | en low for 5 ns, from its return | 2 pF | 12.0 | 14.3 | 18.8 | at most 50 |
-| en low for 50 ns, from its return | 2 pF | 19.5 | 21.9 | 28.2 | at most 50 |
-| power-up with en tied high, tester source on iref | 2 pF | 53.0 | 59.5 | 80.9 | at most 200 |
-| the same | 100 pF | 36.3 | 36.3 | 67.4 | at most 200 |
-| vdd from 1.32 to 1.08 V in 1 ns | 2 pF | 13.7 | 13.9 | 13.9 | at most 100 |
-| the same | 100 pF | 12.6 | 12.9 | 13.1 | at most 100 |
-| vdd from 1.08 to 1.32 V in 1 ns | 2 pF | 11.9 | 12.5 | 12.9 | at most 100 |
+| en low for 50 ns, from its return | 2 pF | 19.4 | 22.0 | 28.2 | at most 50 |
+| power-up with en tied high, tester source on iref | 2 pF | 53.0 | 59.6 | 80.9 | at most 200 |
+| the same | 100 pF | 36.3 | 36.3 | 67.3 | at most 200 |
+| vdd from 1.32 to 1.08 V in 1 ns | 2 pF | 13.7 | 13.9 | 14.0 | at most 100 |
+| the same | 100 pF | 12.8 | 13.1 | 13.1 | at most 100 |
+| vdd from 1.08 to 1.32 V in 1 ns | 2 pF | 11.9 | 12.5 | 13.1 | at most 100 |
 | the same | 100 pF | 10.9 | 11.9 | 12.5 | at most 100 |
 | trim[3] at its other level for 2 ns, from the pulse end | 2 pF | 0.0 | 0.0 | 0.0 | at most 100 |
-| vdd dips to 0.7 V for 20 ns, en held high, from the dip's end | 2 pF | 31.8 | 35.9 | 36.6 | at most 100 |
-| trim code 7 to 8 and back, the later of the two edges | 2 pF | 7.1 | 7.9 | 9.1 | at most 100 |
+| vdd dips to 0.7 V for 20 ns, en held high, from the dip's end | 2 pF | 31.8 | 35.7 | 36.6 | at most 100 |
+| trim code 7 to 8 and back, the later of the two edges | 2 pF | 7.1 | 8.0 | 9.1 | at most 100 |
 | start-up from the disabled state, Iq alone (locked row) | 2 pF | 10.6 | 20.6 | 25.4 | at most 200 |
 | trim[3] swept through mid-rail, Iq outside the codes (% of nominal) | 2 pF | 0.13 | | 0.26 | at most 0.5 |
 | top bench, supply currents moving in the 5 ns before the window (%) | 2 pF | 0.06 | 0.06 | 0.38 | at most 1 |
 
-Largest and least currents during each event, over the five corners (run V, extraction). Iq and the
+Largest and least currents during each event, over the five corners (run W, extraction). Iq and the
 driver current are shares of their settled values, and vdd is the largest share from 10 ns after the
 event starts:
 
@@ -191,18 +188,19 @@ change). The driver's mirror collector is now clamped one VBE up while its base 
 took the driver's peak after a 5 ns enable pulse from 1.6 to 2.5 times its current down to 1.2 to 1.6
 times over the corners.
 
-CPU time of the benches in run V, as ngspice reports its analysis time, or as the command prints it:
-drive 8,084 s over 11 runs (five at 24.125 GHz and six at the band edges), top 3,816 s over 5 runs,
-settle 833 s over 60 runs, kick 1,012 s over 12 runs, startup 550 s over 5 runs, sparam 21 s over 5
-runs, the trim command 1,288 s over 100 runs, the model command 1,492 s over 5 runs and the fit
-command 799 s over 5 runs. The whole run took 17,867 s of CPU (user 17,744 s, system 123 s) and
-53 min 22 s of wall time with the rating runs alongside, against 14,552 s and 45 min 55 s in run T.
-The band-edge rows added six drive runs, about 4,400 s; a drive bench at 1 ps steps, which would
-have halved them, failed its own self-check (doc/attempts.md, CI time). The run is over the plan's
-11,000 s (signoff/pending, ci_time).
+CPU time of the benches in run W, as ngspice reports its analysis time, or as the command prints it:
+drive 2,933 s over 11 runs (five at 24.125 GHz and six at the band edges), top 1,412 s over 5 runs,
+settle 287 s over 60 runs, kick 314 s over 12 runs, startup 159 s over 5 runs, sparam 10 s over 5
+runs, the trim command 704 s over 100 runs, the model command 614 s over 5 runs and the fit command
+302 s over 5 runs. The whole run took 8,582 s of CPU and 25 min 32 s of wall time, within the plan's
+11,000 s. Run V, on d6a5b3b, ran the same benches on the core before the reference row's tap columns
+and took 17,867 s of CPU and 53 min 22 s on the machine of that day, with two rating runs alongside;
+its benches' CPU times were 1.8 to 3.5 times run W's (drive 8,084 s, top 3,816 s, settle 833 s,
+kick 1,012 s, trim 1,288 s), which points to machines that differ that much in speed; on the slower one the run
+is over the budget (signoff/pending, ci_time). The landing run of 05132af took 3,155 s of wall time.
 
 The quiescent supply current at tt reads 23.18 mA against the 25 mA target (limit 26 mA), and Iq after
-trim reads 4.12% at ss_cold against 5% (limit 10%). The master current moves 0.14 to 0.41% over the
+trim reads 4.34% at ss_cold against 5% (limit 10%). The master current moves 0.14 to 0.41% over the
 supply range; the DAC's own drains still move Iq of the core alone by a few % from vdd = 1.08 to
 1.32 V (doc/notes/bias.md).
 

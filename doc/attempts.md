@@ -1000,8 +1000,8 @@ changes the architecture.
 
 The sign-off run of attempt 16 (761d864) failed the own row on the vdd current after a supply dip:
 2.08 times its settled value at ff_cold against 2 (doc/failures.md). The feeds went back to 500 ohm
-and the mirror diode's base resistor to 5 kohm, which read 1.77 there. The drive bench of the sign-off
-run in the README (run V, extraction):
+and the mirror diode's base resistor to 5 kohm, which read 1.77 there. The drive bench of run V
+(`.ci/run` on a clean clone of d6a5b3b, extraction):
 
 | Corner | compression 24.0 | 24.125 | 24.25 | gain deviation 24.0 | 24.125 | 24.25 |
 |---|---|---|---|---|---|---|

@@ -53,7 +53,7 @@ tt and the slow corners were not swept (doc/notes/stress.md).
 The -2 dBm function drive of the sign-off is a test condition, 16 dB above the rating, where the
 output lies 8 to 10 dB above 6 dBm at the fast corners. There an output instance peaks at up to
 9.57 mA, a driver device at 32.1 mA, the output pair's VCE at 2.18 V and the driver's at 2.32 V
-(ff_cold, run V), so continuous operation at that drive is not covered.
+(ff_cold, run W), so continuous operation at that drive is not covered.
 
 No rating above the recommended supply and temperature range has been characterised. With en low the
 amplifier draws the disabled supply current of the electrical characteristics. The DAC keeps its code
@@ -87,65 +87,65 @@ column names the run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Basis | Run |
 |---|---|---|---|---|---|---|---|---|
-| Small-signal gain | 24.125 GHz | 17.9 | 22.5 | 26.2 | dB | at least 9 | extraction | V |
-| Stability factor mu | 1 to 60 GHz, differential and common mode, least | 1.0077 | 1.0098 | 1.0129 | | at least 1 | extraction | V |
-| Input reflection, differential | 24.0 to 24.25 GHz, largest | -17.22 | -17.22 | -11.71 | dB | at most -10 (stretch) | extraction | V |
-| Output power | -2 dBm available | 10.7 | 14.2 | 15.7 | dBm | at least 6 | extraction | V |
-| Compression | 6 dBm output, 24.125 GHz | -0.44 | 0.17 | 0.82 | dB | at most 1.0 | extraction | V |
-| Compression | 6 dBm output, 24.0 and 24.25 GHz, ss_hot, ss_cold and ff_hot | -0.47 | | 0.85 | dB | at most 1.0 (own row) | extraction | V |
-| Gain against small-signal gain | 0 and 3 dBm output, larger, 24.125 GHz | 0.06 | 0.06 | 0.41 | dB | at most 0.5 | extraction | V |
-| Gain against small-signal gain | the same, 24.0 and 24.25 GHz, ss_hot, ss_cold and ff_hot | 0.31 | | 0.43 | dB | at most 0.5 (own row) | extraction | V |
-| PAE | 6 dBm output | | 8.97 | | % | at least 8, typical | extraction | V |
-| PAE | 0 dBm output | | 2.99 | | % | at least 4 (stretch, missed) | extraction | V |
-| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.5 | 57.3 | 57.8 | % | at most 65 | extraction | V |
-| Peak VCE of the output pair | up to 6 dBm output | 1.26 | 1.45 | 1.62 | V | at most 1.8 | extraction | V |
-| Peak VCB of the output pair | up to 6 dBm output | 0.59 | 0.79 | 1.01 | V | at most 3.8 | extraction | V |
-| Peak emitter current of an output instance | up to 6 dBm output | 2.35 | 2.42 | 2.76 | mA | at most 3.5 | extraction | V |
-| Peak VCE of the driver | up to 6 dBm output | 1.41 | 1.52 | 1.67 | V | at most 1.8 (own row) | extraction | V |
-| Peak VCB of the driver | up to 6 dBm output | 0.54 | 0.72 | 0.97 | V | at most 3.8 (own row) | extraction | V |
-| Peak collector current of a driver device (five emitters) | up to 6 dBm output | 8.86 | 9.13 | 9.94 | mA | at most 17.5 (own row) | extraction | V |
-| Peak VCE of the output pair | function drive, -2 dBm available | 1.46 | | 2.18 | V | 1.8 (printed only) | extraction | V |
-| Peak VCB of the output pair | function drive | 1.05 | | 1.97 | V | at most 3.8 | extraction | V |
-| Peak VCE of the driver | function drive | 1.65 | | 2.32 | V | 1.8 (printed only) | extraction | V |
-| Peak VCB of the driver | function drive | 1.12 | | 1.84 | V | 3.8 (printed only) | extraction | V |
-| Peak emitter current of an output instance | function drive | 4.89 | 6.95 | 9.57 | mA | at most 3.5 (own row, missed) | extraction | V |
-| Peak collector current of a driver device (five emitters) | function drive | 16.1 | 23.3 | 32.1 | mA | at most 17.5 (own row, missed) | extraction | V |
-| Collector current of an output instance, average | function drive | 1.43 | 2.49 | 3.66 | mA | printed | extraction | V |
-| Collector current of a driver device (five emitters), average | function drive | 5.5 | 9.0 | 11.9 | mA | printed | extraction | V |
-| Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 23.18 | | mA | at most 26, typical | extraction | V |
-| Disabled supply current, vdd and vcc_pa | en low | 2.66 | 2.69 | 2.72 | mA | | extraction | V |
-| Start-up, output-stage current within 5% | from en rising | 10.6 | 20.6 | 25.4 | ns | at most 200 | extraction | V |
-| Bias within 5%, output stage and driver | after en low for 5 ns | 12.0 | 14.3 | 18.8 | ns | at most 50 (own row) | extraction | V |
-| Bias within 5%, output stage and driver | after en low for 50 ns | 19.5 | 21.9 | 28.2 | ns | at most 50 (own row) | extraction | V |
-| Bias within 5%, output stage and driver | power-up, en tied high, tester source on iref, 2 pF | 53.0 | 59.5 | 80.9 | ns | at most 200 (own row) | extraction | V |
-| Bias within 5%, output stage and driver | the same, 100 pF on iref | 36.3 | 36.3 | 67.4 | ns | at most 200 (own row) | extraction | V |
-| Bias within 5%, output stage and driver | vdd 1.32 to 1.08 V in 1 ns, 2 pF | 13.7 | 13.9 | 13.9 | ns | at most 100 (own row) | extraction | V |
-| Bias within 5%, output stage and driver | the same, 100 pF on iref | 12.6 | 12.9 | 13.1 | ns | at most 100 (own row) | extraction | V |
-| Bias within 5%, output stage and driver | vdd 1.08 to 1.32 V in 1 ns, 2 pF | 11.9 | 12.5 | 12.9 | ns | at most 100 (own row) | extraction | V |
-| Bias within 5%, output stage and driver | the same, 100 pF on iref | 10.9 | 11.9 | 12.5 | ns | at most 100 (own row) | extraction | V |
-| Bias within 5%, output stage and driver | vdd dips to 0.7 V for 20 ns, from its end | 31.8 | 35.9 | 36.6 | ns | at most 100 (own row) | extraction | V |
-| Bias within 5%, output stage and driver | trim code 7 to 8 and back, later edge | 7.1 | 7.9 | 9.1 | ns | at most 100 (own row) | extraction | V |
-| Bias within 5%, output stage and driver | 2 ns pulse on trim[3] | 0 | 0 | 0 | ns | at most 100 (own row) | extraction | V |
-| Output-stage current outside the range of two codes | trim[3] swept through mid-rail | 0.13 | | 0.26 | % of nominal | at most 0.5 (own row) | extraction | V |
-| Largest current of an output instance | any instant of any settle event, 2 and 100 pF | | | 0.81 | mA | at most 3.5 (own row) | extraction | V |
-| Largest collector current of a driver device | any instant of any settle event, 2 and 100 pF | | | 7.2 | mA | at most 17.5 (own row) | extraction | V |
-| Largest vdd current from 10 ns after a settle event | over settled, 2 and 100 pF | | | 1.79 | | at most 2 (own row) | extraction | V |
-| Quiescent output-stage current error after trim | 20 samples a corner | 0.004 | | 4.12 | % | at most 10 | extraction | V |
-| Quiescent output-stage current before trim | code 6, 20 samples a corner | -6.5 | | 12.7 | % | printed | extraction | V |
-| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 4.9 | | 18.4 | % | at least 0 | extraction | V |
-| Largest trim step, whole amplifier | 27 C and 1.2 V | 2.50 | | 2.95 | % of nominal | at most 4 | extraction | V |
-| Largest trim step, drawn core alone | 27 C and 1.2 V | | | 2.98 | % of nominal | at most 4 | extraction | V |
+| Small-signal gain | 24.125 GHz | 17.9 | 22.5 | 26.2 | dB | at least 9 | extraction | W |
+| Stability factor mu | 1 to 60 GHz, differential and common mode, least | 1.0077 | 1.0098 | 1.0129 | | at least 1 | extraction | W |
+| Input reflection, differential | 24.0 to 24.25 GHz, largest | -17.22 | -17.22 | -11.71 | dB | at most -10 (stretch) | extraction | W |
+| Output power | -2 dBm available | 10.7 | 14.2 | 15.7 | dBm | at least 6 | extraction | W |
+| Compression | 6 dBm output, 24.125 GHz | -0.44 | 0.17 | 0.82 | dB | at most 1.0 | extraction | W |
+| Compression | 6 dBm output, 24.0 and 24.25 GHz, ss_hot, ss_cold and ff_hot | -0.47 | | 0.85 | dB | at most 1.0 (own row) | extraction | W |
+| Gain against small-signal gain | 0 and 3 dBm output, larger, 24.125 GHz | 0.06 | 0.06 | 0.41 | dB | at most 0.5 | extraction | W |
+| Gain against small-signal gain | the same, 24.0 and 24.25 GHz, ss_hot, ss_cold and ff_hot | 0.31 | | 0.43 | dB | at most 0.5 (own row) | extraction | W |
+| PAE | 6 dBm output | | 8.97 | | % | at least 8, typical | extraction | W |
+| PAE | 0 dBm output | | 2.99 | | % | at least 4 (stretch, missed) | extraction | W |
+| Output-stage current ratio | at 0 dBm over at 6 dBm output | 56.5 | 57.3 | 57.8 | % | at most 65 | extraction | W |
+| Peak VCE of the output pair | up to 6 dBm output | 1.26 | 1.45 | 1.62 | V | at most 1.8 | extraction | W |
+| Peak VCB of the output pair | up to 6 dBm output | 0.59 | 0.79 | 1.01 | V | at most 3.8 | extraction | W |
+| Peak emitter current of an output instance | up to 6 dBm output | 2.35 | 2.42 | 2.76 | mA | at most 3.5 | extraction | W |
+| Peak VCE of the driver | up to 6 dBm output | 1.41 | 1.52 | 1.67 | V | at most 1.8 (own row) | extraction | W |
+| Peak VCB of the driver | up to 6 dBm output | 0.54 | 0.72 | 0.97 | V | at most 3.8 (own row) | extraction | W |
+| Peak collector current of a driver device (five emitters) | up to 6 dBm output | 8.86 | 9.13 | 9.94 | mA | at most 17.5 (own row) | extraction | W |
+| Peak VCE of the output pair | function drive, -2 dBm available | 1.46 | | 2.18 | V | 1.8 (printed only) | extraction | W |
+| Peak VCB of the output pair | function drive | 1.05 | | 1.97 | V | at most 3.8 | extraction | W |
+| Peak VCE of the driver | function drive | 1.65 | | 2.32 | V | 1.8 (printed only) | extraction | W |
+| Peak VCB of the driver | function drive | 1.12 | | 1.84 | V | 3.8 (printed only) | extraction | W |
+| Peak emitter current of an output instance | function drive | 4.89 | 6.95 | 9.57 | mA | at most 3.5 (own row, missed) | extraction | W |
+| Peak collector current of a driver device (five emitters) | function drive | 16.1 | 23.3 | 32.1 | mA | at most 17.5 (own row, missed) | extraction | W |
+| Collector current of an output instance, average | function drive | 1.43 | 2.49 | 3.66 | mA | printed | extraction | W |
+| Collector current of a driver device (five emitters), average | function drive | 5.5 | 9.0 | 11.9 | mA | printed | extraction | W |
+| Quiescent supply current, vdd and vcc_pa | no drive, trimmed | | 23.18 | | mA | at most 26, typical | extraction | W |
+| Disabled supply current, vdd and vcc_pa | en low | 2.66 | 2.69 | 2.72 | mA | | extraction | W |
+| Start-up, output-stage current within 5% | from en rising | 10.6 | 20.6 | 25.4 | ns | at most 200 | extraction | W |
+| Bias within 5%, output stage and driver | after en low for 5 ns | 12.0 | 14.3 | 18.8 | ns | at most 50 (own row) | extraction | W |
+| Bias within 5%, output stage and driver | after en low for 50 ns | 19.4 | 22.0 | 28.2 | ns | at most 50 (own row) | extraction | W |
+| Bias within 5%, output stage and driver | power-up, en tied high, tester source on iref, 2 pF | 53.0 | 59.6 | 80.9 | ns | at most 200 (own row) | extraction | W |
+| Bias within 5%, output stage and driver | the same, 100 pF on iref | 36.3 | 36.3 | 67.3 | ns | at most 200 (own row) | extraction | W |
+| Bias within 5%, output stage and driver | vdd 1.32 to 1.08 V in 1 ns, 2 pF | 13.7 | 13.9 | 14.0 | ns | at most 100 (own row) | extraction | W |
+| Bias within 5%, output stage and driver | the same, 100 pF on iref | 12.8 | 13.1 | 13.1 | ns | at most 100 (own row) | extraction | W |
+| Bias within 5%, output stage and driver | vdd 1.08 to 1.32 V in 1 ns, 2 pF | 11.9 | 12.5 | 13.1 | ns | at most 100 (own row) | extraction | W |
+| Bias within 5%, output stage and driver | the same, 100 pF on iref | 10.9 | 11.9 | 12.5 | ns | at most 100 (own row) | extraction | W |
+| Bias within 5%, output stage and driver | vdd dips to 0.7 V for 20 ns, from its end | 31.8 | 35.7 | 36.6 | ns | at most 100 (own row) | extraction | W |
+| Bias within 5%, output stage and driver | trim code 7 to 8 and back, later edge | 7.1 | 8.0 | 9.1 | ns | at most 100 (own row) | extraction | W |
+| Bias within 5%, output stage and driver | 2 ns pulse on trim[3] | 0 | 0 | 0 | ns | at most 100 (own row) | extraction | W |
+| Output-stage current outside the range of two codes | trim[3] swept through mid-rail | 0.13 | | 0.26 | % of nominal | at most 0.5 (own row) | extraction | W |
+| Largest current of an output instance | any instant of any settle event, 2 and 100 pF | | | 0.81 | mA | at most 3.5 (own row) | extraction | W |
+| Largest collector current of a driver device | any instant of any settle event, 2 and 100 pF | | | 7.2 | mA | at most 17.5 (own row) | extraction | W |
+| Largest vdd current from 10 ns after a settle event | over settled, 2 and 100 pF | | | 1.79 | | at most 2 (own row) | extraction | W |
+| Quiescent output-stage current error after trim | 20 samples a corner | 0.016 | | 4.34 | % | at most 10 | extraction | W |
+| Quiescent output-stage current before trim | code 6, 20 samples a corner | -4.6 | | 12.8 | % | printed | extraction | W |
+| Margin of codes 0 and 15 around nominal | 27 C and 1.2 V | 4.9 | | 18.9 | % | at least 0 | extraction | W |
+| Largest trim step, whole amplifier | 27 C and 1.2 V | 2.54 | | 2.96 | % of nominal | at most 4 | extraction | W |
+| Largest trim step, drawn core alone | 27 C and 1.2 V | | | 2.97 | % of nominal | at most 4 | extraction | W |
 
 Runs:
 
-- V: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit d6a5b3b,
-  2026-12-21).
+- W: the sign-off run of the README's results table (`.ci/run` on a clean clone of commit 1ec9a20,
+  2026-12-24).
 - D1: the sparam bench at every corner, from `make datasheet` on commit 80d2b8b (2026-12-21), whose
   driver had 370 ohm base feeds in place of the present 500 ohm.
 - D3: the dac bench of signoff/core.toml at every corner, nominal sample, from `make datasheet` on
   commit 80d2b8b (2026-12-21). It reads the trimmed code at each corner's own temperature and supplies.
 
-Typ is the tt value of run V. The curves of gain and output-stage current against output power are
+Typ is the tt value of run W. The curves of gain and output-stage current against output power are
 from `make curves` on 80d2b8b, with the 370 ohm feeds. Typ is left empty for the mismatch rows, whose
 tt values are twenty samples, and for the band-edge rows, which do not run at tt. The settling figures
 hold with 2 pF and with 100 pF on iref, the largest capacitance run, and the pin sits at 0.72 to 0.92 V
@@ -222,14 +222,18 @@ fitted at each corner from the driver and output-stage block runs, and dots are 
 transient steps at the same corner (`make curves` on 80d2b8b, with the 370 ohm base feeds, model bench
 at every corner, block runs and whole amplifier with the core extracted). The model's current at 0, 3
 and 6 dBm lies within 9.3% of the transistors' at ff_cold in that run and within 1.2% at the other
-corners, and within 9.76% at ff_cold in run V (model_agreement row, limit 10%), against 0.82% before
-the interstage changed. At the fast corners the model's gain is flat where the transistors expand
+corners, and within 9.42% at ff_cold in run W (model_agreement row, limit 10%; 9.76% in run V on
+d6a5b3b, before the reference row's tap columns), against 0.82% before the interstage changed. At the fast corners the model's gain is flat where the transistors expand
 slightly.
 
 ![Gain and output-stage current against output power](plots/gain_current.png)
 
 ### Core layout
 
-The drawn core as built by `make layout`.
+The drawn core as built by `make layout`. It passes the kit's KLayout DRC deck and matches its
+schematic in netgen (run W), and every part of its N+ Activ in the p-well lies within 20 um of a
+substrate tie, the latch-up rule LU.b taken part by part by layout/latchup.py (0 parts out of reach,
+`make gds` in run W). The NMOS of the small-device rows wider than 10 um have a substrate tap column
+beside them for this.
 
 ![Core layout](plots/core.png)
