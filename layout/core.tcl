@@ -420,15 +420,12 @@ proc tap_column {kind width} {
     return [expr {$kind eq "pmos" || $width > $nmos_tap_width}]
 }
 
+# x past a device: 2 um for a tap column, its fingers, 1.5 um to the next and 1 um more past a well
 proc advance {x kind width length fingers} {
-    set half_width [expr {$fingers * ($length + 0.38) / 2.0}]
-    if {$kind eq "pmos"} {
-        return [expr {$x + 2.0 + 2.0 * $half_width + 1.5 + 1.0}]
-    }
-    if {[tap_column $kind $width]} {
-        return [expr {$x + 2.0 + 2.0 * $half_width + 1.5}]
-    }
-    return [expr {$x + 2.0 * $half_width + 1.5}]
+    set x [expr {$x + $fingers * ($length + 0.38) + 1.5}]
+    if {[tap_column $kind $width]} { set x [expr {$x + 2.0}] }
+    if {$kind eq "pmos"} { set x [expr {$x + 1.0}] }
+    return $x
 }
 
 proc row_width {devices} {

@@ -46,7 +46,7 @@ def far_parts(path, cell_name=""):
     psd = layer(layout, cell, 14, 0)
     digisub = layer(layout, cell, 60, 0)
     pwell = (db.Region(cell.bbox()) - layer(layout, cell, 31, 0) - layer(layout, cell, 46, 21)
-             - (digisub - digisub.sized(-1)))
+             - (digisub - digisub.sized(-max(1, round(0.001 / layout.dbu)))))
     n_active = (activ - (psd + layer(layout, cell, 7, 21))) & pwell
     reach = (activ & psd) & pwell
     step = round(STEP_UM / layout.dbu)
